@@ -1,0 +1,45 @@
+* channel.inc: the bench around spice/tapir_top.spice, shared by the
+* whole-circuit decks (convert, ratiometric, powerup). Each deck adds its own
+* supply source VVDD (node vsup), reference source VREF (node vrefsrc), HOLD and
+* SEL levels (nodes hold, sel2..sel0) and input pins in0..in7, and sets fclk.
+* Architecture 5: every source has a real impedance and real edges.
+.include $ROOT/spice/tapir_top.spice
+.model tapir_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tapir_sar.vvp"]
+
+* supply through 1 ohm
+RVDD vsup vdd 1
+* clock: 0 to vdd, 2 ns edges, 50 ohm; starts at tclk0
+VCLK clks 0 pulse(0 {vdd} {tclk0} 2n 2n {0.5/fclk - 2n} {1/fclk})
+RCLK clks clk 50
+* reference through 100 ohm
+RREF vrefsrc vref 100
+* bias: 10 uA from the supply, 10 Mohm across
+IBIAS vdd ibias 10u
+RIB vdd ibias 10meg
+* REFOUT pin: 20 pF and the thermistor divider, 10 kohm from the pin to node ntc
+* and an NTC of 10 kohm at 25 C, B = 3435, at the run's temperature
+CPIN refout 0 20p
+RPU refout ntc 10k
+RNTC ntc 0 r={10k*exp(3435*(1/(temper+273.15)-1/298.15))}
+
+XTOP vdd 0 vref ibias clk hold sel2 sel1 sel0
++ in0 in1 in2 in3 in4 in5 in6 in7 refout
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid por_n tapir_top
+* result readout: the bridges' outputs see a light load
+CL9 d9 0 10f
+CL8 d8 0 10f
+CL7 d7 0 10f
+CL6 d6 0 10f
+CL5 d5 0 10f
+CL4 d4 0 10f
+CL3 d3 0 10f
+CL2 d2 0 10f
+CL1 d1 0 10f
+CL0 d0 0 10f
+CLV valid 0 10f
+
+.options method=gear
+.save time v(vdd) v(refout) v(vrefsrc) v(valid) v(por_n) i(vvdd)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xtop.rst_top) v(xtop.en0) v(xtop.en1) v(xtop.en2) v(xtop.en3)
++ v(xtop.en4) v(xtop.en5) v(xtop.en6) v(xtop.en7)

@@ -1,0 +1,248 @@
+"""Measurements of the whole-circuit benches, from the raw files they write.
+
+    python3 -m tapir.measure convert       [--raw FILE]   err_lsb, idd_ua, one line per code
+    python3 -m tapir.measure ratiometric   [--raw FILE]   shift_lsb
+    python3 -m tapir.measure powerup       [--raw FILE]   first_err_lsb
+
+Run by signoff as a bench's post script: the raw file is $SIGNOFF_DIR/BENCH.raw, and
+every figure is printed as 'name = number'. A missing or garbled input raises an error
+and exits non-zero; it never reads as zero.
+
+Definitions (architecture 3):
+  code        the logic's DATA[9:0], read at the middle of each VALID pulse;
+              its channel is the enable EN[k] high at its sampling instant
+  VREFB       REFOUT at the conversion's sampling instant, the fall of RST_TOP
+  ideal code  floor(1024 * VIN / VREFB), clipped to 0..1023
+  error       |code - ideal code| in LSB
+"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tapir.raw import RawError, read_raw
+
+BITS = 10
+FULL = 1 << BITS
+
+
+class MeasureError(Exception):
+    """A run that can't be measured: a missing vector, no conversion, a bad level."""
+
+
+@dataclass
+class Conversion:
+    t_valid: float    # rise of VALID
+    t_sample: float   # the fall of RST_TOP that began it
+    chan: int
+    code: int
+    vrefb: float      # REFOUT at the sampling instant
+
+
+def ideal_code(vin, vrefb):
+    """floor(1024 * VIN / VREFB), clipped to the code range."""
+    if not vrefb > 0:
+        raise MeasureError(f"reference {vrefb} V is not positive")
+    return int(min(FULL - 1, max(0, math.floor(FULL * vin / vrefb))))
+
+
+def _vec(run, name):
+    try:
+        return run[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the run has no vector {name}") from None
+
+
+def _crossings(t, v, level, rising):
+    """Times at which v crosses level, rising or falling, by linear interpolation."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        if bool(above[i + 1]) != rising:
+            continue
+        frac = (level - v[i]) / (v[i + 1] - v[i])
+        out.append(t[i] + frac * (t[i + 1] - t[i]))
+    return out
+
+
+def _at(t, v, when):
+    return float(np.interp(when, t, v))
+
+
+def conversions(run, prefix=""):
+    """Every conversion of a run: code, channel, sampling instant and VREFB.
+
+    run maps lower-cased vector names to arrays; the bench saves time, v(vdd),
+    v(refout), v(valid), v(d9)..v(d0), and v(rst_top) and v(en0)..v(en7) under
+    the instance path prefix (e.g. 'xtop.'). The channel is the one enable that is
+    high at the sampling instant.
+    """
+    t = _vec(run, "time")
+    if len(t) < 2 or not np.all(np.diff(t) >= 0):
+        raise MeasureError("the time vector is too short or not increasing")
+    vdd = _vec(run, "v(vdd)")
+    level = lambda when: 0.5 * _at(t, vdd, when)
+    valid = _vec(run, "v(valid)")
+    rst_top = _vec(run, f"v({prefix}rst_top)")
+    refout = _vec(run, "v(refout)")
+    bits = [_vec(run, f"v(d{k})") for k in range(BITS - 1, -1, -1)]
+    ens = [_vec(run, f"v({prefix}en{k})") for k in range(8)]
+    half = 0.5 * float(np.max(vdd))
+    rises = _crossings(t, valid, half, True)
+    falls = _crossings(t, valid, half, False)
+    samples = _crossings(t, rst_top, half, False)
+    out = []
+    for r in rises:
+        after = [f for f in falls if f > r]
+        if not after:
+            break                     # the run ended inside this pulse
+        mid = 0.5 * (r + after[0])
+        before = [s for s in samples if s < r]
+        if not before:
+            raise MeasureError(f"VALID at {r:.3e} s has no sampling instant before it")
+        lv = level(mid)
+        code = 0
+        for b in bits:
+            code = (code << 1) | int(_at(t, b, mid) > lv)
+        ts = before[-1]
+        on = [k for k, e in enumerate(ens) if _at(t, e, ts) > level(ts)]
+        if len(on) != 1:
+            raise MeasureError(f"{len(on)} enables high at the sampling instant {ts:.3e} s")
+        chan = on[0]
+        out.append(Conversion(r, before[-1], chan, code, _at(t, refout, before[-1])))
+    return out
+
+
+def convert_errors(convs, vin_of_chan):
+    """(chan, code, ideal, error) for each conversion; vin_of_chan maps channel to VIN."""
+    rows = []
+    for c in convs:
+        if c.chan not in vin_of_chan:
+            raise MeasureError(f"a conversion of channel {c.chan}, which has no input")
+        ideal = ideal_code(vin_of_chan[c.chan], c.vrefb)
+        rows.append((c.chan, c.code, ideal, abs(c.code - ideal)))
+    return rows
+
+
+def worst(values, sense):
+    """The worst of several results (corners, samples): 'max' for a figure bounded
+    above, 'min' for one bounded below. The order given does not matter."""
+    vals = [float(v) for v in values]
+    if not vals:
+        raise MeasureError("no values to take the worst of")
+    if any(math.isnan(v) for v in vals):
+        raise MeasureError("a value is NaN")
+    if sense == "max":
+        return max(vals)
+    if sense == "min":
+        return min(vals)
+    raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
+
+
+def supply_current_ua(run, t0, t1, source="i(vvdd)"):
+    """Average current drawn from the supply source between t0 and t1, in uA."""
+    t = _vec(run, "time")
+    i = -_vec(run, source)                # a source's current is into its + node
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:.3e}..{t1:.3e} s is outside the run")
+    sel = (t >= t0) & (t <= t1)
+    tt = np.concatenate(([t0], t[sel], [t1]))
+    ii = np.concatenate(([_at(t, i, t0)], i[sel], [_at(t, i, t1)]))
+    return float(np.trapezoid(ii, tt) / (t1 - t0) * 1e6)
+
+
+def _inputs(run, n=8):
+    """VIN of each channel: the DC source node sK behind its 10 kohm."""
+    return {k: float(np.median(_vec(run, f"v(s{k})"))) for k in range(n) if f"v(s{k})" in run}
+
+
+def measure_convert(run):
+    convs = conversions(run, prefix="xtop.")
+    vins = _inputs(run)
+    seen = {}
+    for c in convs:                       # the first conversion of each channel
+        seen.setdefault(c.chan, c)
+    if sorted(seen) != sorted(vins):
+        raise MeasureError(f"converted channels {sorted(seen)}, inputs {sorted(vins)}")
+    rows = convert_errors([seen[k] for k in sorted(seen)], vins)
+    first = min(c.t_sample for c in seen.values())
+    last = max(c.t_valid for c in seen.values())
+    lines = {}
+    for (chan, code, ideal, err), c in zip(rows, [seen[k] for k in sorted(seen)]):
+        lines[f"code_ch{chan}"] = code
+        lines[f"ideal_ch{chan}"] = ideal
+    lines["err_lsb"] = max(r[3] for r in rows)
+    lines["idd_ua"] = supply_current_ua(run, first, last)
+    lines["vrefb_v"] = float(np.mean([c.vrefb for c in seen.values()]))
+    return lines
+
+
+def measure_ratiometric(run, tol=1e-3):
+    """Code of the held channel at each level of the bench reference, each taken
+    from the last conversion whose whole span saw that level settled."""
+    convs = conversions(run, prefix="xtop.")
+    t = _vec(run, "time")
+    vref = _vec(run, "v(vrefsrc)")
+    by_level = {}
+    for c in convs:
+        span = (t >= c.t_sample - 2e-6) & (t <= c.t_valid)
+        lo, hi = float(np.min(vref[span])), float(np.max(vref[span]))
+        if hi - lo > tol:
+            continue
+        by_level[round(0.5 * (lo + hi), 3)] = c
+    if len(by_level) < 3:
+        raise MeasureError(f"settled conversions at {sorted(by_level)} V, three levels needed")
+    levels = sorted(by_level)
+    nominal = levels[1]
+    out = {f"code_{lv * 1000:.0f}mv": by_level[lv].code for lv in levels}
+    out["shift_lsb"] = max(abs(by_level[lv].code - by_level[nominal].code) for lv in levels)
+    return out
+
+
+def measure_powerup(run):
+    convs = conversions(run, prefix="xtop.")
+    if not convs:
+        raise MeasureError("no conversion finished in the run")
+    c = convs[0]
+    vins = _inputs(run)
+    if c.chan not in vins:
+        raise MeasureError(f"the first conversion is of channel {c.chan}, which has no input")
+    ideal = ideal_code(vins[c.chan], c.vrefb)
+    return {"first_code": c.code, "first_ideal": ideal,
+            "first_err_lsb": abs(c.code - ideal), "first_valid_us": c.t_valid * 1e6}
+
+
+BENCHES = {"convert": measure_convert, "ratiometric": measure_ratiometric,
+           "powerup": measure_powerup}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m tapir.measure")
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--raw", help="raw file (default: $SIGNOFF_DIR/BENCH.raw)")
+    args = ap.parse_args(argv)
+    raw = args.raw
+    if raw is None:
+        d = os.environ.get("SIGNOFF_DIR")
+        if not d:
+            print("error: no --raw and no SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        raw = Path(d) / f"{args.bench}.raw"
+    try:
+        figures = BENCHES[args.bench](read_raw(raw))
+    except (RawError, MeasureError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+"""Tests of the raw reader and the whole-circuit measurements.
+
+Runs are built here as arrays with known answers: a code ramp, a SAR with its
+comparator's sense swapped, results in both orders, and cut or garbled files.
+"""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tapir import measure
+from tapir.raw import RawError, read_raw
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+TCLK = 625e-9
+
+
+def sar(vin, vrefb, swapped=False):
+    """A 10-bit SAR with an ideal comparator: cmp = 1 when the DAC is above VIN."""
+    code = 0
+    for bit in range(9, -1, -1):
+        trial = code | (1 << bit)
+        cmp = trial * vrefb / 1024 > vin
+        if swapped:
+            cmp = not cmp
+        if not cmp:
+            code = trial
+    return code
+
+
+def make_run(results, vins, vrefb=0.9):
+    """A run as the convert bench saves it: results is a list of (chan, code), one
+    conversion each 16 clocks, sampled at clock 4 and valid at clock 15."""
+    n = len(results)
+    t = np.arange(0, (16 * n + 4) * TCLK, TCLK / 8)
+    run = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(refout)": np.full_like(t, vrefb),
+           "i(vvdd)": np.full_like(t, -250e-6)}
+    rst = np.zeros_like(t)
+    valid = np.zeros_like(t)
+    bits = {k: np.zeros_like(t) for k in range(10)}
+    ens = {k: np.zeros_like(t) for k in range(8)}
+    for i, (chan, code) in enumerate(results):
+        c0 = 16 * i * TCLK
+        rst[(t >= c0) & (t < c0 + 4 * TCLK)] = VDD
+        ens[chan][(t >= c0) & (t < c0 + 5 * TCLK)] = VDD
+        v = (t >= c0 + 15 * TCLK) & (t < c0 + 16 * TCLK)
+        valid[v] = VDD
+        for k in range(10):
+            if code >> k & 1:
+                bits[k][t >= c0 + 15 * TCLK] = VDD
+            else:
+                bits[k][t >= c0 + 15 * TCLK] = 0.0
+    run["v(xtop.rst_top)"] = rst
+    run["v(valid)"] = valid
+    for k in range(10):
+        run[f"v(d{k})"] = bits[k]
+    for k in range(8):
+        run[f"v(xtop.en{k})"] = ens[k]
+    for k, vin in vins.items():
+        run[f"v(s{k})"] = np.full_like(t, vin)
+    return run
+
+
+VINS = {k: f * 0.9 for k, f in enumerate([0.02, 0.16, 0.30, 0.44, 0.58, 0.72, 0.86, 0.98])}
+
+
+def test_ideal_code_floor_and_clip():
+    assert measure.ideal_code(0.45, 0.9) == 512
+    assert measure.ideal_code(0.45 - 1e-6, 0.9) == 511
+    assert measure.ideal_code(-0.1, 0.9) == 0
+    assert measure.ideal_code(0.95, 0.9) == 1023
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_code(0.4, 0.0)
+
+
+def test_known_code_ramp_is_decoded():
+    codes = [0, 1, 2, 511, 512, 700, 1022, 1023]
+    run = make_run(list(enumerate(codes)), VINS)
+    convs = measure.conversions(run, prefix="xtop.")
+    assert [c.code for c in convs] == codes
+    assert [c.chan for c in convs] == list(range(8))
+    assert all(abs(c.vrefb - 0.9) < 1e-12 for c in convs)
+    # the sampling instant is the fall of RST_TOP at clock 4 of each conversion
+    assert convs[3].t_sample == pytest.approx((16 * 3 + 4) * TCLK, abs=TCLK / 8)
+
+
+def test_ideal_sar_meets_and_error_counts_lsb():
+    results = [(k, sar(v, 0.9)) for k, v in VINS.items()]
+    figs = measure.measure_convert(make_run(results, VINS))
+    assert figs["err_lsb"] == 0
+    assert figs["idd_ua"] == pytest.approx(250.0)
+    # every code 3 LSB high: error 3, not 1.5 or 6
+    shifted = [(k, c + 3) for k, c in results]
+    assert measure.measure_convert(make_run(shifted, VINS))["err_lsb"] == 3
+
+
+def test_swapped_comparator_sense_fails():
+    results = [(k, sar(v, 0.9, swapped=True)) for k, v in VINS.items()]
+    figs = measure.measure_convert(make_run(results, VINS))
+    assert figs["err_lsb"] > 100
+
+
+def test_reference_is_read_at_the_sampling_instant():
+    results = [(k, sar(v, 0.9)) for k, v in VINS.items()]
+    run = make_run(results, VINS)
+    # REFOUT 1 % high at every sampling instant: the ideal codes move, the error shows it
+    run["v(refout)"] = np.full_like(run["time"], 0.909)
+    assert measure.measure_convert(run)["err_lsb"] == pytest.approx(10, abs=1)
+
+
+def test_missing_channel_or_vector_fails():
+    results = [(k, sar(v, 0.9)) for k, v in list(VINS.items())[:7]]
+    with pytest.raises(measure.MeasureError):
+        measure.measure_convert(make_run(results, VINS))
+    run = make_run([(k, sar(v, 0.9)) for k, v in VINS.items()], VINS)
+    del run["v(d3)"]
+    with pytest.raises(measure.MeasureError):
+        measure.measure_convert(run)
+
+
+def test_two_enables_at_sampling_fail():
+    run = make_run([(k, sar(v, 0.9)) for k, v in VINS.items()], VINS)
+    run["v(xtop.en5)"] = run["v(xtop.en5)"] + run["v(xtop.en4)"]
+    with pytest.raises(measure.MeasureError):
+        measure.conversions(run, prefix="xtop.")
+
+
+@pytest.mark.parametrize("sense,expect", [("max", 3.0), ("min", -1.0)])
+def test_worst_in_both_orders(sense, expect):
+    vals = [-1.0, 3.0, 0.5]
+    assert measure.worst(vals, sense) == expect
+    assert measure.worst(list(reversed(vals)), sense) == expect
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], "max")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, math.nan], "max")
+
+
+def test_raw_reader_reads_ngspice_file():
+    run = read_raw(CASES / "rc_step.raw")
+    t, v = run["time"], run["v(out)"]
+    assert len(t) == 501
+    # v(out) = 1 - exp(-t / 1 us) after the 1 ns step
+    i = np.searchsorted(t, 1e-6)
+    assert v[i] == pytest.approx(1 - math.exp(-(t[i] - 0.5e-9) / 1e-6), abs=5e-3)
+
+
+def test_truncated_raw_fails(tmp_path):
+    data = (CASES / "rc_step.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:-100])
+    with pytest.raises(RawError, match="truncated"):
+        read_raw(cut)
+
+
+def test_missing_empty_and_garbled_raw_fail(tmp_path):
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "none.raw")
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    with pytest.raises(RawError):
+        read_raw(empty)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nthis is not a header\n")
+    with pytest.raises(RawError):
+        read_raw(garbled)
+
+
+def test_cli_fails_on_truncated_file(tmp_path, capsys):
+    data = (CASES / "rc_step.raw").read_bytes()
+    cut = tmp_path / "convert.raw"
+    cut.write_bytes(data[: len(data) // 2])
+    assert measure.main(["convert", "--raw", str(cut)]) == 1
+    assert "truncated" in capsys.readouterr().err
