@@ -16,7 +16,8 @@
 * settled TOP - VREFB, referred to the input, from the ideal trial DAC - VIN:
 * weights, bridge, pedestal and settling together; far from balance the
 * comparator's input capacitance is not constant, so those trials are left out),
-* ltop_max_v and ltop_min_v (the LSB side's top node over the conversion).
+* ltop_max_v and ltop_min_v (the LSB side's top node over the conversion),
+* bbm_gap_ns (the break-before-make gap when TRK falls).
 
 .param vin=0.4
 .param code={floor(1024*vin/0.9)}
@@ -78,6 +79,7 @@ XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 * were seen to resolve it the wrong way (docs/failures.md)
 .tran 0.5n 9.7u 0 100p
 .save v(top) v(vrefb) v(vin) v(out) v(ck) v(vdd) v(xcmp.la) v(xcmp.lb) v(xdac.ltop)
++ v(xdac.inon) v(xdac.conv)
 
 .control
 run
@@ -113,6 +115,11 @@ let tc15 = t0 + 15*tper
 meas tran topmax max v(top) from=$&tc5 to=$&tc15
 meas tran topmin min v(top) from=$&tc5 to=$&tc15
 let top_swing_v = topmax - topmin
+* break-before-make gap at c5: VIN switches off, then the plate drivers on
+meas tran tinoff when v(xdac.inon)=$&vh fall=1
+meas tran tconv when v(xdac.conv)=$&vh rise=1
+let bbm_gap_ns = (tconv - tinoff)*1e9
+echo "bbm_gap_ns = $&bbm_gap_ns"
 * LTOP's extremes (it may rise above VDD: see tapir_cdac's header)
 meas tran ltop_max_v max v(xdac.ltop) from=$&tc5 to=$&tc15
 meas tran ltop_min_v min v(xdac.ltop) from=$&tc5 to=$&tc15

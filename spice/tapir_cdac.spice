@@ -22,7 +22,7 @@
 * of kit inverters on VDD (R4). Break-before-make is local:
 *   INON  = TRK and TRKD  (VIN switches on late, off at once)
 *   CONV  = not (TRK or TRKD) (plate drivers enabled only once VIN switches are off)
-*   TRKD  = TRK through four L = 1 um inverters (~1.5 ns at tt)
+*   TRKD  = TRK through four L = 1 um inverters (bbm_gap_ns in cdac_comp)
 *   per bit: REFON = NOR3(not Bk, not CONV, GNDON), GNDON = NOR3(Bk, not CONV, REFON):
 *   the plate's VREFB gate and VSS NMOS are never on together.
 *
@@ -30,7 +30,8 @@
 * transmission gate (nfet_01v8_lvt + pfet_01v8_lvt, L = 0.35, R1); plate to VSS is
 * a standard nfet_01v8. Widths scale with the bit's capacitance (0.5 um a unit)
 * so that every bit's plate settles with the same RC: 16 Cu on 8/0.35 um is
-* 0.54 pF * ~0.6 kohm (table delay.csv, tg_lvt W = 10: scaled) ~ 0.3 ns at tt.
+* 0.55 pF * 0.5 kohm (table delay.csv: tg_lvt W = 10, 404 ohm at 0.9 V, tt,
+* x 10/8) ~ 0.3 ns at tt; at R1's worst 1.74 kohm (W = 10) ~ 1.2 ns.
 *
 * LTOP swings from ~0.03 V (VIN = VREFB, LSB plates on VSS) to ~VREFB + 0.85 V
 * (~1.75 V; VIN ~ 0, LSB plates on VREFB), above VDD = 1.62 V at ss. Its reset
@@ -43,7 +44,8 @@
 * TOP itself stays within ~VREFB +- 0.45 V, inside the rails.
 .subckt tapir_cdac VIN VREFB TOP TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS
 * ---- input inverter pairs (R4) -----------------------------------------------
-* minimum inverters (table delay.csv: inv W = 0.42, tp ~ tens of ps at fF loads)
+* minimum inverters (table delay.csv: inv W = 0.42, tp 49 ps into 5 fF, 136 ps
+* into 20 fF); RST_TOP's pair is W = 1 (65 ps into 20 fF) as it drives two TGs
 XITR1N TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XITR1P TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XITR2N TRKI TRKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,8 +96,9 @@ XIB92N BI9 BB9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XIB92P BI9 BB9 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- break-before-make timing ------------------------------------------------
-* TRKD: four inverters at L = 1 um (~0.35 ns each) delay TRK; the gap between
-* the VIN switches and the plate drivers is this delay (~1.5 ns at tt).
+* TRKD: four inverters at L = 1 um delay TRK; the gap between the VIN switches
+* turning off and the plate drivers turning on is this delay (bench cdac_comp
+* prints it as bbm_gap_ns).
 XID1N TD1 TRKI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XID1P TD1 TRKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XID2N TD2 TD1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,10 +126,11 @@ XICVN CONVB CONV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XICVP CONVB CONV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- top-plate reset: lvt TGs to VREFB ---------------------------------------
-* 1/0.35 nfet + 2/0.35 pfet: ~5 kohm at 0.9 V (table delay.csv tg_lvt W = 1:
-* 4.7 kohm at 0.9 V, tt) into ~1.3 pF: 6.5 ns, 2.5 us available; small so that
-* the charge each injects when RST_TOP falls stays ~1 fC (~1 mV, a fixed
-* pedestal common to all codes).
+* 1/0.35 nfet + 2/0.35 pfet: ~3 kohm at 0.9 V (table delay.csv tg_lvt: W = 1,
+* 4.74 kohm; W = 2, 2.24 kohm at 0.9 V, tt) into ~1.3 pF: ~4 ns, 2.5 us
+* available; small so that the charge injected when RST_TOP falls stays
+* under 1 fC: the pedestal measured (cdac_comp ped_lsb) is -0.04 LSB at tt,
+* -0.18 at ss_cold, +0.08 at ff_hot, common to all codes.
 XRTN TOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTP TOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * LTOP: same gate; the pfet's well stays on VDD (see header: LTOP above VDD)

@@ -1,21 +1,24 @@
 * tapir_por: MOS-only power-on reset with a temperature-compensated trip (design review R3).
 * POR_N is low from the first 0.3 V of supply and rises once VDD passes about 1.36 V; it falls again
-* about 0.1 V lower. The trip is the crossing of a rising and a falling temperature-dependent voltage,
+* 0.10 to 0.15 V lower. The trip is the crossing of a rising and a falling temperature-dependent voltage,
 * in MOS form (after "Development and characterization of the Monitoring of Pixel System (MOPS) chip
 * to monitor the ATLAS ITk Pixel Detector", section 6.8.1, which crosses a diode's falling voltage
 * with a PTAT one at a comparator, with no feedback loop):
 *   tap  = a fraction of VDD from a stack of diode-connected pfet units; the lower devices run at
 *          half the current density of the top one, which takes a weak-inversion dVGS (PTAT) off it;
-*   vref = the falling VGS of a long nfet (gm/ID about 12, -0.5 mV/K);
+*   vref = the falling VGS of a long nfet in moderate inversion (about -0.4 mV/K);
 *   the comparator pair is 1 : 16 units in weak inversion, so it trips at tap = vref + n*UT*ln16
 *          (a second PTAT term, about 0.1 V at 25 C).
-* Release, dc sweep (tune runs recorded in the datasheet notes): tt 1.33 to 1.37 V over -40..85 C,
-* ss 1.31 to 1.35 V, ff 1.35 V. Supply current about 1.7 uA at 1.8 V, tt, 25 C.
+* Release on a 30 ms ramp (bench por): 1.336 to 1.384 V over tt, ss_cold, ff_hot x -40, 85 C; on a
+* 10 us ramp 0 to 27 mV later. Supply current 1.0 uA (ss, -40 C, 1.62 V) to 3.9 uA (ff, 85 C, 1.98 V).
+* Known limit: the skewed kit corners move the trip (sf 1.09 to 1.14 V, fs 1.60 to 1.65 V), because
+* vref's bias comes from a pfet_01v8_lvt source whose VT moves 0.14 V there (see the trip table).
 * No logic input. Every device's body is its well: pfet units carry their own n-well (body = source)
 * so that every unit of the divider sees the same VT and the fraction holds over process.
 .subckt tapir_por VDD VSS POR_N
 * -- divider: identical pfet_01v8_lvt units W/L = 1/4 (L = 4 keeps DIBL out of the ratio; lvt keeps
-* -- the units out of deep subthreshold at 1.2 V, -40 C: VSG about 0.45 V each). One unit above tap,
+* -- the units out of deep subthreshold: VSG about 0.45 V each at release, table pfet_01v8_lvt L = 4:
+* -- 15 nA per um, gm/ID 17, weak inversion as the dVGS term needs). One unit above tap,
 * -- two rows of two parallel units below: tap = 2/3 (VDD - n*UT*ln2), about 0.87 V at release.
 XD1_0 tap tap VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2_0_0 m1 m1 tap tap sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,7 +35,7 @@ XCB VSS tap VSS VSS sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 
 XHS h y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHD_0 tap tap h h sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * -- bias: three 0.42/20 pfet_01v8_lvt in series from VDD, gate at VSS: about 0.1 uA at 1.36 V,
-* -- 0.25 uA at 1.8 V; one chain for the comparator tail, one for vref
+* -- 0.25 uA at 1.8 V; one chain for the comparator tail (mirrored 1:2), one for vref
 XPB0 b0 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB1 b1 VSS b0 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB2 nb VSS b1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,16 +43,18 @@ XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XPR0 r0 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR1 r1 VSS r0 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR2 vref VSS r1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* -- vref: nfet_01v8 0.42/15 diode: about 0.65 V at 0.1 uA, moderate inversion (table nfet_01v8 L=4,
-* -- 0.6 to 0.7 V: gm/ID 10 to 15); its falling VGS balances the two PTAT terms
+* -- vref: nfet_01v8 0.42/14 diode, about 0.7 V at 0.1 uA, moderate inversion (table nfet_01v8, L = 4,
+* -- VGS 0.6 to 0.7 V: gm/ID 19 to 12); L chosen by sweep (10 to 16) so that the falling VGS balances
+* -- the two PTAT terms: L = 10 put release at 1.25 V, L = 16 at 1.38 to 1.43 V
 XMR vref vref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * -- vref start-up: gate capacitance from VDD (pfet, inverted above VSG = 0.5 V) carries vref up with
 * -- a fast ramp while the 0.1 uA bias still charges the pair's gates; without it vref lagged and
 * -- POR_N rose falsely near 1.0 V on the 10 us ramp (the diode clamps any push above its DC value)
 XCV VDD vref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * -- comparator: nfet_01v8 pair, one unit on tap against 16 units on vref (W/L = 1/1 each, weak
-* -- inversion at 0.1 uA: gm/ID about 25); tail mirrors the bias; pfet_01v8_lvt mirror load
-* -- (VSG about 0.45 V leaves co room at 1.2 V). co is high before release.
+* -- inversion at 0.1 to 0.2 uA); tail 2x the bias: a 1x tail left the 10 us release 50 mV late at
+* -- 85 C (slow pair); pfet_01v8_lvt mirror load (VSG about 0.45 V leaves co room at 1.2 V).
+* -- co is high before release.
 XM1 co tap cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2_0 dm vref cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2_1 dm vref cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,87 @@
+tapir-monitor offset: converter offset from one mismatch sample, through the DAC
+* tapir_refbuf drives REFOUT (20 pF, the thermistor divider, the DAC and the
+* comparator's INN) from the bench's 0.9 V; tapir_cdac samples VIN (10 kohm,
+* 2 pF) and tries the MSB, so that TOP - VREFB = (VREFB/2 - VIN) Ca/(Ca + Cp);
+* tapir_comp decides. A binary search on VIN (10 steps over +-16 mV, 31 uV a
+* step) finds the trip point, where the comparator's decision turns
+* (design-review R6: the trip point is taken through the DAC, so TOP's
+* attenuation scales the comparator's offset as in a conversion).
+*   comparator offset = VIN_trip - VREFB/2, VREFB read at the sampling instant
+*   buffer offset     = VREFB - VREF
+*   offset_lsb        = (comparator offset + buffer offset) / (0.9 V / 1024)
+* Logic inputs come from pulse sources with 2 ns edges through 50 ohm.
+.param vin0=0.45
+VVDD vsup 0 {vdd}
+RVDD vsup vdd 1
+VREF vrefsrc 0 0.9
+RREF vrefsrc vref 100
+IBIAS vdd ibias 10u
+RIB vdd ibias 10meg
+XREF vref refout ibias ibc vdd 0 tapir_refbuf
+CPIN refout 0 20p
+RPU refout ntc 10k
+RNTC ntc 0 r={10k*exp(3435*(1/(temper+273.15)-1/298.15))}
+
+VIN s 0 {vin0}
+RS s vin 10k
+CPS vin 0 2p
+XDAC vin refout top trk rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 tapir_cdac
+XCMP top refout cclk cout ibc vdd 0 tapir_comp
+* the logic's input load on OUT
+CLOUT cout 0 5f
+
+* timing as in a conversion (625 ns clock): track to 2.5 us, RST_TOP falls at
+* 2.5 us (sampling), TRK falls and B9 rises at 3.125 us, the latch fires at 3.44 us
+VTRK trks 0 pwl(0 {vdd} 3.125u {vdd} 3.127u 0)
+RTRK trks trk 50
+VRST rsts 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0)
+RRST rsts rst_top 50
+VB9 b9s 0 pwl(0 0 3.127u 0 3.129u {vdd})
+RB9 b9s b9 50
+VCK cks 0 pwl(0 0 3.44u 0 3.442u {vdd} 3.74u {vdd} 3.742u 0)
+RCK cks cclk 50
+* the other bits stay 0
+RB8 0 b8 50
+RB7 0 b7 50
+RB6 0 b6 50
+RB5 0 b5 50
+RB4 0 b4 50
+RB3 0 b3 50
+RB2 0 b2 50
+RB1 0 b1 50
+RB0 0 b0 50
+
+.options method=gear
+.save v(cout) v(refout) v(vref) v(vdd)
+.control
+* the search bounds are shell variables, which outlive each run's plot
+set lo = 0.434
+set hi = 0.466
+repeat 10
+  let mid = ($lo + $hi) / 2
+  alter vin dc = mid
+  tran 2n 3.7u
+  meas tran vo find v(cout) at=3.7u
+  meas tran vd find v(vdd) at=3.7u
+  meas tran vb find v(refout) at=2.5u
+  meas tran vr find v(vref) at=2.5u
+  * OUT = 1: TOP above VREFB, the MSB trial above VIN: the trip is above mid
+  if vo > vd / 2
+    set lo = "$&mid"
+  else
+    set hi = "$&mid"
+  end
+  set vbs = "$&vb"
+  set vrs = "$&vr"
+end
+let trip = ($lo + $hi) / 2
+let cmp_off = trip - $vbs / 2
+let buf_off = $vbs - $vrs
+let offset_lsb = (cmp_off + buf_off) / (0.9 / 1024)
+let cmp_offset_mv = cmp_off * 1000
+let buf_offset_mv = buf_off * 1000
+echo "offset_lsb = $&offset_lsb"
+echo "cmp_offset_mv = $&cmp_offset_mv"
+echo "buf_offset_mv = $&buf_offset_mv"
+.endc
+.end
