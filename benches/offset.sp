@@ -2,7 +2,7 @@ tapir-monitor offset: converter offset from one mismatch sample, through the DAC
 * tapir_refbuf drives REFOUT (20 pF, the thermistor divider, the DAC and the
 * comparator's INN) from the bench's 0.9 V; tapir_cdac samples VIN (10 kohm,
 * 2 pF) and tries the MSB, so that TOP - VREFB = (VREFB/2 - VIN) Ca/(Ca + Cp);
-* tapir_comp decides. A binary search on VIN (10 steps over +-16 mV, 31 uV a
+* tapir_comp decides. A binary search on VIN (9 steps over +-16 mV, 62 uV a
 * step) finds the trip point, where the comparator's decision turns
 * (design-review R6: the trip point is taken through the DAC, so TOP's
 * attenuation scales the comparator's offset as in a conversion).
@@ -30,15 +30,16 @@ XCMP top refout cclk cout ibc vdd 0 tapir_comp
 * the logic's input load on OUT
 CLOUT cout 0 5f
 
-* timing as in a conversion (625 ns clock): track to 2.5 us, RST_TOP falls at
-* 2.5 us (sampling), TRK falls and B9 rises at 3.125 us, the latch fires at 3.44 us
-VTRK trks 0 pwl(0 {vdd} 3.125u {vdd} 3.127u 0)
+* timing as in a conversion (625 ns clock), with 1 us of tracking (the input's
+* 10 kohm on 3 pF settles in 30 ns): RST_TOP falls at 1 us (sampling), TRK falls
+* and B9 rises at 1.3125 us, the latch fires at 1.625 us and is read at 1.85 us
+VTRK trks 0 pwl(0 {vdd} 1.3125u {vdd} 1.3145u 0)
 RTRK trks trk 50
-VRST rsts 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0)
+VRST rsts 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 RRST rsts rst_top 50
-VB9 b9s 0 pwl(0 0 3.127u 0 3.129u {vdd})
+VB9 b9s 0 pwl(0 0 1.3145u 0 1.3165u {vdd})
 RB9 b9s b9 50
-VCK cks 0 pwl(0 0 3.44u 0 3.442u {vdd} 3.74u {vdd} 3.742u 0)
+VCK cks 0 pwl(0 0 1.625u 0 1.627u {vdd})
 RCK cks cclk 50
 * the other bits stay 0
 RB8 0 b8 50
@@ -57,14 +58,14 @@ RB0 0 b0 50
 * the search bounds are shell variables, which outlive each run's plot
 set lo = 0.434
 set hi = 0.466
-repeat 10
+repeat 9
   let mid = ($lo + $hi) / 2
   alter vin dc = mid
-  tran 2n 3.7u
-  meas tran vo find v(cout) at=3.7u
-  meas tran vd find v(vdd) at=3.7u
-  meas tran vb find v(refout) at=2.5u
-  meas tran vr find v(vref) at=2.5u
+  tran 2n 1.9u
+  meas tran vo find v(cout) at=1.85u
+  meas tran vd find v(vdd) at=1.85u
+  meas tran vb find v(refout) at=1u
+  meas tran vr find v(vref) at=1u
   * OUT = 1: TOP above VREFB, the MSB trial above VIN: the trip is above mid
   if vo > vd / 2
     set lo = "$&mid"
