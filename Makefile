@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic tables convert test pytest signoff clean
+.PHONY: all logic tables convert test pytest signoff clean design-benches crossings
 
 all: logic
 
@@ -36,3 +36,20 @@ test: logic pytest signoff
 
 clean:
 	rm -rf build
+
+# design benches at the three corners of the specification, recorded in runs/
+# (R1: switch on-resistance; R2: the buffer's VDS - VDSAT margins at 1.62 V)
+design-benches:
+	benches/record.sh mux_ron ss_cold tt ff_hot
+	benches/record.sh refbuf_margin ss_cold tt_low -- --at temp=-40,85
+	benches/record.sh refbuf_step tt ss_cold ff_hot
+	benches/record.sh por_trip tt ss_cold ff_hot -- --at temp=-40,85
+	benches/record.sh cdac_comp tt ss_cold ff_hot
+
+# each block's shortest bench at the crossings outside CI (architecture 6), in runs/
+CROSSINGS = ss_hot ff_low_hot ff_cold sf fs ss_lowpass ff_highpass
+crossings:
+	benches/record.sh mux_ron $(CROSSINGS)
+	benches/record.sh refbuf_loop $(CROSSINGS)
+	benches/record.sh por $(CROSSINGS) -- --at tramp=10u
+	benches/record.sh cdac_comp $(CROSSINGS)

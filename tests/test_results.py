@@ -1,0 +1,63 @@
+"""Tests of the README's results table: the worst of unequal results in both orders,
+rows with one or two bounds, and missing or garbled inputs."""
+
+import pytest
+
+from tapir import results
+
+
+@pytest.mark.parametrize("entries", [
+    [(0.0, "tt"), (1.0, "ss_cold"), (0.5, "ff_hot")],
+    [(0.5, "ff_hot"), (1.0, "ss_cold"), (0.0, "tt")],
+])
+def test_worst_below_a_max_in_both_orders(entries):
+    assert results.worst_of(entries, hi=2) == (1.0, "ss_cold")
+
+
+@pytest.mark.parametrize("entries", [
+    [(72.0, "ff_hot"), (83.5, "ss_cold"), (77.2, "tt")],
+    [(77.2, "tt"), (83.5, "ss_cold"), (72.0, "ff_hot")],
+])
+def test_worst_above_a_min_in_both_orders(entries):
+    assert results.worst_of(entries, lo=55) == (72.0, "ff_hot")
+
+
+@pytest.mark.parametrize("entries", [
+    [(-5.09, "lo"), (6.79, "hi")],
+    [(6.79, "hi"), (-5.09, "lo")],
+])
+def test_worst_of_a_two_sided_row(entries):
+    # 6.79 is 1.21 from +8; -5.09 is 2.91 from -8
+    assert results.worst_of(entries, lo=-8, hi=8) == (6.79, "hi")
+
+
+def test_worst_needs_values_and_a_bound():
+    with pytest.raises(results.ResultsError):
+        results.worst_of([], hi=1)
+    with pytest.raises(results.ResultsError):
+        results.worst_of([(1.0, "tt")])
+
+
+def test_values_file_missing_or_garbled(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(tmp_path / "none.csv")
+    bad = tmp_path / "values.csv"
+    bad.write_text("row,where,value,unit,netlist\nconvert,tt,abc,LSB,schematic\n")
+    with pytest.raises(results.ResultsError):
+        results.read_values(bad)
+    wrong = tmp_path / "wrong.csv"
+    wrong.write_text("a,b\n1,2\n")
+    with pytest.raises(results.ResultsError):
+        results.read_values(wrong)
+
+
+def test_table_marks_met_unmet_and_pending():
+    specs = [{"name": "a", "max": 2, "unit": "LSB"}, {"name": "b", "min": 55, "unit": "deg"},
+             {"name": "c", "max": 1, "unit": "LSB"}]
+    values = {"a": [(1.0, "tt", "schematic")], "b": [(50.0, "ff_hot", "schematic")]}
+    pending = {"tapir:spec:c": "no bench yet", "tapir:spec:b": "first cut"}
+    text = results.table(specs, values, pending, "run X")
+    lines = text.splitlines()
+    assert "| a | ≤ 2 | 1 | LSB | tt | met | schematic | run X |" in lines
+    assert any(l.startswith("| b |") and "pending: first cut" in l for l in lines)
+    assert any(l.startswith("| c |") and "pending: no bench yet" in l for l in lines)
