@@ -7,8 +7,8 @@
 *   c0..c4 RST_TOP = 1; c0..c5 TRK = 1; at c5 TRK falls and B9 = 1;
 *   CMP_CLK high in the second half of c5..c14; decision j read just before
 *   the next rising edge.
-* Prints: decisions_wrong (count), top_swing_v, cp_ca (from the top-plate
-* step of one MSB-side trial near balance), tdec_ns (slowest latch decision
+* Prints: decisions_wrong (count), top_swing_v, cp_ca (Cp/Ca, from the
+* top-plate step between two trials near balance), tdec_ns (slowest latch decision
 * after CMP_CLK, the last one having ~0.1 LSB overdrive at vin = 0.4 V),
 * ped_lsb (top-plate reset pedestal, signed, in LSB at the input),
 * kick_lsb (largest TOP excursion while the latch decides, in LSB at the input),
@@ -91,17 +91,19 @@ let tsmp = t0 + 4*tper - 5e-9
 meas tran vinm find v(vin) at=$&tsmp
 meas tran vrfm find v(vrefb) at=$&tsmp
 let lsb = vrfm/1024
-* top-plate step of an MSB-side trial: from trial j = 6 to trial j = 5
-* (both within ~30 LSB of balance), TOP read at the end of each first half
-let t6 = t0 + 8*tper + tper/2 - 3e-9
-let t5 = t0 + 9*tper + tper/2 - 3e-9
-meas tran top6 find v(top) at=$&t6
-meas tran top5 find v(top) at=$&t5
-meas tran ref6 find v(vrefb) at=$&t6
-meas tran ref5 find v(vrefb) at=$&t5
-let d6 = floor(code/64) - 2*floor(code/128)
-let ddac = (64*d6 - 32)*lsb
-let dtop = (top5 - ref5) - (top6 - ref6)
+* top-plate step from trial j = 4 to trial j = 3 (+-8 LSB), both within
+* 16 LSB of balance, where the comparator's input capacitance is that of the
+* decisions that matter (farther out it grows: an MSB step 30 LSB below
+* balance read 0.217 at ff_hot); TOP read at the end of each first half
+let t4 = t0 + 10*tper + tper/2 - 3e-9
+let t3 = t0 + 11*tper + tper/2 - 3e-9
+meas tran top4 find v(top) at=$&t4
+meas tran top3 find v(top) at=$&t3
+meas tran ref4 find v(vrefb) at=$&t4
+meas tran ref3 find v(vrefb) at=$&t3
+let d4 = floor(code/16) - 2*floor(code/32)
+let ddac = (16*d4 - 8)*lsb
+let dtop = (top3 - ref3) - (top4 - ref4)
 let cp_ca = ddac/dtop - 1
 * reset pedestal: TOP - VREFB after RST_TOP fell, before TRK falls, in LSB
 * at the input (TOP's step is attenuated by Ca/(Ca+Cp))

@@ -26,12 +26,17 @@
 *   stage-2 pair 80 um^2, / stage-1 gain 4.3               0.40 mV
 *   stage-2 loads and latch pair, / gains                  ~0.35 mV
 *   sum                                                    ~1.25 mV
-* measured: 1.3 mV sigma over 30 fixed-seed samples (benches/comp_offset.sp).
+* measured: 1.31 mV sigma over 30 fixed-seed samples at tt (benches/comp_offset.sp).
 * The pair is smaller than the ~100 um^2 first planned: its input capacitance
 * (3.2 fF/um^2 with Miller, .ac at tt: 322 fF at 100 um^2) gave Cp/Ca = 0.29
 * on TOP against the 0.2 of R6; at 56 um^2 it is 183 fF and Cp/Ca = 0.16 to
 * 0.196 over the corners. Meeting 0.9 mV needs a pair of ~120 um^2 and thus
-* a larger Ca or a bootstrapped input (left open, see the block's notes).
+* a larger Ca or a bootstrapped input (left open).
+*
+* Noise (an estimate from .noise, preamp only, CLK low; ngspice has no
+* periodic noise): 63 uV rms at INP at tt, 54 at ss_cold, 73 at ff_hot;
+* times (Ca+Cp)/Ca = 1.17 that is 74 uV at the input at tt (budget 85 uV).
+* Decision: 0.6 to 0.9 ns after CLK for ~0.1 LSB at INP (cdac_comp tdec_ns).
 .subckt tapir_comp INP INN CLK OUT IB VDD VSS
 
 * ---- bias: IB into an NMOS diode; mirrors set both stages -------------------

@@ -1,18 +1,23 @@
 * tapir_por: MOS-only power-on reset with a temperature-compensated trip (design review R3).
 * POR_N is low from the first 0.3 V of supply and rises once VDD passes about 1.36 V; it falls again
-* 0.10 to 0.15 V lower. The trip is the crossing of a rising and a falling temperature-dependent voltage,
+* 0.10 to 0.21 V lower. The trip is the crossing of a rising and a falling temperature-dependent voltage,
 * in MOS form (after "Development and characterization of the Monitoring of Pixel System (MOPS) chip
 * to monitor the ATLAS ITk Pixel Detector", section 6.8.1, which crosses a diode's falling voltage
 * with a PTAT one at a comparator, with no feedback loop):
 *   tap  = a fraction of VDD from a stack of diode-connected pfet units; the lower devices run at
 *          half the current density of the top one, which takes a weak-inversion dVGS (PTAT) off it;
-*   vref = the falling VGS of a long nfet in moderate inversion (about -0.4 mV/K);
+*   vref = the falling VGS of a long nfet diode, biased by a current that an nfet sets (below);
 *   the comparator pair is 1 : 16 units in weak inversion, so it trips at tap = vref + n*UT*ln16
 *          (a second PTAT term, about 0.1 V at 25 C).
-* Release on a 30 ms ramp (bench por): 1.336 to 1.384 V over tt, ss_cold, ff_hot x -40, 85 C; on a
-* 10 us ramp 0 to 27 mV later. Supply current 1.0 uA (ss, -40 C, 1.62 V) to 3.9 uA (ff, 85 C, 1.98 V).
-* Known limit: the skewed kit corners move the trip (sf 1.09 to 1.14 V, fs 1.60 to 1.65 V), because
-* vref's bias comes from a pfet_01v8_lvt source whose VT moves 0.14 V there (see the trip table).
+* Bias (second cut): vref's current and the tail's come from two long nfets whose gate is tap, into a
+* pfet diode that the vref and tail branches mirror 1:1 and 1:4. At the trip tap = vref + n*UT*ln16,
+* so the bias there is a function of nfet parameters and the divider ratio only: not of the supply,
+* and not of the pfet threshold (the pfets only copy a current between equal units). The first cut
+* took the bias from pfet_01v8_lvt sources with gate at VSS; their VT moves about 0.14 V at the
+* skewed kit corners in the same direction as the nfet's own VGS, and the release went to 1.09 V (sf)
+* and 1.65 V (fs). A higher nfet VT now also lowers the bias, which takes part of the shift back.
+* Trip on a slow triangle (benches/por_trip.sp; table in runs/por_trip_table.md): up 1.33 to 1.47 V
+* over tt, ss, ff, sf, fs x -40, 85 C; hysteresis 0.10 to 0.21 V.
 * No logic input. Every device's body is its well: pfet units carry their own n-well (body = source)
 * so that every unit of the divider sees the same VT and the fraction holds over process.
 .subckt tapir_por VDD VSS POR_N
@@ -26,34 +31,51 @@ XD2_0_1 m1 m1 tap tap sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.5
 XD2_1_0 VSS VSS m1 m1 sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2_1_1 VSS VSS m1 m1 sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * -- capacitive divider in parallel with the unit stack: at -40 C the units carry a few nA and
-* -- could not follow a 10 us ramp (tap lagged 80 mV at ss, -40 C); two accumulation-mode pfet
-* -- capacitors (gate above their own n-well, near-constant Cox) set the same fraction, about 0.64
-XCT tap VDD tap tap sky130_fd_pr__pfet_01v8_lvt W=5.75 L=4 ad=1.667 as=1.667 pd=12.08 ps=12.08
-XCB VSS tap VSS VSS sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* -- could not follow a 10 us ramp (tap lagged 80 mV at ss, -40 C); the fraction is now set by an
+* -- accumulation-mode pfet capacitor from VDD (gate above its own n-well, near-constant Cox) against
+* -- the gates of the two bias nfets below (20 um2 to VSS), about 0.6 like the units' fraction. With the
+* -- first cut's 5.75/4 top and 2/4 bottom capacitors the bias gates made tap stick on a falling
+* -- supply at sf, -40 C (no fall of POR_N at all); W = 9 and no bottom capacitor restore it
+XCT tap VDD tap tap sky130_fd_pr__pfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * -- hysteresis: once released (y low) a second unit joins the top one, tap rises by about 2/3 of
 * -- n*UT*ln2 and the falling trip sits 0.07 to 0.15 V below release (>= 60 mV, R3)
 XHS h y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHD_0 tap tap h h sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* -- bias: three 0.42/20 pfet_01v8_lvt in series from VDD, gate at VSS: about 0.1 uA at 1.36 V,
-* -- 0.25 uA at 1.8 V; one chain for the comparator tail (mirrored 1:2), one for vref
-XPB0 b0 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB1 b1 VSS b0 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB2 nb VSS b1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* -- bias: two nfet_01v8 0.5/20 in series with their gate on tap (L = 40 in all: about 0.2 uA at the
+* -- trip, moderate inversion at VGS = tap, about 0.9 V) into four pfet_01v8_lvt diode units. W = 0.5,
+* -- not 0.42: the kit's nfet_01v8 0.42/20 bin stops ss with a fatal Pclm < 0. They turn on once tap
+* -- passes the nfet VT (VDD about 0.9 V), before which the comparator has no tail and co stays high.
+XBP_0 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP_1 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP_2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP_3 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN0 pb tap b1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBN1 b1 tap b2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBN2 b2 tap b3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBN3 b3 tap VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* -- tail bias: one unit (1/4 of the bias) into the nb diode; XMT = 2 x XMB gives the tail 1/2 of it.
+* -- nb is slowed by a 4/4 nfet gate capacitor so that, as the bias turns on, vref (four units) comes
+* -- up before the tail: with the tail first the pair compared tap with a vref still low and POR_N
+* -- rose falsely at VDD = 0.94 V (tt, -40 C, slow ramp)
+XPT_0 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT_1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPR0 r0 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR1 r1 VSS r0 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPR2 vref VSS r1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* -- vref: nfet_01v8 0.42/14 diode, about 0.7 V at 0.1 uA, moderate inversion (table nfet_01v8, L = 4,
-* -- VGS 0.6 to 0.7 V: gm/ID 19 to 12); L chosen by sweep (10 to 16) so that the falling VGS balances
-* -- the two PTAT terms: L = 10 put release at 1.25 V, L = 16 at 1.38 to 1.43 V
-XMR vref vref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* -- vref branch: four units, the whole bias current
+XPR_0 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR_1 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR_2 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR_3 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* -- vref: nfet_01v8 0.5/18 diode, about 0.8 V at the trip (moderate inversion). L sets the centre,
+* -- by the slow-triangle trip (tt): L = 13 gave 1.23 V, 16 gave 1.30 to 1.32 V, 18 gives 1.36 to 1.39 V,
+* -- 20 gave 1.43 to 1.47 V
+XMR_0 vref vref VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * -- vref start-up: gate capacitance from VDD (pfet, inverted above VSG = 0.5 V) carries vref up with
 * -- a fast ramp while the 0.1 uA bias still charges the pair's gates; without it vref lagged and
 * -- POR_N rose falsely near 1.0 V on the 10 us ramp (the diode clamps any push above its DC value)
 XCV VDD vref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * -- comparator: nfet_01v8 pair, one unit on tap against 16 units on vref (W/L = 1/1 each, weak
-* -- inversion at 0.1 to 0.2 uA); tail 2x the bias: a 1x tail left the 10 us release 50 mV late at
-* -- 85 C (slow pair); pfet_01v8_lvt mirror load (VSG about 0.45 V leaves co room at 1.2 V).
+* -- inversion at 0.1 uA); tail 1/2 of the bias (XMT above); pfet_01v8_lvt mirror load (VSG about
+* -- 0.45 V leaves co room at 1.2 V).
 * -- co is high before release.
 XM1 co tap cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2_0 dm vref cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
