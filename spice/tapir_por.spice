@@ -1,6 +1,6 @@
 * tapir_por: MOS-only power-on reset with a temperature-compensated trip (design review R3).
-* POR_N is low from the first 0.3 V of supply and rises once VDD passes about 1.36 V; it falls again
-* 0.10 to 0.21 V lower. The trip is the crossing of a rising and a falling temperature-dependent voltage,
+* POR_N is low from the first 0.3 V of supply and rises once VDD passes about 1.37 V; it falls again
+* 71 to 89 mV lower. The trip is the crossing of a rising and a falling temperature-dependent voltage,
 * in MOS form (after "Development and characterization of the Monitoring of Pixel System (MOPS) chip
 * to monitor the ATLAS ITk Pixel Detector", section 6.8.1, which crosses a diode's falling voltage
 * with a PTAT one at a comparator, with no feedback loop):
@@ -9,15 +9,19 @@
 *   vref = the falling VGS of a long nfet diode, biased by a current that an nfet sets (below);
 *   the comparator pair is 1 : 16 units in weak inversion, so it trips at tap = vref + n*UT*ln16
 *          (a second PTAT term, about 0.1 V at 25 C).
-* Bias (second cut): vref's current and the tail's come from two long nfets whose gate is tap, into a
-* pfet diode that the vref and tail branches mirror 1:1 and 1:4. At the trip tap = vref + n*UT*ln16,
+* Bias (second cut): vref's current and the tail's come from a long nfet stack whose gate is tap, into a
+* pfet diode that the vref and tail branches mirror 1:1 and 1:2. At the trip tap = vref + n*UT*ln16,
 * so the bias there is a function of nfet parameters and the divider ratio only: not of the supply,
 * and not of the pfet threshold (the pfets only copy a current between equal units). The first cut
 * took the bias from pfet_01v8_lvt sources with gate at VSS; their VT moves about 0.14 V at the
 * skewed kit corners in the same direction as the nfet's own VGS, and the release went to 1.09 V (sf)
 * and 1.65 V (fs). A higher nfet VT now also lowers the bias, which takes part of the shift back.
-* Trip on a slow triangle (benches/por_trip.sp; table in runs/por_trip_table.md): up 1.33 to 1.47 V
-* over tt, ss, ff, sf, fs x -40, 85 C; hysteresis 0.10 to 0.21 V.
+* Trip on a slow triangle (benches/por_trip.sp, benches/por_trip_table.sh; runs/por_trip_table.md):
+* up 1.24 to 1.51 V over tt, ss, ff, sf, fs x -40, 85 C (tt 1.33 to 1.41 V); hysteresis 71 to 89 mV.
+* Bench por (CI corners, -40 and 85 C): release 1.32 to 1.40 V on 30 ms, 1.29 to 1.42 V on 10 us
+* (-31 to +58 mV from the 30 ms value; +58 mV at ss_cold, 85 C), one release each; supply current
+* 1.2 uA (ss_cold, 85 C) to 4.2 uA (ff_hot, -40 C); response to a 1.2 -> 1.5 V supply step in 10 ns
+* 0.09 us (-40 C) to 0.19 us (85 C).
 * No logic input. Every device's body is its well: pfet units carry their own n-well (body = source)
 * so that every unit of the divider sees the same VT and the fraction holds over process.
 .subckt tapir_por VDD VSS POR_N
@@ -31,20 +35,24 @@ XD2_0_1 m1 m1 tap tap sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.5
 XD2_1_0 VSS VSS m1 m1 sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2_1_1 VSS VSS m1 m1 sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * -- capacitive divider in parallel with the unit stack: at -40 C the units carry a few nA and
-* -- could not follow a 10 us ramp (tap lagged 80 mV at ss, -40 C); the fraction is now set by an
+* -- could not follow a 10 us ramp (tap lagged 80 mV at ss, -40 C); the fraction is set by an
 * -- accumulation-mode pfet capacitor from VDD (gate above its own n-well, near-constant Cox) against
-* -- the gates of the two bias nfets below (20 um2 to VSS), about 0.6 like the units' fraction. With the
-* -- first cut's 5.75/4 top and 2/4 bottom capacitors the bias gates made tap stick on a falling
-* -- supply at sf, -40 C (no fall of POR_N at all); W = 9 and no bottom capacitor restore it
+* -- the gates of the four bias nfets (40 um2 to VSS), no separate bottom capacitor. W = 24: with
+* -- W = 9 tap ran at 0.55 to 0.58 of VDD on the 10 us ramp, the bias turned on late and the
+* -- release came at 1.51 to 1.62 V; the first cut's 5.75/4 top with 2/4 bottom made tap stick on a
+* -- falling supply at sf, -40 C once the bias gates hung on it (POR_N never fell)
 XCT tap VDD tap tap sky130_fd_pr__pfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * -- hysteresis: once released (y low) a second unit joins the top one, tap rises by about 2/3 of
-* -- n*UT*ln2 and the falling trip sits 0.07 to 0.15 V below release (>= 60 mV, R3)
+* -- n*UT*ln2 and the falling trip sits 70 to 90 mV below release (>= 60 mV, R3)
 XHS h y VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHD_0 tap tap h h sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* -- bias: two nfet_01v8 0.5/20 in series with their gate on tap (L = 40 in all: about 0.2 uA at the
-* -- trip, moderate inversion at VGS = tap, about 0.9 V) into four pfet_01v8_lvt diode units. W = 0.5,
-* -- not 0.42: the kit's nfet_01v8 0.42/20 bin stops ss with a fatal Pclm < 0. They turn on once tap
-* -- passes the nfet VT (VDD about 0.9 V), before which the comparator has no tail and co stays high.
+* -- bias: four nfet_01v8_lvt 0.5/20 in series, gate on tap (L = 80 in all: 0.14 uA at the trip, tt,
+* -- 0.11 to 0.16 uA over the corners) into four pfet_01v8_lvt diode units. No loop, so no wrong
+* -- stable state and no start-up circuit: the current is a plain function of tap. lvt so that it turns
+* -- on early in a 10 us ramp (VDD about 0.9 V at ss, -40 C; with nfet_01v8 not before 1.3 V, and the
+* -- release came late); four in series for the current. W = 0.5, not 0.42: the kit's nfet_01v8
+* -- 0.42/20 bin stops ss with a fatal Pclm < 0. Before the bias turns on the comparator has no tail
+* -- and co stays high.
 XBP_0 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBP_1 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBP_2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,10 +61,12 @@ XBN0 pb tap b1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1
 XBN1 b1 tap b2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBN2 b2 tap b3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBN3 b3 tap VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* -- tail bias: one unit (1/4 of the bias) into the nb diode; XMT = 2 x XMB gives the tail 1/2 of it.
-* -- nb is slowed by a 4/4 nfet gate capacitor so that, as the bias turns on, vref (four units) comes
-* -- up before the tail: with the tail first the pair compared tap with a vref still low and POR_N
-* -- rose falsely at VDD = 0.94 V (tt, -40 C, slow ramp)
+* -- tail bias: two units (1/2 of the bias) into the nb diode; XMT = 4 x XMB gives the tail twice
+* -- the bias (0.3 uA at the trip): with 1x the response to a step was 0.25 us at ss, 85 C.
+* -- vref gets four units, so that it comes up with the tail when the bias turns on: with vref on two
+* -- units and the tail first, the pair compared tap with a vref still low and POR_N rose falsely at
+* -- VDD = 0.94 V (tt, -40 C, slow ramp). A gate capacitor on nb that delayed the tail instead cost
+* -- 0.1 to 0.2 V of late release on the 10 us ramp.
 XPT_0 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT_1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,16 +75,19 @@ XPR_0 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.5
 XPR_1 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPR_2 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPR_3 vref pb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* -- vref: nfet_01v8 0.5/18 diode, about 0.8 V at the trip (moderate inversion). L sets the centre,
-* -- by the slow-triangle trip (tt): L = 13 gave 1.23 V, 16 gave 1.30 to 1.32 V, 18 gives 1.36 to 1.39 V,
-* -- 20 gave 1.43 to 1.47 V
-XMR_0 vref vref VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* -- vref: nfet_01v8 0.5/19 diode, 0.76 V at the trip (tt; 0.80 V at -40 C, 0.74 V at 85 C; moderate
+* -- inversion). L sets the centre, by the slow-triangle trip (tt), here with the first lvt bias:
+* -- L = 18 gave 1.30 to 1.37 V, 19 gives 1.33 to 1.41 V; the process spread puts the window edges at
+* -- sf, 85 C (1.24 V) and fs, -40 C (1.51 V)
+XMR_0 vref vref VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * -- vref start-up: gate capacitance from VDD (pfet, inverted above VSG = 0.5 V) carries vref up with
-* -- a fast ramp while the 0.1 uA bias still charges the pair's gates; without it vref lagged and
-* -- POR_N rose falsely near 1.0 V on the 10 us ramp (the diode clamps any push above its DC value)
-XCV VDD vref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* -- a fast ramp while the bias still charges the pair's gates; without it vref lagged and POR_N rose
+* -- falsely near 1.0 V on the 10 us ramp (the diode clamps any push above its DC value). W = 3.75:
+* -- with 3, vref lagged at ff, 85 C and the 10 us release came 50 mV before the slow one (1.27 V);
+* -- with 4.5 the step lifted vref with VDD and the response grew to 0.21 us at 85 C
+XCV VDD vref VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.75 L=5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 * -- comparator: nfet_01v8 pair, one unit on tap against 16 units on vref (W/L = 1/1 each, weak
-* -- inversion at 0.1 uA); tail 1/2 of the bias (XMT above); pfet_01v8_lvt mirror load (VSG about
+* -- inversion at 0.3 uA); tail twice the bias (XMT); pfet_01v8_lvt mirror load (VSG about
 * -- 0.45 V leaves co room at 1.2 V).
 * -- co is high before release.
 XM1 co tap cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,7 +107,7 @@ XM2_12 dm vref cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps
 XM2_13 dm vref cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2_14 dm vref cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2_15 dm vref cs VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT cs nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT cs nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 dm dm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1 co dm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * -- Schmitt inverter on co: clean edge on a 30 ms ramp, where co moves slowly; feedback pair XS5/XS6

@@ -71,3 +71,47 @@ Fix: the trip bench ramps the supply up and down in a slow transient.
 
 **Self-biased bias trial stuck.** A self-biased bias current settled in a
 high-current state (14 uA, one nfet in triode). Dropped from the first cut.
+
+**Release out of the window at the skewed kit corners.** The first cut released
+at 1.09 to 1.14 V at sf and 1.60 to 1.65 V at fs (above a 1.62 V supply at fs,
+-40 C: no release at all). Cause: vref's bias came from a pfet_01v8_lvt source,
+whose threshold moves about 0.14 V at the skewed corners in the same direction
+as the nfet's own VGS. Fix: vref's bias from four series nfet_01v8_lvt with
+their gate on the divider tap, so that at the trip the bias depends on the nfet
+and the divider ratio alone: 1.24 to 1.51 V over tt, ss, ff, sf, fs x -40, 85 C
+(runs/por_trip_table.md).
+
+**Self-biased nfet reference (a beta multiplier with a triode nfet as its
+resistor).** With the resistor's gate on the reference's own gate line the loop
+reduces to a ratio condition and sets no current; with its gate on a second
+diode it lacked headroom at -40 C and stayed in its start-up state at 1.35 V.
+Dropped for the open-loop bias above, which has no wrong stable state.
+
+**Bias nfet stack with its gate at VDD.** The trip fell 0.7 mV/K and fs at -40 C
+reached 1.552 V. Fix: the gate on the tap.
+
+**Tail biased before vref at turn-on.** With the bias on the tap and vref fed by
+two units, the comparator's tail came up first and POR_N rose falsely near
+0.93 V on the slow ramp (tt and fs, -40 C). Fix: vref gets four units, the whole
+bias current.
+
+**Kit model bin.** nfet_01v8 W = 0.42, L = 20 stops the ss corner with a fatal
+"Pclm not positive". Fix: W = 0.5 for the long nfets.
+
+**Tap stuck on a falling supply.** The bias gates on the tap spoiled the
+capacitive divider; at sf, -40 C POR_N never fell. Fix: a larger top capacitor
+and no bottom capacitor (the bias gates are the bottom).
+
+**Late release on the 10 us ramp (1.45 to 1.62 V).** The tap lagged on the fast
+ramp, the standard-threshold bias turned on late, and a capacitor on the bias
+node slowed the tail. Fix: lvt bias devices, top capacitor W = 24, two units
+into the bias node, its capacitor removed.
+
+**Response 0.23 to 0.25 us at 85 C.** The tail was too small. Fix: tail doubled.
+
+**Early release at ff_hot, 85 C.** vref lagged and the 10 us ramp released
+50 mV early (1.27 V). Fix: the vref push capacitor to W = 4.5, then back to
+3.75, since 4.5 slowed the response to 0.21 us.
+
+**Shorter tail devices.** L = 2 or 3 to speed the ss_cold, 85 C case made the
+tail beat vref, with releases on the 10 us ramp up to 106 mV early. Reverted.
