@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic tables convert test pytest signoff clean design-benches crossings
+.PHONY: all logic tables convert test pytest signoff clean design-benches crossings por-trip-table
 
 all: logic
 
@@ -53,3 +53,8 @@ crossings:
 	benches/record.sh refbuf_loop $(CROSSINGS)
 	benches/record.sh por $(CROSSINGS) -- --at tramp=10u
 	benches/record.sh cdac_comp $(CROSSINGS)
+
+# the reset's up and down trips over tt ss ff sf fs x -40 85 C (plain ngspice),
+# recorded in runs/por_trip_table.md by hand from its output
+por-trip-table:
+	sh benches/por_trip_table.sh

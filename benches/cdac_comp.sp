@@ -3,13 +3,18 @@
 * ideal successive-approximation sequence of code = floor(1024*vin/0.9); at each
 * of the ten decisions the comparator's OUT is checked against the sign of
 * (trial DAC - VIN), computed from the measured VIN and VREFB.
+* vin = 0.4003 V (code 455, 455.45 LSB) leaves every trial >= 0.45 LSB from
+* VIN, more than the reset pedestal (-0.18 to +0.08 LSB) and kickback
+* budgets; at vin = 0.4 V the last trial is 0.11 LSB away, and the pedestal
+* (+0.08 LSB at ff_hot) leaves ~11 uV at TOP, under the comparator's
+* noise: that case checks the pedestal, not the comparator's sign.
 * Timing (architecture 3): fclk = 1.6 MHz, T = 625 ns, c0 at t0 = 100 ns.
 *   c0..c4 RST_TOP = 1; c0..c5 TRK = 1; at c5 TRK falls and B9 = 1;
 *   CMP_CLK high in the second half of c5..c14; decision j read just before
 *   the next rising edge.
 * Prints: decisions_wrong (count), top_swing_v, cp_ca (Cp/Ca, from the
 * top-plate step between two trials near balance), tdec_ns (slowest latch decision
-* after CMP_CLK, the last one having ~0.1 LSB overdrive at vin = 0.4 V),
+* after CMP_CLK),
 * ped_lsb (top-plate reset pedestal, signed, in LSB at the input),
 * kick_lsb (largest TOP excursion while the latch decides, in LSB at the input),
 * dac_err_lsb (largest distance, over the trials within 8 LSB of VIN, of the
@@ -19,7 +24,7 @@
 * ltop_max_v and ltop_min_v (the LSB side's top node over the conversion),
 * bbm_gap_ns (the break-before-make gap when TRK falls).
 
-.param vin=0.4
+.param vin=0.4003
 .param code={floor(1024*vin/0.9)}
 .csparam code={code}
 .csparam vinp={vin}
@@ -75,9 +80,12 @@ XCMP top vrefb ck out ib vdd 0 tapir_comp
 XLN outb out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* 100 ps steps at most: the latch regenerates in ~1 ns, and coarser steps
-* were seen to resolve it the wrong way (docs/failures.md)
-.tran 0.5n 9.7u 0 100p
+* trtol = 1 (default 7): the latch regenerates in ~1 ns from a few uV, and
+* with the default truncation-error control ngspice resolved it the wrong way
+* (docs/failures.md). trtol = 1 gave the same decisions and figures as a
+* 100 ps step limit, in 45 s instead of 190 s at tt.
+.option trtol=1
+.tran 0.5n 9.7u
 .save v(top) v(vrefb) v(vin) v(out) v(ck) v(vdd) v(xcmp.la) v(xcmp.lb) v(xdac.ltop)
 + v(xdac.inon) v(xdac.conv)
 

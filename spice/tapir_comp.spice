@@ -1,4 +1,4 @@
-* tapir_comp: two-stage preamp (gain 15.7 to 16.4) into a StrongARM latch, an SR latch
+* tapir_comp: two-stage preamp (gain 15.6 to 16.2) into a StrongARM latch, an SR latch
 * of NAND gates and an output buffer. The SAR channel's clocked comparator.
 *
 * Convention: OUT = 1 when v(INP) > v(INN). In the channel INP = TOP and
@@ -13,30 +13,32 @@
 *        IB        10 uA sunk into an NMOS diode (fed by tapir_refbuf's IBC)
 *        VDD VSS
 *
-* Current: preamp 10 uA + 4 uA bias + 8 uA = 22 uA static from VDD, plus the
-* 10 uA that IB brings; the latch draws only while it decides.
+* Current: preamp 10 uA + 4 uA bias + 8 uA = 22 uA static from VDD (20.3 uA
+* measured at tt), plus the 10 uA that IB brings; the latch draws only while
+* it decides.
 * Sizes cite build/tables/gmid_<device>.csv (tt, 25 C, |VDS| = 0.9 V) at the
 * device's current per um; for L beyond the tables' 4 um, the L = 4 row at
 * the same current per square.
 *
 * Offset (sigma at INP). Kit Pelgrom: nfet_01v8_lvt 5.46 mV*um, pfet_01v8_lvt
 * 10.9 mV*um per device, a pair sqrt(2) more:
-*   stage-1 pair 56 um^2                                   1.03 mV
+*   stage-1 pair 52 um^2                                   1.07 mV
 *   stage-1 loads 81 um^2, x gm_load/gm_pair = 5.1/21      0.42 mV
 *   stage-2 pair 80 um^2, / stage-1 gain 4.3               0.40 mV
 *   stage-2 loads and latch pair, / gains                  ~0.35 mV
-*   sum                                                    ~1.25 mV
-* measured: 1.31 mV sigma over 30 fixed-seed samples at tt (benches/comp_offset.sp).
+*   sum                                                    ~1.28 mV
+* measured: 1.34 mV sigma over 30 fixed-seed samples at tt (benches/comp_offset.sp).
 * The pair is smaller than the ~100 um^2 first planned: its input capacitance
 * (3.2 fF/um^2 with Miller, .ac at tt: 322 fF at 100 um^2) gave Cp/Ca = 0.29
-* on TOP against the 0.2 of R6; at 56 um^2 it is 183 fF and Cp/Ca = 0.16 to
-* 0.196 over the corners. Meeting 0.9 mV needs a pair of ~120 um^2 and thus
+* on TOP against the 0.2 of R6; at 52 um^2 it is 170 fF and Cp/Ca = 0.150 to
+* 0.188 over the corners (cdac_comp). Meeting 0.9 mV needs ~120 um^2, so
 * a larger Ca or a bootstrapped input (left open).
 *
 * Noise (an estimate from .noise, preamp only, CLK low; ngspice has no
-* periodic noise): 63 uV rms at INP at tt, 54 at ss_cold, 73 at ff_hot;
-* times (Ca+Cp)/Ca = 1.17 that is 74 uV at the input at tt (budget 85 uV).
-* Decision: 0.6 to 0.9 ns after CLK for ~0.1 LSB at INP (cdac_comp tdec_ns).
+* periodic noise): 64 uV rms at INP at tt, 54 at ss_cold, 73 at ff_hot;
+* times (Ca+Cp)/Ca = 1.16 that is 74 uV at the input at tt (budget 85 uV).
+* Decision: 0.67 to 0.77 ns after CLK for 0.1 mV at INP over the corners;
+* 0.59 to 0.85 ns in a conversion (cdac_comp tdec_ns); 300 ns are available.
 .subckt tapir_comp INP INN CLK OUT IB VDD VSS
 
 * ---- bias: IB into an NMOS diode; mirrors set both stages -------------------
@@ -55,15 +57,15 @@ XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 p
 XMT2 TL2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- stage 1: NMOS lvt pair, PMOS lvt diode loads ---------------------------
-* pair W*L = 56 um^2: 1.03 mV pair sigma (see header for why not 100); 5 uA
-* each on W = 28 is 0.18 uA/um: table nfet_01v8_lvt L = 2, 0.17 uA/um:
+* pair W*L = 52 um^2: 1.07 mV pair sigma (see header for why not 100); 5 uA
+* each on W = 26 is 0.19 uA/um: table nfet_01v8_lvt L = 2, 0.17 uA/um:
 * gm/ID 21, VGS 0.46 V (weak inversion, least Cgs for its area).
 * INP up -> S1M down, S1P up.
-XM1 S1M INP TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XM2 S1P INN TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XM1 S1M INP TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM2 S1P INN TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
 * loads: W*L = 81 um^2 >= 50 (R6); 5 uA on W/L = 1 is, per square, the
 * table's pfet_01v8_lvt L = 4 row at 1.08 uA/um: gm/ID 5.1 <= 8, |VGS| 0.89 V.
-* Stage-1 gain 21/5.1 ~ 4 (4.0 to 4.4 measured) and the loads' mismatch is
+* Stage-1 gain 21/5.1 ~ 4 (3.9 to 4.3 measured) and the loads' mismatch is
 * referred to the input times 5.1/21. Output common mode VDD - VSG: 0.57 V
 * (ss, -40 C), 0.87 V (tt), 1.17 V (ff, 85 C): a PMOS stage 2 takes it.
 XMP1 S1M S1M VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -79,7 +81,7 @@ XMP4 S2P S1M TL2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58
 * table's nfet_01v8 L = 4 row at 2 uA/um: gm/ID 7.7, VGS 0.79 V; they put the
 * latch inputs at 0.76 to 0.84 V. The cross-coupled pair at half the diode's
 * W cancels half its gm: stage-2 gain ~ 9.3/(7.7/2) ~ 2.4, 3.7 measured
-* (total 15.7 to 16.4 over the corners), and the load cannot latch
+* (total 15.6 to 16.2 over the corners), and the load cannot latch
 * (gm_x/gm_d = 0.5 < 1).
 XMN3 S2M S2M VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN4 S2P S2P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,7 +93,7 @@ XMN6 S2P S2M VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=3 ad=0.145 as=0.145 pd=1.58
 * falls first); on 5 fF of wire this flipped 1.7 mV decisions. 200 fF cuts the
 * kick ~40x, and with stage-2's ~100 kohm output (tau ~20 ns << 300 ns) it
 * sets the preamp's noise bandwidth: .noise estimate 74 uV at 100 fF, 63 uV
-* at 200 fF (tt, at INP).
+* at 200 fF (tt, at INP, 56 um^2 pair).
 XC2M S2M VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC2P S2P VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
