@@ -45,6 +45,7 @@ design-benches:
 	benches/record.sh refbuf_step tt ss_cold ff_hot
 	benches/record.sh por_trip tt ss_cold ff_hot -- --at temp=-40,85
 	benches/record.sh cdac_comp tt ss_cold ff_hot
+	benches/record.sh cdac_ron ss_cold tt ff_hot
 
 # each block's shortest bench at the crossings outside CI (architecture 6), in runs/
 CROSSINGS = ss_hot ff_low_hot ff_cold sf fs ss_lowpass ff_highpass

@@ -52,7 +52,8 @@ RB2 0 b2 50
 RB1 0 b1 50
 RB0 0 b0 50
 
-.options method=gear
+* trtol=1: the default time-step control resolves the latch wrongly at small overdrive
+.options method=gear trtol=1
 .save v(cout) v(refout) v(vref) v(vdd)
 .control
 * the search bounds are shell variables, which outlive each run's plot

@@ -8,13 +8,21 @@ on the commit named in the README's results table.
 
 ## R1: transmission gates off near the reference at 1.62 V
 
-State: closed for the multiplexer and the DAC's switches on the schematic.
+State: closed on the schematic, for the multiplexer and the DAC's switches.
 
 - Multiplexer (lvt TG, nfet 10/0.35, pfet 16/0.35): runs/mux_ron.txt
   (`make design-benches`): at ss_cold (ss, -40 C, 1.62 V) 1047 ohm at 0.95 V,
   1203 ohm at 0.9 V (the worst point of 0 to 0.95 V), against 2 kohm; 380 ohm at tt,
   250 ohm at ff_hot. Off leakage of the seven off gates 2.7 nA at ff_hot.
-- DAC switches (VIN, VREFB and top-plate TGs, all lvt): R1_DAC
+- DAC switches (all lvt TGs, L = 0.35, 0.5 um of width a unit capacitor):
+  runs/cdac_ron.txt (`make design-benches`, bench benches/cdac_ron.sp): at ss_cold
+  and 0.95 V, 2.14 kohm for the 16-unit plates' VIN and VREFB gates and 23.4 kohm
+  for the one-unit plates', so every plate settles with about the same time
+  constant, 0.8 to 1.2 ns against 2.5 us of tracking and half a clock per trial;
+  the top-plate reset gates 10.6 kohm (TOP) and 15.9 kohm (LTOP), about 20 ns on
+  TOP's 1.1 pF against the 2.5 us reset. The DAC's switches are sized for their
+  time constants, not to the multiplexer's 2 kohm, which is a duty of the
+  multiplexer alone.
 - The whole channel converts within 0 LSB at ss_cold (full run, convert), so no
   switch starves the tracking there.
 - Open: the hold-node droop at ff, 85 C, as a crossing (`make crossings`), not yet run.
