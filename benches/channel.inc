@@ -38,7 +38,9 @@ CL1 d1 0 10f
 CL0 d0 0 10f
 CLV valid 0 10f
 
-.options method=gear
+* trtol=1: the default time-step control can resolve the comparator's latch wrongly at
+* small overdrive (seen on the DAC and comparator bench); it costs no time here
+.options method=gear trtol=1
 .save time v(vdd) v(refout) v(vrefsrc) v(valid) v(por_n) i(vvdd)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xtop.rst_top) v(xtop.en0) v(xtop.en1) v(xtop.en2) v(xtop.en3)
