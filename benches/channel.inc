@@ -39,8 +39,12 @@ CL0 d0 0 10f
 CLV valid 0 10f
 
 * trtol=1: the default time-step control can resolve the comparator's latch wrongly at
-* small overdrive (seen on the DAC and comparator bench); it costs no time here
-.options method=gear trtol=1
+* small overdrive (seen on the DAC and comparator bench); it costs no time here.
+* klu: the KLU solver, 10 to 15 % faster on this netlist with the same codes
+* (convert at 200 kS/s, tt: 92 s with the default solver, 79 s with KLU); the
+* benches here run no .noise, which KLU breaks. The step stays at 5 ns: 20 ns
+* moved a code by 1 LSB.
+.options method=gear trtol=1 klu
 .save time v(vdd) v(refout) v(vrefsrc) v(valid) v(por_n) i(vvdd)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xtop.rst_top) v(xtop.en0) v(xtop.en1) v(xtop.en2) v(xtop.en3)

@@ -61,3 +61,13 @@ def test_table_marks_met_unmet_and_pending():
     assert "| a | ≤ 2 | 1 | LSB | tt | met | schematic | run X |" in lines
     assert any(l.startswith("| b |") and "pending: first cut" in l for l in lines)
     assert any(l.startswith("| c |") and "pending: no bench yet" in l for l in lines)
+
+
+def test_replace_section_keeps_the_rest_and_needs_its_markers():
+    begin, end = results.markers("results")
+    doc = f"head\n{begin}\nold\n{end}\ntail\n"
+    assert results.replace_section(doc, "results", "new") == f"head\n{begin}\nnew\n{end}\ntail\n"
+    with pytest.raises(results.ResultsError):
+        results.replace_section("no markers", "results", "new")
+    with pytest.raises(results.ResultsError):
+        results.replace_section(doc + begin, "results", "new")

@@ -15,6 +15,46 @@ Fix: the wrapper's output vector is 32 bits; the channel number stays inside the
 logic, and the benches read a result's channel from the enable that is high at
 its sampling instant.
 
+## DAC and comparator (tapir_cdac, tapir_comp)
+
+**Latch repeated its last decision.** The SR latch's gate capacitance on the
+StrongARM outputs depended on the stored bit, so a 0.1 mV input lost to it.
+Fix: two inverters between each latch output and the NAND latch.
+
+**Kickback flipped decisions.** The latch pair's Cgd kicked the preamp's outputs
+by about 0.1 V, unequally, with only 5 fF on those nodes. Fix: a MIM capacitor on
+each, 100 fF and then 200 fF; the 200 fF also cut the noise estimate from 74 to
+63 uV.
+
+**Simulator resolved the latch wrongly.** With 0.5 ns steps ngspice gave
+inverted decisions at tt for 0.1 mV inputs. Fix: `.options trtol=1` in every deck
+that holds the comparator (a 100 ps step limit gave the same decisions at four
+times the run time); the latch tail was also slowed to 2/0.3 um.
+
+**Top-plate parasitic over budget.** A 100 um^2 input pair put 322 fF on TOP:
+Cp/Ca = 0.29 against 0.2 (R6). Fix: a 52 um^2 pair, Cp/Ca 0.15 to 0.19 over the
+corners, at the cost of offset (sigma 1.34 mV against the 0.9 mV target; the
+converter's offset row is still met).
+
+**Bench read every decision as 0.** v(vdd) was not saved, so the threshold vector
+was empty. Fix: save it and pass the threshold as a number.
+
+**Bench input on a decision's edge.** At VIN = 0.4 V the last trial is 0.11 LSB
+from balance, inside the reset pedestal at ff_hot (+0.08 LSB), so the check
+against the ideal sign failed there. Fix: VIN = 0.4003 V, at least 0.45 LSB from
+every trial's balance.
+
+## Benches
+
+**Offset search read a measure out of range.** The comparator's output was read
+at the transient's last instant, which `meas ... at=` rejects as out of interval.
+Fix: read it 50 ns before the end.
+
+**Search bounds lost between runs.** Vectors made by `let` belong to the current
+plot, which each new transient replaces, so a binary search kept in vectors
+restarted from stale values. Fix: the bounds are shell variables (`set`), which
+outlive the plots.
+
 ## Reference buffer (tapir_refbuf)
 
 **Loop bench could not find the core.** signoff includes only the cells that a
