@@ -157,14 +157,14 @@ def supply_current_ua(run, t0, t1, source="i(vvdd)"):
     return float(np.trapezoid(ii, tt) / (t1 - t0) * 1e6)
 
 
-def _inputs(run, n=8):
+def inputs(run, n=8):
     """VIN of each channel: the DC source node sK behind its 10 kohm."""
     return {k: float(np.median(_vec(run, f"v(s{k})"))) for k in range(n) if f"v(s{k})" in run}
 
 
 def measure_convert(run):
     convs = conversions(run, prefix="xtop.")
-    vins = _inputs(run)
+    vins = inputs(run)
     seen = {}
     for c in convs:                       # the first conversion of each channel
         seen.setdefault(c.chan, c)
@@ -210,7 +210,7 @@ def measure_powerup(run):
     if not convs:
         raise MeasureError("no conversion finished in the run")
     c = convs[0]
-    vins = _inputs(run)
+    vins = inputs(run)
     if c.chan not in vins:
         raise MeasureError(f"the first conversion is of channel {c.chan}, which has no input")
     ideal = ideal_code(vins[c.chan], c.vrefb)
