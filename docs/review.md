@@ -87,8 +87,10 @@ State: offset closed, noise open.
 
 State: closed. HOLD converts one channel; powerup ends after its first
 conversion; the offset search takes 9 transient runs of 1.9 us (about 25 s a
-sample). CI's time and each whole-circuit bench's time are in the README
-(section Speed).
+sample). CI from a fresh clone of commit 33c24aa: 4 min 51 s on 8 cores, against 30
+minutes. Whole-circuit runs in that CI: 1.64 to 1.91 minutes per 100 us of
+transient at 100 kS/s, inside the 2-minute target; 2.83 at 200 kS/s (the stretch
+bench), over it. README, section Speed.
 
 ## R8: the model can't agree within 1 LSB if it lacks what the transistors carry
 
