@@ -155,7 +155,7 @@ tt, four runs at once: 79 s for 54 us, 2.4 minutes per 100 us).
 
 CI (`.ci/run` from a fresh clone of commit 33c24aa, with an empty HOME, on this
 8-core machine, 2026-12-22): 4 min 51 s in all, of which `make test` took 284 s
-(pytest, then `signoff run signoff/tapir.toml`: 63 whole-circuit, block and
+(pytest, then `signoff run signoff/tapir.toml`: 60 whole-circuit, block and
 mismatch runs). The target is 30 minutes. In that run the whole-circuit benches
 took 1.90 (convert), 1.91 (ratiometric), 1.64 (powerup) and 2.83 (convert at
 200 kS/s) minutes per 100 us; the 200 kS/s stretch bench is over the 2-minute
