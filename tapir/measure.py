@@ -174,7 +174,7 @@ def measure_convert(run):
     first = min(c.t_sample for c in seen.values())
     last = max(c.t_valid for c in seen.values())
     lines = {}
-    for (chan, code, ideal, err), c in zip(rows, [seen[k] for k in sorted(seen)]):
+    for chan, code, ideal, _ in rows:
         lines[f"code_ch{chan}"] = code
         lines[f"ideal_ch{chan}"] = ideal
     lines["err_lsb"] = max(r[3] for r in rows)
@@ -185,21 +185,25 @@ def measure_convert(run):
 
 def measure_ratiometric(run, tol=1e-3):
     """Code of the held channel at each level of the bench reference, each taken
-    from the last conversion whose whole span saw that level settled."""
+    from the last conversion whose whole span saw that level settled. The first
+    settled level is the nominal one; the bench steps to two others."""
     convs = conversions(run, prefix="xtop.")
     t = _vec(run, "time")
     vref = _vec(run, "v(vrefsrc)")
     by_level = {}
+    nominal = None
     for c in convs:
         span = (t >= c.t_sample - 2e-6) & (t <= c.t_valid)
         lo, hi = float(np.min(vref[span])), float(np.max(vref[span]))
         if hi - lo > tol:
             continue
-        by_level[round(0.5 * (lo + hi), 3)] = c
-    if len(by_level) < 3:
+        level = round(0.5 * (lo + hi), 3)
+        by_level[level] = c
+        if nominal is None:
+            nominal = level
+    if len(by_level) != 3:
         raise MeasureError(f"settled conversions at {sorted(by_level)} V, three levels needed")
     levels = sorted(by_level)
-    nominal = levels[1]
     out = {f"code_{lv * 1000:.0f}mv": by_level[lv].code for lv in levels}
     out["shift_lsb"] = max(abs(by_level[lv].code - by_level[nominal].code) for lv in levels)
     return out

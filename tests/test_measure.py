@@ -179,3 +179,41 @@ def test_cli_fails_on_truncated_file(tmp_path, capsys):
     cut.write_bytes(data[: len(data) // 2])
     assert measure.main(["convert", "--raw", str(cut)]) == 1
     assert "truncated" in capsys.readouterr().err
+
+
+def ratiometric_run(codes_by_conv, levels_by_conv):
+    """The ratiometric bench's run: channel 7 held, the bench reference at the given
+    level during each conversion (None: a step inside that conversion)."""
+    run = make_run([(7, c) for c in codes_by_conv], {7: 0.45})
+    t = run["time"]
+    vref = np.full_like(t, 0.9)
+    for i, lv in enumerate(levels_by_conv):
+        span = (t >= 16 * i * TCLK) & (t < 16 * (i + 1) * TCLK)
+        vref[span] = 0.9 if lv is None else lv
+        if lv is None:                        # a step in the middle of the conversion
+            mid = (t >= (16 * i + 8) * TCLK) & (t < 16 * (i + 1) * TCLK)
+            vref[mid] = levels_by_conv[i + 1]
+    run["v(vrefsrc)"] = vref
+    return run
+
+
+def test_ratiometric_shift_from_the_nominal_code():
+    # 0.9 V nominal first; unsettled conversions (None) hold wrong codes that must be skipped
+    run = ratiometric_run([512, 900, 511, 100, 514], [0.9, None, 0.945, None, 0.855])
+    figs = measure.measure_ratiometric(run)
+    assert figs["shift_lsb"] == 2
+    assert figs["code_900mv"] == 512 and figs["code_945mv"] == 511 and figs["code_855mv"] == 514
+
+
+def test_ratiometric_needs_three_settled_levels():
+    run = ratiometric_run([512, 900, 511, 100, 514], [0.9, None, 0.945, 0.945, 0.945])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_ratiometric(run)
+
+
+def test_powerup_takes_the_first_conversion():
+    vin = 0.452
+    good = sar(vin, 0.9)
+    figs = measure.measure_powerup(make_run([(3, good + 2), (3, good)], {3: vin}))
+    assert figs["first_err_lsb"] == 2
+    assert figs["first_code"] == good + 2
