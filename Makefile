@@ -55,7 +55,7 @@ crossings:
 	benches/record.sh por $(CROSSINGS) -- --at tramp=10u
 	benches/record.sh cdac_comp $(CROSSINGS)
 
-# the reset's up and down trips over tt ss ff sf fs x -40 85 C (plain ngspice),
-# recorded in runs/por_trip_table.md by hand from its output
+# the reset's up and down trips over tt ss ff sf fs x -40 85 C (plain ngspice);
+# it prints the table that runs/por_trip_table.md records
 por-trip-table:
 	sh benches/por_trip_table.sh

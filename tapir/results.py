@@ -10,8 +10,8 @@ netlist), the limits (signoff/tapir.limits.toml) and the open items
 (signoff/pending), and prints one line per row of the specification: limit,
 worst value, where it was worst, met / unmet / pending / stretch, and whether it
 came from the schematic, an extracted layout or the model. With --write it
-replaces the part of the file between the results markers. A row that the run
-did not measure is 'not measured', with its pending reason.
+replaces the part of the file between the results (or, with --times, the times)
+markers. A row that the run did not measure shows its pending reason.
 """
 
 import argparse
@@ -20,6 +20,13 @@ import math
 import sys
 import tomllib
 from pathlib import Path
+
+from tapir.raw import RawError, read_raw
+
+
+class ResultsError(Exception):
+    """Input that can't give a table: a missing file, a garbled line, an unknown row."""
+
 
 def markers(section):
     """The comment lines that enclose a generated section of the README."""
@@ -34,10 +41,6 @@ def replace_section(doc, section, text):
     head, rest = doc.split(begin, 1)
     _, tail = rest.split(end, 1)
     return head + begin + "\n" + text + "\n" + end + tail
-
-
-class ResultsError(Exception):
-    """Input that can't give a table: a missing file, a garbled line, an unknown row."""
 
 
 def margin(value, lo=None, hi=None):
@@ -112,8 +115,10 @@ def table(specs, values, pending, run):
     for s in specs:
         name = s["name"]
         lo, hi = s.get("min"), s.get("max")
-        limit = " to ".join(fmt(b) for b in (lo, hi) if b is not None) if lo is not None and hi is not None \
-            else (f"≥ {fmt(lo)}" if lo is not None else f"≤ {fmt(hi)}")
+        if lo is not None and hi is not None:
+            limit = f"{fmt(lo)} to {fmt(hi)}"
+        else:
+            limit = f"≥ {fmt(lo)}" if lo is not None else f"≤ {fmt(hi)}"
         why = pending_reason(pending, name)
         if name not in values:
             if why:
@@ -139,40 +144,42 @@ def table(specs, values, pending, run):
     return "\n".join(lines)
 
 
-def run_times(spec_dir, benches, tstop_us):
+def run_times(spec_dir, benches):
     """Wall time of each run of the named benches, from its run folder: the deck is
-    written as the run starts, the log last written as it ends. Returns lines of a
-    table: bench, runs, least and greatest seconds, minutes per 100 us of transient."""
+    written as the run starts, the log last written as it ends; the transient's
+    length is the last time point of the run's raw file (BENCH.raw). Runs at
+    another sample rate (folder names with 'fsample') get their own line.
+    Returns a table: bench, runs, transient, wall times, minutes per 100 us."""
     spec_dir = Path(spec_dir)
     lines = ["| bench | runs | transient (us) | wall time (s) | minutes per 100 us |",
              "|---|---|---|---|---|"]
     for bench in benches:
-        times = []
+        groups = {}
         for run in sorted((spec_dir / bench).glob("*/")):
             deck, log = run / "run.sp", run / "run.log"
             if not (deck.is_file() and log.is_file()):
                 raise ResultsError(f"{run}: no deck or log")
-            times.append((log.stat().st_mtime - deck.stat().st_mtime, run.name))
-        if not times:
+            label = bench
+            if "fsample" in run.name:
+                label += " (" + run.name[run.name.index("fsample"):] + ")"
+            try:
+                us = float(read_raw(run / f"{bench}.raw")["time"][-1]) * 1e6
+            except (RawError, KeyError) as exc:
+                raise ResultsError(f"{run}: no transient length: {exc}") from None
+            groups.setdefault(label, []).append((log.stat().st_mtime - deck.stat().st_mtime, us))
+        if not groups:
             raise ResultsError(f"{spec_dir / bench}: no runs")
-        lo, hi = min(t for t, _ in times), max(t for t, _ in times)
-        for name, us in tstop_us[bench].items():
-            sel = [t for t, r in times if (name == "*" and "fsample" not in r) or (name != "*" and name in r)]
-            if not sel:
-                raise ResultsError(f"{bench}: no run matches {name}")
-            worst = max(sel)
-            label = bench if name == "*" else f"{bench} ({name})"
-            lines.append(f"| {label} | {len(sel)} | {us:.1f} | {min(sel):.0f} to {worst:.0f} | "
-                         f"{worst / 60 / (us / 100):.2f} |")
+        for label, runs in groups.items():
+            secs = [t for t, _ in runs]
+            us = max(u for _, u in runs)
+            worst = max(t / 60 / (u / 100) for t, u in runs)
+            lines.append(f"| {label} | {len(runs)} | {us:.1f} | {min(secs):.0f} to {max(secs):.0f} | "
+                         f"{worst:.2f} |")
     return "\n".join(lines)
 
 
-# transient length of each whole-circuit bench, from its deck's tstop (us)
-TSTOP_US = {
-    "convert": {"*": 2 + 1 + (32 + 8 * 16 + 3) / 1.6, "fsample_200k": 2 + 1 + (32 + 8 * 16 + 3) / 3.2},
-    "ratiometric": {"*": 2 + 32 / 1.6 + (5 * 16 + 3) / 1.6},
-    "powerup": {"*": 10 + (32 + 16 + 3) / 1.6},
-}
+# the whole-circuit benches, whose run times the README states
+WHOLE_CIRCUIT = ["convert", "ratiometric", "powerup"]
 
 
 def main(argv=None):
@@ -188,7 +195,7 @@ def main(argv=None):
     try:
         if args.times:
             section = "times"
-            text = run_times(Path(args.values).parent, list(TSTOP_US), TSTOP_US)
+            text = run_times(Path(args.values).parent, WHOLE_CIRCUIT)
         else:
             section = "results"
             specs = tomllib.loads(Path(args.limits).read_text())["spec"]

@@ -71,3 +71,34 @@ def test_replace_section_keeps_the_rest_and_needs_its_markers():
         results.replace_section("no markers", "results", "new")
     with pytest.raises(results.ResultsError):
         results.replace_section(doc + begin, "results", "new")
+
+
+def _fake_run(folder, bench, seconds, raw):
+    import os
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("deck\n")
+    (folder / "run.log").write_text("log\n")
+    os.utime(folder / "run.sp", (1000, 1000))
+    os.utime(folder / "run.log", (1000 + seconds, 1000 + seconds))
+    if raw is not None:
+        (folder / f"{bench}.raw").write_bytes(raw.read_bytes())
+
+
+def test_run_times_from_folders_and_raw_length(tmp_path):
+    from pathlib import Path
+    raw = Path(__file__).parent / "cases" / "rc_step.raw"   # a 5 us transient
+    _fake_run(tmp_path / "convert" / "tt", "convert", 30, raw)
+    _fake_run(tmp_path / "convert" / "ss_cold", "convert", 60, raw)
+    _fake_run(tmp_path / "convert" / "tt_fsample_200k", "convert", 12, raw)
+    text = results.run_times(tmp_path, ["convert"])
+    # 60 s for 5 us is 20 minutes per 100 us; 12 s is 4
+    assert "| convert | 2 | 5.0 | 30 to 60 | 20.00 |" in text.splitlines()
+    assert "| convert (fsample_200k) | 1 | 5.0 | 12 to 12 | 4.00 |" in text.splitlines()
+
+
+def test_run_times_fail_without_raw_or_runs(tmp_path):
+    _fake_run(tmp_path / "powerup" / "tt", "powerup", 30, None)
+    with pytest.raises(results.ResultsError):
+        results.run_times(tmp_path, ["powerup"])
+    with pytest.raises(results.ResultsError):
+        results.run_times(tmp_path, ["ratiometric"])
