@@ -74,7 +74,15 @@ VB0 b00 0 pwl(0 0 8850n 0 8852n {vdd} 9475n {vdd} 9477n {vdd*(floor(code/1)-2*fl
 RB0 b00 b0 50
 
 * ---- the blocks ---------------------------------------------------------------
-XDAC vin vrefb top trk rst b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 tapir_cdac
+* the DAC: its drivers and its core, wired by the gate lines
+XDRV trk rst b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 inon inonb rsti rstb
++ ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
++ ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
++ gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac_drv
+XDAC vin vrefb top inon inonb rsti rstb
++ ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
++ ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
++ gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
 XCMP top vrefb ck out ib vdd 0 tapir_comp
 * OUT's load: the logic's input stands in as a minimum kit inverter
 XLN outb out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,12 +90,12 @@ XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 
 * trtol = 1 (default 7): the latch regenerates in ~1 ns from a few uV, and
 * with the default truncation-error control ngspice resolved it the wrong way
-* (docs/failures.md). trtol = 1 gave the same decisions and figures as a
+* (doc/failures.md). trtol = 1 gave the same decisions and figures as a
 * 100 ps step limit, in 45 s instead of 190 s at tt.
 .option trtol=1
 .tran 0.5n 9.7u
 .save v(top) v(vrefb) v(vin) v(out) v(ck) v(vdd) v(xcmp.la) v(xcmp.lb) v(xdac.ltop)
-+ v(xdac.inon) v(xdac.conv)
++ v(inon) v(gont)
 
 .control
 run
@@ -126,8 +134,8 @@ meas tran topmax max v(top) from=$&tc5 to=$&tc15
 meas tran topmin min v(top) from=$&tc5 to=$&tc15
 let top_swing_v = topmax - topmin
 * break-before-make gap at c5: VIN switches off, then the plate drivers on
-meas tran tinoff when v(xdac.inon)=$&vh fall=1
-meas tran tconv when v(xdac.conv)=$&vh rise=1
+meas tran tinoff when v(inon)=$&vh fall=1
+meas tran tconv when v(gont)=$&vh rise=1
 let bbm_gap_ns = (tconv - tinoff)*1e9
 echo "bbm_gap_ns = $&bbm_gap_ns"
 * LTOP's extremes (it may rise above VDD: see tapir_cdac's header)

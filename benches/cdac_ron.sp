@@ -15,7 +15,15 @@ VREFB vrefb 0 {vlev}
 VTRK trk 0 {vdd}
 VRST rst_top 0 {vdd}
 VB b 0 0
-XDAC vin vrefb top trk rst_top b b b b b b b b b b vdd 0 tapir_cdac
+* the DAC: its drivers and its core, wired by the gate lines
+XDRV trk rst_top b b b b b b b b b b inon inonb rsti rstb
++ ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
++ ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
++ gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac_drv
+XDAC vin vrefb top inon inonb rsti rstb
++ ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
++ ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
++ gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
 * 10 uA drawn out of each switched node
 I9 xdac.p9 0 10u
 I8 xdac.p8 0 10u

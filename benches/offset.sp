@@ -25,7 +25,15 @@ RNTC ntc 0 r={10k*exp(3435*(1/(temper+273.15)-1/298.15))}
 VIN s 0 {vin0}
 RS s vin 10k
 CPS vin 0 2p
-XDAC vin refout top trk rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 tapir_cdac
+* the DAC: its drivers and its core, wired by the gate lines
+XDRV trk rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 inon inonb rsti rstb
++ ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
++ ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
++ gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac_drv
+XDAC vin refout top inon inonb rsti rstb
++ ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
++ ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
++ gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
 XCMP top refout cclk cout ibc vdd 0 tapir_comp
 * the logic's input load on OUT
 CLOUT cout 0 5f

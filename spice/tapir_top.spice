@@ -28,7 +28,15 @@
 XREF VREF REFOUT IBIAS IBC VDD VSS tapir_refbuf
 XPOR VDD VSS POR_N tapir_por
 XMUX IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VIN EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VDD VSS tapir_mux8
-XDAC VIN REFOUT TOP TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS tapir_cdac
+* the DAC: drivers (schematic) and the drawn core, wired by the gate lines
+XDRV TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 INON INONB RSTI RSTB
++ RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
++ RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
++ GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac_drv
+XDAC VIN REFOUT TOP INON INONB RSTI RSTB
++ RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
++ RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
++ GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac
 XCMP TOP REFOUT CMP_CLK CMP IBC VDD VSS tapir_comp
 
 * --- logic boundary (R4) ---
@@ -80,4 +88,46 @@ CWCK CMP_CLK VSS 5f
 CWVIN VIN VSS 10f
 CWREF REFOUT VSS 30f
 CWCMP CMP VSS 5f
+* wire estimates between the DAC's core and its neighbours (design review R16), which
+* neither the core's extraction nor a schematic holds:
+* TOP from the core's edge to tapir_comp's input, about 40 um of metal 4 over a
+* metal 3 VSS shield (about 0.2 fF/um)
+CWTOPC TOP VSS 8f
+* gate lines from tapir_cdac_drv to the core's switch row, about 30 um of metal 2
+* each (about 0.1 fF/um with fringe)
+CWG0 INON VSS 3f
+CWG1 INONB VSS 3f
+CWG2 RSTI VSS 3f
+CWG3 RSTB VSS 3f
+CWG4 RON9 VSS 3f
+CWG5 RON8 VSS 3f
+CWG6 RON7 VSS 3f
+CWG7 RON6 VSS 3f
+CWG8 RON5 VSS 3f
+CWG9 RON4 VSS 3f
+CWG10 RON3 VSS 3f
+CWG11 RON2 VSS 3f
+CWG12 RON1 VSS 3f
+CWG13 RON0 VSS 3f
+CWG14 RONB9 VSS 3f
+CWG15 RONB8 VSS 3f
+CWG16 RONB7 VSS 3f
+CWG17 RONB6 VSS 3f
+CWG18 RONB5 VSS 3f
+CWG19 RONB4 VSS 3f
+CWG20 RONB3 VSS 3f
+CWG21 RONB2 VSS 3f
+CWG22 RONB1 VSS 3f
+CWG23 RONB0 VSS 3f
+CWG24 GON9 VSS 3f
+CWG25 GON8 VSS 3f
+CWG26 GON7 VSS 3f
+CWG27 GON6 VSS 3f
+CWG28 GON5 VSS 3f
+CWG29 GON4 VSS 3f
+CWG30 GON3 VSS 3f
+CWG31 GON2 VSS 3f
+CWG32 GON1 VSS 3f
+CWG33 GON0 VSS 3f
+CWG34 GONT VSS 3f
 .ends tapir_top

@@ -1,6 +1,6 @@
-"""Plots for the README and datasheet, from a whole sign-off run (PNG, docs/plots/).
+"""Plots for the README and datasheet, from a whole sign-off run (PNG, doc/plots/).
 
-    python3 -m tapir.plots [--spec build/signoff/tapir/spec] [--out docs/plots]
+    python3 -m tapir.plots [--spec build/signoff/tapir/spec] [--out doc/plots]
 
 convert_tt.png: the eight conversions of the convert bench at tt: REFOUT over the
 run (the DAC's trials kick it and it settles within each half clock), and each
@@ -51,7 +51,7 @@ def convert_plot(raw_path, out_path, label):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m tapir.plots")
     ap.add_argument("--spec", default="build/signoff/tapir/spec")
-    ap.add_argument("--out", default="docs/plots")
+    ap.add_argument("--out", default="doc/plots")
     ap.add_argument("--label", default="tt, schematic")
     args = ap.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)

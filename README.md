@@ -63,9 +63,9 @@ POR_N          the reset's output
 
 ## Results
 
-![convert bench at tt](docs/plots/convert_tt.png)
+![convert bench at tt](doc/plots/convert_tt.png)
 
-docs/plots/convert_tt.png (`python3 -m tapir.plots`, from the convert run at tt of the
+doc/plots/convert_tt.png (`python3 -m tapir.plots`, from the convert run at tt of the
 run named in the table): REFOUT through the start-up wait and the eight conversions,
 kicked by the DAC's trials and by the top-plate reset when the input changes from
 IN7 to IN0 at the end, and each code against its ideal code.
@@ -106,8 +106,8 @@ Design benches outside the rows, recorded in runs/ (schematic): the switches'
 on-resistance (mux_ron.txt, cdac_ron.txt, design-review R1), the buffer's VDS − VDSAT
 margins at 1.62 V (refbuf_margin.txt, R2), REFOUT settling after the worst trial
 (refbuf_step.txt) and the reset's trip over the kit's process corners
-(por_trip_table.md, R3). docs/review.md closes or keeps open each finding of the
-design review; docs/failures.md notes each design failure met.
+(por_trip_table.md, R3). doc/review.md closes or keeps open each finding of the
+design review; doc/failures.md notes each design failure met.
 
 ## Commands
 
