@@ -2,15 +2,20 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic tables convert test pytest signoff clean design-benches crossings por-trip-table
+.PHONY: all logic layout tables convert test pytest signoff clean design-benches crossings por-trip-table
 
-all: logic
+all: logic layout
 
 # the SAR logic compiled by Icarus for ngspice's d_cosim (simulation="ivlng")
 logic: build/tapir_sar.vvp
 build/tapir_sar.vvp: rtl/tapir_sar.sv rtl/tapir_sar_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the DAC core's layout, drawn by its gdstk script (never committed)
+layout: build/gds/tapir_cdac.gds
+build/gds/tapir_cdac.gds: layout/tapir_cdac.py
+	$(PYTHON) layout/tapir_cdac.py
 
 # gm/ID and delay tables of the kit's 1.8 V devices (build/tables/)
 tables:
@@ -24,7 +29,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every check of every configuration, then the list of what is still open
-signoff: logic
+signoff: logic layout
 	set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$cfg; \
@@ -47,13 +52,15 @@ design-benches:
 	benches/record.sh cdac_comp tt ss_cold ff_hot
 	benches/record.sh cdac_ron ss_cold tt ff_hot
 
-# each block's shortest bench at the crossings outside CI (architecture 6), in runs/
+# each block's shortest bench at the crossings outside CI (architecture 6), and the
+# hold-node droop at ff, 85 C (R1), in runs/
 CROSSINGS = ss_hot ff_low_hot ff_cold sf fs ss_lowpass ff_highpass
 crossings:
 	benches/record.sh mux_ron $(CROSSINGS)
 	benches/record.sh refbuf_loop $(CROSSINGS)
 	benches/record.sh por $(CROSSINGS) -- --at tramp=10u
 	benches/record.sh cdac_comp $(CROSSINGS)
+	benches/record.sh cdac_droop ff_hot ff_low_hot ff_highpass -- --at bits=0,1
 
 # the reset's up and down trips over tt ss ff sf fs x -40 85 C (plain ngspice);
 # it prints the table that runs/por_trip_table.md records
