@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout tables convert test pytest signoff clean design-benches crossings por-trip-table
+.PHONY: all logic layout layout-plot cdac-unit-extraction tables convert test pytest signoff clean design-benches crossings por-trip-table
 
 all: logic layout
 
@@ -16,6 +16,15 @@ build/tapir_sar.vvp: rtl/tapir_sar.sv rtl/tapir_sar_cosim.sv
 layout: build/gds/tapir_cdac.gds
 build/gds/tapir_cdac.gds: layout/tapir_cdac.py
 	$(PYTHON) layout/tapir_cdac.py
+
+# doc/plots/cdac_layout.png from the GDS (the klayout module is in $(PYTHON_EXE))
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_cdac.py
+
+# R15: one unit cut out of the array and extracted by Magic (runs/cdac_unit_extraction.md)
+cdac-unit-extraction: layout
+	$(PYTHON) layout/unit_extract.py
 
 # gm/ID and delay tables of the kit's 1.8 V devices (build/tables/)
 tables:

@@ -168,9 +168,11 @@ XC0_01 LTOP P0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCT_01 LTOP PT sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * ---- bridge ---------------------------------------------------------------------
-* Cb = (32 Cu + Cpl)/31, so that one LSB-side unit weighs 1/32 of an MSB-side unit;
-* Cpl is LTOP's own parasitic. Only W is stretched, C ~ (W + dw)(L + dw) with
-* dw = 0.15 um, which keeps the ratio within 0.1 % over the passive corners. Its
-* metal3 plate is on TOP (there it only attenuates), its top plate on LTOP.
-XCB LTOP TOP sky130_fd_pr__cap_mim_m3_1 W=4.16 L=4
+* Cb + C_LT = (32 (Cu + s) + Cpl)/31, so that one LSB-side unit weighs 1/32 of an
+* MSB-side unit: s is a unit's own top-to-bottom stray (0.37 fF), C_LT the LTOP-TOP
+* wire beside Cb (0.97 fF), Cpl LTOP's own parasitic (11.2 fF with its reset TG),
+* Magic's metal-4-over-capm terms left out (R15; runs/cdac_unit_extraction.md):
+* Cb = 35.5 fF. Only W is stretched, so the ratio holds over the passive corners.
+* Its metal3 plate is on TOP (there it only attenuates), its top plate on LTOP.
+XCB LTOP TOP sky130_fd_pr__cap_mim_m3_1 W=4.105 L=4
 .ends tapir_cdac

@@ -1,0 +1,112 @@
+Design review of tapir-monitor
+==============================
+
+One line a finding of the design review (R1 to R9 on the plan, R10 to R13 on the
+first landing, R14 to R16 on the drawn core): the case that fails, its severity,
+the fix or the reason for none, and the test or run that covers it. "Full run" is
+``make test`` (``signoff run`` on every configuration in signoff/) on the commit
+that the README's results table names; runs/ holds the records of make targets
+outside CI, each with its date and commit. Figures are from the schematic unless
+they say "extracted".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 30 33
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - Standard-Vt TGs are off near 0.9 V at ss, -40 C, 1.62 V
+     - high
+     - lvt TGs for the multiplexer and every DAC switch that meets VIN, VREFB or TOP
+     - runs/mux_ron.txt, runs/cdac_ron.txt (Ron at 0.95 V); hold-node droop at ff,
+       85 C: runs/cdac_droop.txt (``make crossings``)
+   * - R2
+     - The buffer's first stage has no headroom at 1.62 V with standard pfets
+     - high
+     - pfet_01v8_lvt mirror and second stage
+     - runs/refbuf_margin.txt (VDS - VDSAT of every device at 1.62 V, -40 and 85 C)
+   * - R3
+     - A reset tripped at k*VTH leaves 1.2 to 1.55 V at the process corners
+     - high
+     - temperature-compensated MOS reference (falling VGS against a weak-inversion
+       dVGS)
+     - rows startup_release, startup_once (full run); runs/por_trip_table.md
+   * - R4
+     - Fixed-level bridges hide faults and corrupt power-up
+     - medium
+     - every logic output enters through kit inverters on VDD; one adc_bridge
+       threshold
+     - row startup_first_conversion (full run); the logic's X test comes with its
+       bench (signoff/pending)
+   * - R5
+     - On the 30 ms ramp the channel converts below 1.62 V
+     - medium
+     - start-up wait as a parameter; the datasheet states which readings are
+       qualified
+     - runs/brownout.md (``make brownout``)
+   * - R6
+     - Offset and noise budgets left out the pair's sqrt(2), the latch and the
+       TOP attenuation
+     - high
+     - larger pairs, preamp gain, Cp/Ca <= 0.2, offset through the DAC
+     - row offset (full run); runs/offset_corners.md; comparator noise estimate
+       in runs/comp_noise.txt
+   * - R7
+     - CI could not run the rows in 30 minutes
+     - medium
+     - HOLD mode, short power-up, short offset search
+     - CI time in the README
+   * - R8
+     - The model cannot agree within 1 LSB without the transistors' terms
+     - medium
+     - weights from the extracted capacitances, pedestal, tracking RC, noise off
+     - model_agreement, with the model (signoff/pending)
+   * - R9
+     - The stretch budgets close only at typical
+     - low
+     - second stage gm2 >= 1.8 mS; comparator noise <= 85 uV
+     - row speed_stretch (full run); runs/refbuf_step.txt; dynamic_range_stretch
+       with the model
+   * - R10
+     - The reset's release under mismatch at fs, -40 C and sf, 85 C
+     - high
+     - see below
+     - runs/por_mismatch.md (``make por-mismatch``)
+   * - R11
+     - The converter's offset misses 8 LSB at ff_hot
+     - high
+     - see below
+     - runs/offset_corners.md (``make offset-corners``)
+   * - R12
+     - The loop row's load was a stand-in
+     - medium
+     - refbuf_loop loads the buffer with tapir_cdac_drv, the extracted tapir_cdac
+       and tapir_comp's input
+     - row loaded_reference (full run)
+   * - R13
+     - The logic leaves reset asynchronously to CLK
+     - low
+     - a two-flop reset synchroniser, with the logic's bench
+     - sar_logic (signoff/pending)
+   * - R14
+     - A coupling bound a net lets the gate lines' feedthrough move the MSB
+       decision
+     - high
+     - budget on the sum of C(TOP, net) x swing; gate lines kept out of the array
+     - cdac_weights feedthrough_lsb (signoff/cdac.toml); convert at ff_hot on the
+       extracted core (full run)
+   * - R15
+     - Magic counts metal 4 over a MIM unit as capacitance
+     - medium
+     - TOP and LTOP in metal 4 between the units, pads only on the contacts; Cb
+       from the extraction without those terms
+     - runs/cdac_unit_extraction.md
+   * - R16
+     - TOP's run to the comparator and the gate lines are in neither netlist
+     - low
+     - estimated wire loads in spice/tapir_top.spice
+     - cdac_comp cp_ca (runs/cdac_comp.txt)
