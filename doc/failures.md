@@ -155,3 +155,34 @@ into the bias node, its capacitor removed.
 
 **Shorter tail devices.** L = 2 or 3 to speed the ss_cold, 85 C case made the
 tail beat vref, with releases on the 10 us ramp up to 106 mV early. Reverted.
+
+## Drawn DAC core (layout/tapir_cdac.py)
+
+**Metal 2 spacing at the top supply lines.** The first DRC run failed KLayout m2.2
+and Magic met2.2 in 28 places. Cause: the via2 landing pads (0.37 um) on the top
+supply lines stood on a 0.4 um pitch. Fix: a 0.5 um pitch.
+
+**Bridge sized from a guess.** Cb was first drawn at W = 4.14 um for a guessed
+2 fF on LTOP. The extraction gave 11.2 fF (wire, pads and the reset TG), a unit's
+own top-to-bottom stray of 0.37 fF and 0.97 fF of wire from LTOP to TOP beside Cb.
+Fix: Cb + C_LT = (32 (Cu + s) + Cp,LTOP)/31 with those figures, Magic's
+metal-4-over-capm terms left out (R15): W = 4.105 um
+(runs/cdac_unit_extraction.md).
+
+**The split moved a code at tt.** After tapir_cdac was split into the core and
+tapir_cdac_drv, convert at tt on the schematic read IN3 (0.396 V, 449.9 LSB of the
+buffered reference) as 450 against the ideal 449: 1 LSB, where the run before the
+split read 0. Cause: the core's schematic lost the 10 fF and 5 fF wire estimates
+on TOP and LTOP (a drawn cell carries no ideal elements; its extraction holds the
+wires), so the LSB side weighed a little more, and IN3 sits 0.1 LSB from a code
+edge. Not mended on the schematic: the whole-circuit rows now simulate the
+extracted core.
+
+**Hold-node droop from the comparator's input, not from leakage.** With every bit
+at 0 after sampling (TOP 0.44 V below VREFB), TOP drifted by 1.8 LSB over 6.9 us
+at ff_hot (bench cdac_droop). With tapir_comp's input replaced by 30 fF it drifted
+0.006 LSB: the reset switch's leakage (R1's concern) is negligible; the drift is
+the comparator's input capacitance settling after a large step (its input pair
+far out of balance). In a conversion TOP is that far from VREFB only during the
+first trials, and the whole-circuit rows are met; kept as a record
+(runs/cdac_droop.txt), not mended.
