@@ -10,10 +10,13 @@ multiplexer, bottom-plate split-capacitor DAC with its switches, preamplifier an
 StrongARM comparator, Miller reference buffer, MOS-only power-on reset) and the SAR logic
 in SystemVerilog, which ngspice co-simulates through d_cosim.
 
-State: first cuts of every block, simulated as schematics with junction areas and
-estimated wire loads. Nothing is drawn yet; the behavioural model, the logic's own bench
-and its OpenROAD flow, and the planted faults are not built. `signoff/pending` lists
-each of these, and every row not yet met.
+State: every block at transistor level; the DAC's core (unit array, bridge and
+switches) is drawn by a gdstk script, checked by the kit's KLayout and Magic DRC and by
+netgen LVS, and its capacitance-only extraction is what the whole-circuit benches
+simulate. The other blocks are schematics with junction areas and estimated wire
+loads. The behavioural model, the logic's own bench and its OpenROAD flow, and their
+two planted faults are not built yet; `signoff/pending` lists each of these, and every
+row not yet met.
 
 ## Block diagram
 
@@ -37,7 +40,9 @@ each of these, and every row not yet met.
 | file | block |
 |---|---|
 | spice/tapir_mux8.spice | 8-to-1 multiplexer, nfet_01v8_lvt + pfet_01v8_lvt transmission gates |
-| spice/tapir_cdac.spice | 5+5 split array of cap_mim_m3_1 units, bottom-plate sampling, lvt switches, break-before-make drivers |
+| spice/tapir_cdac.spice | the DAC's drawn core: 5+5 split array of cap_mim_m3_1 units, bridge, lvt switches, top-plate reset (the schematic that LVS compares) |
+| spice/tapir_cdac_drv.spice | the DAC's drivers (schematic): input inverters, break-before-make, per-bit NOR3 drivers |
+| layout/tapir_cdac.py | gdstk script of the drawn core: common-centroid sub-arrays in a dummy ring, Cb from the extraction, the switch rows (`make layout`) |
 | spice/tapir_comp.spice | two-stage preamplifier, StrongARM latch, SR latch |
 | spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator |
 | spice/tapir_por.spice | MOS-only, temperature-compensated power-on reset with hysteresis |
@@ -46,6 +51,8 @@ each of these, and every row not yet met.
 | rtl/tapir_sar_cosim.sv | the logic with one input and one output vector, for d_cosim |
 | benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
 | tapir/ | Python: gm/ID and delay tables, raw reader, measurements, results table |
+| signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), the locked limits, pending |
+| doc/ | design_review.rst (one line a review finding), failures.md, plots |
 
 Interface of the channel (spice/tapir_top.spice):
 
@@ -106,8 +113,9 @@ Design benches outside the rows, recorded in runs/ (schematic): the switches'
 on-resistance (mux_ron.txt, cdac_ron.txt, design-review R1), the buffer's VDS − VDSAT
 margins at 1.62 V (refbuf_margin.txt, R2), REFOUT settling after the worst trial
 (refbuf_step.txt) and the reset's trip over the kit's process corners
-(por_trip_table.md, R3). doc/review.md closes or keeps open each finding of the
-design review; doc/failures.md notes each design failure met.
+(por_trip_table.md, R3). doc/design_review.rst gives each finding of the design
+review its fix and the test or run that covers it; doc/failures.md notes each design
+failure met.
 
 ## Commands
 
@@ -120,9 +128,19 @@ signoff/, then the list of open items:
 
     make test
 
-Other targets: `make tables` (gm/ID and delay tables in build/tables/),
-`make design-benches` (block benches at the three corners, recorded in runs/),
-`make crossings` (block benches at the crossings outside CI, recorded in runs/).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | build/gds/tapir_cdac.gds from layout/tapir_cdac.py (CI builds it; never committed) |
+| `make layout-plot` | doc/plots/cdac_layout.png from the GDS |
+| `make cdac-unit-extraction` | one unit cut out of the array and extracted by Magic (runs/cdac_unit_extraction.md, R15) |
+| `make tables` | gm/ID and delay tables in build/tables/ |
+| `make design-benches` | block benches at the three corners, recorded in runs/ |
+| `make crossings` | each block's shortest bench at the crossings outside CI and the hold-node droop, recorded in runs/ |
+| `make por-mismatch` | 30 fixed-seed samples of the reset's release at tt, fs and sf (runs/por_mismatch.md, R10) |
+| `make offset-corners` | the offset row's 30 samples at tt, ss_cold and ff_hot (runs/offset_corners.md, R11) |
+| `make brownout` | conversions at a static VDD of 1.2, 1.4 and 1.55 V, then at 1.62 V (runs/brownout.md, R5) |
 
 ## Sign-off
 
