@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout layout-plot cdac-unit-extraction tables convert test pytest signoff clean design-benches crossings por-trip-table
+.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table
 
 all: logic layout
 
@@ -75,3 +75,15 @@ crossings:
 # it prints the table that runs/por_trip_table.md records
 por-trip-table:
 	sh benches/por_trip_table.sh
+
+# R10: 30 fixed-seed samples of the reset's release at tt, fs and sf (runs/por_mismatch.md)
+por-mismatch:
+	sh benches/por_mismatch.sh
+
+# R11: the offset row's 30 samples at tt, ss_cold and ff_hot (runs/offset_corners.md)
+offset-corners: logic
+	bash benches/offset_corners.sh "$(NOTE)"
+
+# R5: conversions at a static 1.2, 1.4 and 1.55 V supply, then at 1.62 V (runs/brownout.md)
+brownout: logic
+	sh benches/brownout.sh $(BROWNOUT_CORNERS)

@@ -6,22 +6,15 @@
 * with a PTAT one at a comparator, with no feedback loop):
 *   tap  = a fraction of VDD from a stack of diode-connected pfet units; the lower devices run at
 *          half the current density of the top one, which takes a weak-inversion dVGS (PTAT) off it;
-*   vref = the falling VGS of a long nfet diode, biased by a current that an nfet sets (below);
+*   vref = the falling VGS of a long nfet diode, biased by a current that a long nfet stack with its
+*          gate on tap sets, mirrored by pfet units 1:1 (vref) and 1:2 (tail): at the trip the bias is
+*          a function of nfet parameters and the divider ratio, not of the pfet threshold;
 *   the comparator pair is 1 : 16 units in weak inversion, so it trips at tap = vref + n*UT*ln16
 *          (a second PTAT term, about 0.1 V at 25 C).
-* Bias (second cut): vref's current and the tail's come from a long nfet stack whose gate is tap, into a
-* pfet diode that the vref and tail branches mirror 1:1 and 1:2. At the trip tap = vref + n*UT*ln16,
-* so the bias there is a function of nfet parameters and the divider ratio only: not of the supply,
-* and not of the pfet threshold (the pfets only copy a current between equal units). The first cut
-* took the bias from pfet_01v8_lvt sources with gate at VSS; their VT moves about 0.14 V at the
-* skewed kit corners in the same direction as the nfet's own VGS, and the release went to 1.09 V (sf)
-* and 1.65 V (fs). A higher nfet VT now also lowers the bias, which takes part of the shift back.
-* Trip on a slow triangle (benches/por_trip.sp, benches/por_trip_table.sh; runs/por_trip_table.md):
-* up 1.24 to 1.51 V over tt, ss, ff, sf, fs x -40, 85 C (tt 1.33 to 1.41 V); hysteresis 71 to 89 mV.
-* Bench por (CI corners, -40 and 85 C): release 1.32 to 1.40 V on 30 ms, 1.29 to 1.42 V on 10 us
-* (-31 to +58 mV from the 30 ms value; +58 mV at ss_cold, 85 C), one release each; supply current
-* 1.2 uA (ss_cold, 85 C) to 4.2 uA (ff_hot, -40 C); response to a 1.2 -> 1.5 V supply step in 10 ns
-* 0.09 us (-40 C) to 0.19 us (85 C).
+* A Schmitt inverter and two inverters drive POR_N; once released, a second unit joins the top one of
+* the divider (hysteresis). No loop sets any current: no wrong stable state, no start-up circuit.
+* Figures (schematic): runs/por_trip_table.md (trip over the process corners, bench por at the CI
+* corners, supply current 1.2 to 4.2 uA), runs/por_mismatch.md (release under mismatch).
 * No logic input. Every device's body is its well: pfet units carry their own n-well (body = source)
 * so that every unit of the divider sees the same VT and the fraction holds over process.
 .subckt tapir_por VDD VSS POR_N

@@ -3,6 +3,7 @@
     python3 -m tapir.measure convert       [--raw FILE]   err_lsb, idd_ua, one line per code
     python3 -m tapir.measure ratiometric   [--raw FILE]   shift_lsb
     python3 -m tapir.measure powerup       [--raw FILE]   first_err_lsb
+    python3 -m tapir.measure brownout      [--raw FILE]   codes at the low level, high_count, high_err_lsb
 
 Run by signoff as a bench's post script: the raw file is $SIGNOFF_DIR/BENCH.raw, and
 every figure is printed as 'name = number'. A missing or garbled input raises an error
@@ -222,8 +223,66 @@ def measure_powerup(run):
             "first_err_lsb": abs(c.code - ideal), "first_valid_us": c.t_valid * 1e6}
 
 
+def _por_rises(run):
+    """Times and supply levels at which POR_N rises through VDD/2, once VDD > 0.3 V."""
+    t = _vec(run, "time")
+    vdd = _vec(run, "v(vdd)")
+    d = _vec(run, "v(por_n)") - 0.5 * vdd
+    rises = [(tr, _at(t, vdd, tr)) for tr in _crossings(t, d, 0.0, True)]
+    return [(tr, v) for tr, v in rises if v > 0.3]
+
+
+def measure_brownout(run, settle=2.5e-6, tol=0.01):
+    """The brownout bench: the held channel's codes while VDD stays at the deck's static
+    level (v(plow)) and after it has reached its final level (the largest VDD of the run).
+
+    A conversion counts at a level when VDD is within tol of it from settle before its
+    sampling instant to its VALID; conversions that span the step are counted apart.
+    The codes at the low level are printed, not judged; after the step the run must hold
+    at least one result, each compared with floor(1024 * VIN / VREFB)."""
+    t = _vec(run, "time")
+    vdd = _vec(run, "v(vdd)")
+    vlow = float(np.median(_vec(run, "v(plow)")))
+    vhigh = float(np.max(vdd))
+    if not 0.3 < vlow < vhigh - tol:
+        raise MeasureError(f"static level {vlow} V is not below the final level {vhigh} V")
+    convs = conversions(run, prefix="xtop.")
+    vins = inputs(run)
+
+    def at_level(c, level):
+        span = (t >= c.t_sample - settle) & (t <= c.t_valid)
+        return bool(np.any(span)) and float(np.max(np.abs(vdd[span] - level))) <= tol
+
+    low = [c for c in convs if at_level(c, vlow)]
+    high = [c for c in convs if at_level(c, vhigh)]
+    step = [c for c in convs if c not in low and c not in high]
+    out = {"vlow_v": vlow, "vhigh_v": vhigh}
+    rises = _por_rises(run)
+    out["releases"] = len(rises)
+    if rises:
+        out["release_v"] = rises[0][1]
+    out["low_count"] = len(low)
+    for i, c in enumerate(low, 1):
+        out[f"low_code_{i}"] = c.code
+    if low:
+        out["low_vrefb_v"] = low[-1].vrefb
+    out["step_count"] = len(step)
+    for i, c in enumerate(step, 1):
+        out[f"step_code_{i}"] = c.code
+    out["high_count"] = len(high)
+    if not high:
+        raise MeasureError(f"no result after VDD reached {vhigh:.3f} V: the channel hangs")
+    rows = convert_errors(high, vins)
+    for i, (_, code, ideal, _) in enumerate(rows, 1):
+        out[f"high_code_{i}"] = code
+    out["high_ideal"] = rows[-1][2]
+    out["high_err_lsb"] = max(r[3] for r in rows)
+    out["high_first_valid_us"] = high[0].t_valid * 1e6
+    return out
+
+
 BENCHES = {"convert": measure_convert, "ratiometric": measure_ratiometric,
-           "powerup": measure_powerup}
+           "powerup": measure_powerup, "brownout": measure_brownout}
 
 
 def main(argv=None):

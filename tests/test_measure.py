@@ -217,3 +217,69 @@ def test_powerup_takes_the_first_conversion():
     figs = measure.measure_powerup(make_run([(3, good + 2), (3, good)], {3: vin}))
     assert figs["first_err_lsb"] == 2
     assert figs["first_code"] == good + 2
+
+
+def brownout_run(codes, vins, vlow=1.4, vhigh=1.62, n_low=2, por_n=True):
+    """The brownout bench's run: the first n_low conversions at the static level vlow,
+    one across the step, the rest at vhigh; POR_N high from the start when por_n."""
+    run = make_run([(3, c) for c in codes], vins)
+    t = run["time"]
+    t_step0 = 16 * n_low * TCLK                   # the step starts as conversion n_low begins
+    t_step1 = t_step0 + 16 * TCLK                 # and ends as the next one begins
+    vdd = np.where(t < t_step0, vlow,
+                   np.where(t < t_step1, vlow + (vhigh - vlow) * (t - t_step0) / (t_step1 - t_step0),
+                            vhigh))
+    run["v(vdd)"] = vdd
+    run["v(plow)"] = np.full_like(t, vlow)
+    run["v(por_n)"] = vdd if por_n else np.zeros_like(t)
+    return run
+
+
+def test_brownout_known_codes_and_error():
+    vin = 0.452
+    good = sar(vin, 0.9)
+    # two conversions at the low level (codes printed as they are), one across the step,
+    # then three at 1.62 V, one of them 3 LSB high
+    codes = [good - 40, good - 41, 7, good, good + 3, good]
+    figs = measure.measure_brownout(brownout_run(codes, {3: vin}))
+    assert figs["vlow_v"] == pytest.approx(1.4)
+    assert figs["vhigh_v"] == pytest.approx(1.62)
+    assert figs["low_count"] == 2
+    assert (figs["low_code_1"], figs["low_code_2"]) == (good - 40, good - 41)
+    assert figs["step_count"] == 1 and figs["step_code_1"] == 7
+    assert figs["high_count"] == 3
+    assert figs["high_err_lsb"] == 3
+    assert figs["high_ideal"] == good
+
+
+def test_brownout_swapped_comparator_sense_fails_the_error():
+    vin = 0.452
+    bad = sar(vin, 0.9, swapped=True)
+    figs = measure.measure_brownout(brownout_run([bad] * 5, {3: vin}))
+    assert figs["high_err_lsb"] > 100
+
+
+def test_brownout_hang_fails():
+    vin = 0.452
+    good = sar(vin, 0.9)
+    # every result at the low level or across the step: none after the step is a hang
+    run = brownout_run([good, good, good], {3: vin})
+    with pytest.raises(measure.MeasureError, match="hangs"):
+        measure.measure_brownout(run)
+
+
+def test_brownout_missing_or_garbled_input_fails(tmp_path):
+    vin = 0.452
+    good = sar(vin, 0.9)
+    run = brownout_run([good] * 6, {3: vin})
+    del run["v(plow)"]
+    with pytest.raises(measure.MeasureError):
+        measure.measure_brownout(run)
+    run = brownout_run([good] * 6, {3: vin})
+    run["v(plow)"] = np.full_like(run["time"], 1.7)    # a static level above the final one
+    with pytest.raises(measure.MeasureError):
+        measure.measure_brownout(run)
+    data = (CASES / "rc_step.raw").read_bytes()
+    cut = tmp_path / "brownout.raw"
+    cut.write_bytes(data[: len(data) // 2])
+    assert measure.main(["brownout", "--raw", str(cut)]) == 1
