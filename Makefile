@@ -67,7 +67,7 @@ CROSSINGS = ss_hot ff_low_hot ff_cold sf fs ss_lowpass ff_highpass
 crossings:
 	benches/record.sh mux_ron $(CROSSINGS)
 	benches/record.sh refbuf_loop $(CROSSINGS)
-	benches/record.sh por $(CROSSINGS) -- --at tramp=10u
+	benches/record.sh por $(CROSSINGS) -- --at tramp=10u,30m
 	benches/record.sh cdac_comp $(CROSSINGS)
 	benches/record.sh cdac_droop ff_hot ff_low_hot ff_highpass -- --at bits=0,1
 
