@@ -38,16 +38,18 @@ XCMP top refout cclk cout ibc vdd 0 tapir_comp
 * the logic's input load on OUT
 CLOUT cout 0 5f
 
-* timing as in a conversion (625 ns clock), with 1 us of tracking (the input's
-* 10 kohm on 3 pF settles in 30 ns): RST_TOP falls at 1 us (sampling), TRK falls
-* and B9 rises at 1.3125 us, the latch fires at 1.625 us and is read at 1.85 us
-VTRK trks 0 pwl(0 {vdd} 1.3125u {vdd} 1.3145u 0)
+* timing as in a conversion (625 ns clock) after the operating point, which is
+* the tracking state (TRK and RST_TOP high, REFOUT and VIN settled), plus 200 ns
+* of tracking (the input's 10 kohm on 3 pF settles in 30 ns): RST_TOP falls at
+* 200 ns (sampling), TRK falls and B9 rises at 512.5 ns, the latch fires at
+* 825 ns and is read at 1.05 us
+VTRK trks 0 pwl(0 {vdd} 0.5125u {vdd} 0.5145u 0)
 RTRK trks trk 50
-VRST rsts 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+VRST rsts 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
 RRST rsts rst_top 50
-VB9 b9s 0 pwl(0 0 1.3145u 0 1.3165u {vdd})
+VB9 b9s 0 pwl(0 0 0.5145u 0 0.5165u {vdd})
 RB9 b9s b9 50
-VCK cks 0 pwl(0 0 1.625u 0 1.627u {vdd})
+VCK cks 0 pwl(0 0 0.825u 0 0.827u {vdd})
 RCK cks cclk 50
 * the other bits stay 0
 RB8 0 b8 50
@@ -70,11 +72,11 @@ set hi = 0.466
 repeat 9
   let mid = ($lo + $hi) / 2
   alter vin dc = mid
-  tran 2n 1.9u
-  meas tran vo find v(cout) at=1.85u
-  meas tran vd find v(vdd) at=1.85u
-  meas tran vb find v(refout) at=1u
-  meas tran vr find v(vref) at=1u
+  tran 2n 1.1u
+  meas tran vo find v(cout) at=1.05u
+  meas tran vd find v(vdd) at=1.05u
+  meas tran vb find v(refout) at=0.2u
+  meas tran vr find v(vref) at=0.2u
   * OUT = 1: TOP above VREFB, the MSB trial above VIN: the trip is above mid
   if vo > vd / 2
     set lo = "$&mid"

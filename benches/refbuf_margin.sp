@@ -58,11 +58,6 @@ echo "margin_mt3 = $&margin_mt3"
 if margin_mt3 < mmin
   let mmin = margin_mt3
 end
-let margin_mt4 = abs(@m.xdut.xcore.xmt4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt4.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_mt4 = $&margin_mt4"
-if margin_mt4 < mmin
-  let mmin = margin_mt4
-end
 let margin_m7 = abs(@m.xdut.xcore.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm7.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m7 = $&margin_m7"
 if margin_m7 < mmin
@@ -72,6 +67,11 @@ let margin_m8 = abs(@m.xdut.xcore.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd
 echo "margin_m8 = $&margin_m8"
 if margin_m8 < mmin
   let mmin = margin_m8
+end
+let margin_m12 = abs(@m.xdut.xcore.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm12.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_m12 = $&margin_m12"
+if margin_m12 < mmin
+  let mmin = margin_m12
 end
 let margin_m9 = abs(@m.xdut.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_m9 = $&margin_m9"
@@ -83,6 +83,21 @@ echo "margin_m10 = $&margin_m10"
 if margin_m10 < mmin
   let mmin = margin_m10
 end
+let margin_m11 = abs(@m.xdut.xcore.xm11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_m11 = $&margin_m11"
+if margin_m11 < mmin
+  let mmin = margin_m11
+end
+let margin_mcb = abs(@m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "margin_mcb = $&margin_mcb"
+if margin_mcb < mmin
+  let mmin = margin_mcb
+end
+let margin_mpc = abs(@m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_mpc = $&margin_mpc"
+if margin_mpc < mmin
+  let mmin = margin_mpc
+end
 let margin_m1 = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "margin_m1 = $&margin_m1"
 if margin_m1 < mmin
@@ -93,6 +108,16 @@ echo "margin_m2 = $&margin_m2"
 if margin_m2 < mmin
   let mmin = margin_m2
 end
+let margin_m1c = abs(@m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "margin_m1c = $&margin_m1c"
+if margin_m1c < mmin
+  let mmin = margin_m1c
+end
+let margin_m2c = abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "margin_m2c = $&margin_m2c"
+if margin_m2c < mmin
+  let mmin = margin_m2c
+end
 let margin_m3 = abs(@m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_m3 = $&margin_m3"
 if margin_m3 < mmin
@@ -102,6 +127,16 @@ let margin_m4 = abs(@m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@
 echo "margin_m4 = $&margin_m4"
 if margin_m4 < mmin
   let mmin = margin_m4
+end
+let margin_m3c = abs(@m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_m3c = $&margin_m3c"
+if margin_m3c < mmin
+  let mmin = margin_m3c
+end
+let margin_m4c = abs(@m.xdut.xcore.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_m4c = $&margin_m4c"
+if margin_m4c < mmin
+  let mmin = margin_m4c
 end
 let margin_m6 = abs(@m.xdut.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_m6 = $&margin_m6"

@@ -1,5 +1,5 @@
-* tapir_comp: two-stage preamp (gain 15.6 to 16.2) into a StrongARM latch, an SR latch
-* of NAND gates and an output buffer. The SAR channel's clocked comparator.
+* tapir_comp: two-stage preamp (gain 13.6 to 15.6) into a StrongARM latch, an SR latch of
+* NAND gates and an output buffer. The SAR channel's clocked comparator.
 *
 * Convention: OUT = 1 when v(INP) > v(INN). In the channel INP = TOP and
 * INN = VREFB, so OUT = 1 means DAC > VIN: the trial bit is dropped.
@@ -13,32 +13,23 @@
 *        IB        10 uA sunk into an NMOS diode (fed by tapir_refbuf's IBC)
 *        VDD VSS
 *
-* Current: preamp 10 uA + 4 uA bias + 8 uA = 22 uA static from VDD (20.3 uA
-* measured at tt), plus the 10 uA that IB brings; the latch draws only while
-* it decides.
-* Sizes cite build/tables/gmid_<device>.csv (tt, 25 C, |VDS| = 0.9 V) at the
-* device's current per um; for L beyond the tables' 4 um, the L = 4 row at
-* the same current per square.
+* Current: preamp 10 uA + 4 uA PMOS bias + 8 uA stage 2 from VDD, plus the 10 uA that
+* IB brings; the latch draws only while it decides.
+* Operating points quoted below: op at tt, 25 C, inputs at 0.9 V, CLK low
+* (schematic). Kit mismatch: vth0 slope nfet_01v8_lvt 5.46 mV*um, nfet_01v8
+* 3.36, pfet_01v8_lvt 13.9 mV*um per device over sqrt(W*L).
 *
-* Offset (sigma at INP). Kit Pelgrom: nfet_01v8_lvt 5.46 mV*um, pfet_01v8_lvt
-* 10.9 mV*um per device, a pair sqrt(2) more:
-*   stage-1 pair 52 um^2                                   1.07 mV
-*   stage-1 loads 81 um^2, x gm_load/gm_pair = 5.1/21      0.42 mV
-*   stage-2 pair 80 um^2, / stage-1 gain 4.3               0.40 mV
-*   stage-2 loads and latch pair, / gains                  ~0.35 mV
-*   sum                                                    ~1.28 mV
-* measured: 1.34 mV sigma over 30 fixed-seed samples at tt (benches/comp_offset.sp).
-* The pair is smaller than the ~100 um^2 first planned: its input capacitance
-* (3.2 fF/um^2 with Miller, .ac at tt: 322 fF at 100 um^2) gave Cp/Ca = 0.29
-* on TOP against the 0.2 of R6; at 52 um^2 it is 170 fF and Cp/Ca = 0.150 to
-* 0.188 over the corners (cdac_comp). Meeting 0.9 mV needs ~120 um^2, so
-* a larger Ca or a bootstrapped input (left open).
-*
-* Noise (an estimate from .noise, preamp only, CLK low; ngspice has no
-* periodic noise): 64 uV rms at INP at tt, 54 at ss_cold, 73 at ff_hot;
-* times (Ca+Cp)/Ca = 1.16 that is 74 uV at the input at tt (budget 85 uV).
-* Decision: 0.67 to 0.77 ns after CLK for 0.1 mV at INP over the corners;
-* 0.59 to 0.85 ns in a conversion (cdac_comp tdec_ns); 300 ns are available.
+* Offset at INP is set by the stage-1 pair: its area is held at 52 um^2 by the
+* attenuation on TOP (input capacitance 3.3 fF/um^2 with Miller, 170 fF at tt,
+* ac): cdac_comp reads Cp/Ca 0.152 to 0.183 over the corners on the schematic
+* core (2026-12-22, commit b107156), against the 0.2 of R6 with the layout's
+* wires still to come; so every later stage is sized to add little to it.
+* Noise, an estimate from .noise (bench comp_noise: preamp with CLK low, its
+* output noise integrated over all frequencies over its DC gain; the latch left
+* out): 59 uV rms at INP at tt (51 at ss, -40 C; 66 at ff, 85 C), 71 uV at the
+* converter's input through (Ca + Cp)/Ca at the bound Cp/Ca = 0.2, within the
+* 85 uV budget at tt (R6, R9): `signoff sim benches/design.toml comp_noise`, schematic,
+* 2026-12-22, commit b107156 with this file's sizes.
 .subckt tapir_comp INP INN CLK OUT IB VDD VSS
 
 * ---- bias: IB into an NMOS diode; mirrors set both stages -------------------
@@ -50,50 +41,60 @@ XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=4 ad=1.45 as=1.45 pd=10.58 
 XMT1 TL1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 4 uA into the PMOS bias diode (2/5 of IB, same 2 uA/um)
 XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS diode 4 uA, stage-2 tail 2x (8 uA): 1 uA/um, table pfet_01v8_lvt L = 4,
-* 1.02 uA/um: gm/ID 5.2, |VGS| 0.88 V, Vdsat 0.34 V. lvt (R2): the tail keeps
-* VDS 0.21 V at ss, -40 C, 1.62 V (0.25 V at tt).
-XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 TL2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS diode 4 uA, stage-2 tail 2x (8 uA): 0.5 uA/um at L = 4: gm/ID 6.7,
+* |VGS| 0.75 V. lvt (R2). Half the density of a W = 4/8 pair, so the tail stays
+* in saturation (VDS - VDSAT 0.04 to 0.05 V over the corners) above the wider
+* stage-2 pair, whose lower VSG lifts TL2.
+XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 TL2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- stage 1: NMOS lvt pair, PMOS lvt diode loads ---------------------------
-* pair W*L = 52 um^2: 1.07 mV pair sigma (see header for why not 100); 5 uA
-* each on W = 26 is 0.19 uA/um: table nfet_01v8_lvt L = 2, 0.17 uA/um:
-* gm/ID 21, VGS 0.46 V (weak inversion, least Cgs for its area).
+* pair W*L = 52 um^2, held there by Cp/Ca (header): 0.82 mV sigma of stage 1
+* alone over 30 fixed-seed samples (DC trip of S1P = S1M, tt); 5 uA each on
+* W = 26 is 0.19 uA/um at L = 2: gm/ID 21.4, VGS 0.53 V (weak inversion, least
+* Cgs for its area). Longer or wider shapes of the same area give the same
+* 3.3 fF/um^2 (ac at tt: 20/3, 26/2.5, 36/2).
 * INP up -> S1M down, S1P up.
 XM1 S1M INP TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM2 S1P INN TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* loads: W*L = 81 um^2 >= 50 (R6); 5 uA on W/L = 1 is, per square, the
-* table's pfet_01v8_lvt L = 4 row at 1.08 uA/um: gm/ID 5.1 <= 8, |VGS| 0.89 V.
-* Stage-1 gain 21/5.1 ~ 4 (3.9 to 4.3 measured) and the loads' mismatch is
-* referred to the input times 5.1/21. Output common mode VDD - VSG: 0.57 V
-* (ss, -40 C), 0.87 V (tt), 1.17 V (ff, 85 C): a PMOS stage 2 takes it.
+* loads: W*L = 81 um^2 >= 50 (R6); 5 uA on W/L = 1: gm/ID 4.9 <= 8, |VGS|
+* 0.93 V. Stage-1 gain 21.4/4.9 ~ 4 (3.9 to 4.3 over the corners, ac) and the
+* loads' mismatch is referred to the input times 4.9/21.4: doubling their area
+* moved stage 1's sigma by under 1 % (30 samples), so they stay at 81 um^2.
+* Output common mode VDD - VSG: 0.57 V (ss, -40 C), 0.87 V (tt), 1.17 V
+* (ff, 85 C): a PMOS stage 2 takes it.
 XMP1 S1M S1M VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMP2 S1P S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * ---- stage 2: PMOS lvt pair, NMOS diode loads with cross-coupled NMOS --------
-* pair W*L = 80 um^2: 1.7 mV sigma, divided by stage-1 gain. 4 uA each on
-* W = 20 is 0.2 uA/um: table pfet_01v8_lvt L = 4, 0.21 uA/um: gm/ID 9.3.
+* pair W*L = 80 um^2: 2.2 mV sigma at pair level, divided by stage-1 gain 4.2;
+* 3.6 uA each on W = 20 is 0.18 uA/um at L = 4: gm/ID ~12. Its gate capacitance
+* and the loads' 25 uS set stage 1's recovery from a large trial (tau ~ 12 ns):
+* at 160 um^2 the 200 kS/s conversion (156 ns half clock) missed by 31 LSB at tt.
 * S1M down -> MP4 conducts more -> S2P up: S2P rises when INP > INN.
 XMP3 S2M S1P TL2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP4 S2P S1M TL2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* loads: standard-Vt diodes at W/L = 1/3 carry ~2.7 uA: per square the
-* table's nfet_01v8 L = 4 row at 2 uA/um: gm/ID 7.7, VGS 0.79 V; they put the
-* latch inputs at 0.76 to 0.84 V. The cross-coupled pair at half the diode's
-* W cancels half its gm: stage-2 gain ~ 9.3/(7.7/2) ~ 2.4, 3.7 measured
-* (total 15.6 to 16.2 over the corners), and the load cannot latch
-* (gm_x/gm_d = 0.5 < 1).
-XMN3 S2M S2M VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN4 S2P S2P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN5 S2M S2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN6 S2P S2M VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* loads: standard-Vt diodes at W/L = 1/3, W*L = 12 um^2 (3.36 mV*um: 1 mV a
+* device, referred to INP through gm_load/gm_pair2 and stage-1 gain, where at
+* 3 um^2 they were as large as stage 1's loads), small beside the 200 fF hold
+* caps on S2P/S2M; ~2.3 uA: gm/ID 8, VGS 0.77 V; the latch inputs sit at 0.75
+* to 0.80 V. With the pair above, the preamp's DC offset is 0.93 mV sigma against
+* 0.82 mV for stage 1 alone (1.13 mV with 3 um^2 loads; 30 fixed-seed samples, tt).
+* The cross-coupled pair at half the diode's W cancels half its gm: stage-2
+* gain 3.4 to 3.6 over the corners (ac; preamp 13.6 to 15.6, 14.7 at tt, just
+* under the 15 of R6), and the load cannot latch (gm_x/gm_d = 0.5 < 1). At 0.55
+* (preamp 16.6 at tt) the slower S2 nodes cost the 200 kS/s conversion 4 LSB
+* at tt, against 1 LSB here.
+XMN3 S2M S2M VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4 S2P S2P VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN5 S2M S2P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN6 S2P S2M VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch-input hold caps (kit MIM, 10 x 10 um, ~200 fF): the latch pair's Cgd
 * kicks S2P/S2M by ~0.1 V when CLK rises, and unequally (the winning side
-* falls first); on 5 fF of wire this flipped 1.7 mV decisions. 200 fF cuts the
-* kick ~40x, and with stage-2's ~100 kohm output (tau ~20 ns << 300 ns) it
-* sets the preamp's noise bandwidth: .noise estimate 74 uV at 100 fF, 63 uV
-* at 200 fF (tt, at INP, 56 um^2 pair).
+* falls first); 200 fF cuts the kick ~40x against the nodes' 5 fF of wire, and
+* with stage 2's ~100 kohm output (tau ~20 ns << 300 ns) it sets the preamp's
+* noise bandwidth.
 XC2M S2M VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC2P S2P VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
@@ -105,7 +106,9 @@ XCI2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XCI2P CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- StrongARM latch --------------------------------------------------------
-* input pair nfet lvt W*L = 4 um^2 (3.9 mV pair sigma, / preamp gain 16);
+* input pair nfet lvt W*L = 4 um^2 (3.9 mV pair sigma, / preamp gain 15;
+* doubling it and the cross-coupled devices moved the comparator's sigma by
+* under 1 % over 30 samples, so it stays small and fast);
 * inputs at 0.76 to 0.84 V: table nfet_01v8_lvt L = 1, VGS 0.54 V at 1 uA/um,
 * so the pair starts in moderate inversion as the tail turns on.
 * S2P high (INP > INN) discharges XA first -> LA falls.

@@ -1,16 +1,22 @@
 * tapir_refbuf: unity-gain reference follower. OUT is REFOUT, the chip pin: it
 * biases the off-chip thermistor divider (3.5 to 79 uA sourced over -40..85 C),
-* carries 20 pF on the pin, and is the DAC reference VREFB and the comparator's VCM.
-* Two-stage Miller amplifier: nfet_01v8_lvt input pair, pfet_01v8_lvt mirror and
-* pfet_01v8_lvt common-source second stage (headroom at ss, -40 C, 1.62 V, R2),
-* Miller Cc (cap_mim_m3_1) in series with a poly nulling resistor.
-* Loop (architecture section 4, R9): wu = gm1/Cc ~ 2 pi 4.5 MHz, p2 = gm2/CL with
-* CL = 20 pF pin + 2.2 pF DAC ~ 2 pi 14 MHz; Rz > 1/gm2 puts the Miller zero in
-* the left half plane near 11 MHz.
-* Currents at tt: bias leg 10 uA, first stage 40 uA (sets gm1 against the input
-* noise over Cc: output noise ~ kT/Cc), second stage 145 uA sink plus the divider
-* current (45 uA at 25 C), IBC 10 uA: 205 uA of the block's own.
-* Sizing figures: gm/ID tables at tt, 25 C, |VDS| = 0.9 V (build/tables/gmid_*.csv).
+* carries 20 pF on the pin, and is the DAC reference VREFB and the comparator's INN.
+* Two-stage Miller amplifier: a telescopic first stage (nfet_01v8_lvt input pair
+* with nfet_01v8_lvt cascodes, pfet_01v8_lvt wide-swing cascoded mirror), a
+* pfet_01v8_lvt common-source second stage and a Miller Cc (cap_mim_m3_1) in series
+* with a poly nulling resistor. Every lvt PMOS is there for headroom at ss, -40 C,
+* 1.62 V (R2).
+* Loop: DC gain >= 80 dB at every corner with the divider's 11.5 kohm at 85 C on
+* the class-A output, so that REFOUT follows VREF within tens of uV (the
+* converter's offset carries REFOUT - VREF in full); wu = gm1/Cc ~ 2 pi 3.5 MHz,
+* p2 = gm2/CL ~ 2 pi 13 MHz, Rz puts the Miller zero in the left half plane.
+* refbuf_loop with the DAC and comparator on REFOUT: DC loop gain 96.1 dB (tt),
+* 98.8 (ss, -40 C), 84.1 (ff, 85 C); phase margin 72, 78, 67 deg; REFOUT - VREF
+* -1, +3, -17 uV (`signoff sim signoff/tapir.toml refbuf_loop`, 2026-12-22,
+* commit bdb2b26 with this file; schematic buffer, extracted DAC core).
+* Currents at tt: bias diode 10 uA (the bench's IBIAS), first stage 30 uA, second
+* stage 145 uA sink plus the divider current (45 uA at 25 C), IBC 10 uA to the
+* comparator, 2.5 uA in each of three bias legs.
 *
 * Ports: VREF  reference input, 0.9 V (0.855 to 0.945 V)
 *        OUT   REFOUT, the buffered reference pin
@@ -20,6 +26,7 @@
 *
 * tapir_refbuf_core has the feedback input FB as a pin so that the loop bench
 * can break the loop at the one wire that closes it; tapir_refbuf closes it.
+* Operating points quoted below: refbuf_loop at tt, VREF 0.9 V (schematic).
 
 .subckt tapir_refbuf VREF OUT IBIAS IBC VDD VSS
 Xcore VREF OUT OUT IBIAS IBC VDD VSS tapir_refbuf_core
@@ -28,58 +35,82 @@ Xcore VREF OUT OUT IBIAS IBC VDD VSS tapir_refbuf_core
 .subckt tapir_refbuf_core VREF FB OUT IBIAS IBC VDD VSS
 
 * --- bias: IBIAS 10 uA into a diode; every current is a copy of it ---
-* 2.5 uA/um at L = 2: gm/ID = 9.9, VGS = 0.75 V, vdsat = 0.18 V (table nfet_01v8);
+* 2.5 uA/um at L = 2: gm/ID = 9.9, VGS = 0.75 V, vdsat = 0.18 V;
 * L = 2 for the copies' output resistance (gm/gds = 179)
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: four unit copies, 40 uA (20 uA a side); vdsat 0.18 V leaves >= 0.2 V of
-* margin under the pair's source at 0.945 V in, 1.62 V, ss and tt, -40/85 C
+* tail: three unit copies, 30 uA (15 uA a side); vdsat 0.18 V leaves >= 0.14 V
+* of margin under the pair's source at 0.945 V in, 1.62 V, ss and tt, -40/85 C.
+* 30 uA rather than 40: the cascoded stage needs the lower vdsat of its PMOS at
+* ff, 85 C, where VSG of the output device is only 0.48 V.
 XMT1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * second-stage sink: 13 unit widths, 145 uA at VDS = 0.9 V; class A, so the output
 * sinks at most this (the DAC's returned 0.36 pC is absorbed by the 20 pF pin first).
 * Its gate is filtered: the 1:13 copy would multiply the diode's noise current
 * into REFOUT (half the output noise before the filter).
 XM7 OUT IBF VSS VSS sky130_fd_pr__nfet_01v8 W=52 L=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
 * bias filter: 1112 ohm/um x 180 um + 2 x 590 ohm ends = 201 kohm, with 30 x 30 um
-* of MIM (1.8 pF): corner 440 kHz, under the loop's 4 MHz
+* of MIM (1.8 pF): corner 440 kHz, under the loop's 3 MHz
 XRF IBIAS IBF VSS sky130_fd_pr__res_high_po_0p35 L=180
 XCF IBF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* IBC: one unit copy folded through a PMOS mirror, 10 uA sourced to the comparator;
-* 1.25 uA/um at L = 2: gm/ID = 6.6, vdsat = 0.28 V (table pfet_01v8_lvt)
-XM8 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM9 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM10 IBC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS bias: a quarter-unit copy (2.5 uA) into a pfet_01v8_lvt diode at 1.25 uA/um,
+* L = 2 (gm/ID = 6.6, vdsat = 0.28 V); IBC is a 4x copy, 10 uA to the comparator
+XM8 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10 IBC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS cascode bias, referred to the tail: 2.5 uA into an lvt diode from VCN to
+* TAIL, at 20 uA a square (VGS 0.90 V against the cascodes' 0.59 V), so the pair
+* keeps VDS ~ 0.3 V at any input level (0.855 to 0.945 V) and corner; its current
+* joins the tail's (the pair carries 27.5 uA)
+XM11 VCN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB VCN VCN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* PMOS cascode bias: 2.5 uA into an lvt diode at 3.3 uA a square (VSG 0.81 V);
+* it leaves the mirror VSD = 0.28 V at tt, 0.1 V of margin over vdsat at the
+* corners, and the cascodes >= 0.03 V at ff, 85 C (R2 bench prints both)
+XM12 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * --- first stage ---
 * input pair: W*L = 304 um^2 a device, sigma(VT) 0.31 mV (5.46 mV*um), 0.44 mV for
-* the pair; 0.26 uA/um at L = 4: gm/ID = 16.8, VGS = 0.50 V (table nfet_01v8_lvt):
-* 20 uA gives gm1 = 340 uS; moderate inversion keeps VGS low for tail headroom.
-* XM1 (diode side) takes the feedback: VREF on XM2 is the non-inverting input.
-XM1 X1 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
-XM2 X VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
-* mirror load: 0.5 uA/um at L = 4: gm/ID = 6.8, vdsat = 0.25 V (table pfet_01v8_lvt).
-* Low gm/ID keeps its offset share small: gm3/gm1 = 0.40 on 10.9 mV*um/sqrt(160);
-* its pole gm3/(2 Cgg) = ft/2 = 13 MHz (table ft 26 MHz) stays ~3x above wu.
-* lvt: a standard pfet would need VSG ~ 1.2 V at ss, -40 C and leave XM1 no VDS (R2).
-XM3 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM4 X X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the pair; 0.18 uA/um at L = 4: gm/ID = 18.7, VGS = 0.55 V (weak inversion):
+* gm1 = 260 uS. XM1 (diode side) takes the feedback: VREF on XM2 is the
+* non-inverting input.
+XM1 D1 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XM2 D2 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
+* cascodes: W/L = 40 at gm/ID = 22, VGS 0.59 V; they lift the NMOS side's output
+* resistance ~100x (gm*ro of the cascode), short L keeps their source pole far
+* above wu
+XM1C X1 VCN D1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2C X VCN D2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* mirror: W*L = 320 um^2, 0.19 uA/um at L = 4: gm/ID = 9.8, VSG = 0.63 V.
+* Its offset share is gm3/gm1 = 0.52 of its pair sigma; the area (twice a simple
+* mirror's) holds that share under the input pair's. Gates on X1 (wide-swing): the
+* devices only need VSD ~ vdsat, as the cascodes below set it.
+XM3 S3 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM4 S4 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* PMOS cascodes: W/L = 160 at gm/ID = 17, VSG 0.53 V (low vdsat: at ff, 85 C the
+* mirror and cascode share VDD - X = 0.48 V); L = 1 for gm*ro, since at L = 0.5 this
+* side limited the stage's gain to 52 dB at ff, 85 C
+XM3C X1 VCP S3 VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM4C X VCP S4 VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * --- second stage ---
-* common-source pfet_01v8_lvt: 1.6 uA/um at L = 0.5 (145 uA + 45 uA divider at 25 C):
-* gm/ID = 9.95, VSG = 0.56 V (table pfet_01v8_lvt): gm2 = 1.9 mS >= 1.8 mS (R9).
-* Short L keeps its gate capacitance small beside Cc: Cgg = gm/(2 pi ft) = 0.22 pF
-* (table ft 1.4 GHz). It sources the divider current too (3.5 to 79 uA).
-XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* common-source pfet_01v8_lvt: 1.6 uA/um at L = 0.8 (145 uA + 45 uA divider at
+* 25 C): gm/ID = 9.4, VSG = 0.64 V: gm2 = 1.79 mS (1.70 at ff, 85 C; 1.90 at ss,
+* -40 C). L = 0.8 rather than 0.5: VSG at ff, 85 C rises from 0.38 to 0.48 V, the
+* headroom of the cascoded mirror above X, and gds halves (gain against the
+* divider's 11.5 kohm). Cgg ~ 0.6 pF beside the 11.6 pF Cc. It sources the
+* divider current too (3.5 to 79 uA).
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=150 L=0.8 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * --- Miller compensation ---
-* Rz: res_high_po_0p69, 491 ohm/um x 2 um + 2 x 390 ohm ends = 1.76 kohm, ~3.4/gm2:
+* Rz: res_high_po_0p69, 491 ohm/um x 2 um + 2 x 390 ohm ends = 1.76 kohm, ~3.2/gm2:
 * the zero 1/(Cc (Rz - 1/gm2)) sits near 11 MHz in the left half plane and buys
-* back the phase that the mirror pole takes (PM 68..87 deg over the corners)
+* back the phase of the mirror and cascode poles
 XRZ X NZ VSS sky130_fd_pr__res_high_po_0p69 L=2
 * Cc: 76 x 76 um at 2.0 fF/um^2 (1.78 to 2.23 over the passive corners) = 11.6 pF:
-* gm1/Cc = 2 pi 4.6 MHz. Top plate on the resistor side; the bottom plate's
+* gm1/Cc = 2 pi 3.5 MHz. Top plate on the resistor side; the bottom plate's
 * parasitic sits on the driven node OUT.
 XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 W=76 L=76
 
