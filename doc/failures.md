@@ -55,6 +55,25 @@ plot, which each new transient replaces, so a binary search kept in vectors
 restarted from stale values. Fix: the bounds are shell variables (`set`), which
 outlive the plots.
 
+**The comparator's second stage added as much offset as its first.** Its diode
+loads were 3 um^2. Fix: loads of 12 um^2 (2/6 and a 1/6 cross-coupled pair).
+
+**A larger second-stage pair broke 200 kS/s.** At 160 um^2 its gate capacitance
+slowed the first stage's recovery past the 156 ns half clock: 31 LSB at tt. Fix:
+the pair back to 80 um^2.
+
+**More preamp gain cost speed.** The cross-coupled pair at 1.1/6 raised the
+gain to 16.6 and cost 4 LSB at 200 kS/s. Kept at 1/6: gain 14.7 at tt, just
+under R6's 15 (runs/comp_noise.txt).
+
+**Second-stage tail in triode** (VDS - VDSAT -0.03 to -0.05 V). Fix: half its
+density.
+
+**cdac_comp reads the bridge's weight error as Cp.** Its cp_ca comes from the
+trials j = 4 to 3, which are LSB-side bits through the bridge: the same
+comparator read 0.148 before Cb was resized and 0.162 after. Not mended; the
+figure is an upper bound of Cp/Ca.
+
 ## Reference buffer (tapir_refbuf)
 
 **Loop bench could not find the core.** signoff includes only the cells that a
@@ -74,6 +93,18 @@ estimate).
 **Phase margin above 90 degrees.** Doubling Cc without changing Rz put the zero
 below the unity-gain frequency (97 to 106 degrees, closed-loop bandwidth down to
 3.5 MHz). Fix: Rz from 3.0 to 1.76 kohm.
+
+**Loop gain 54.6 dB at ff_hot (R11).** The output device's VSG falls to 0.38 V
+there, which squeezed the simple mirror's output (first stage 34 dB), and the
+divider's 11.5 kohm loads the class-A output; REFOUT sat 1 to 3.5 mV above VREF.
+Fix: a telescopic first stage with a wide-swing cascoded lvt mirror, the output
+device at L = 0.8, the tail at 30 uA: 84.1 to 98.8 dB (runs/refbuf_loop.txt).
+
+**PMOS cascode in triode at ff_hot.** The first cascoded cut (cascode L = 0.5)
+gave 77 to 80.8 dB. Fix: cascode W/L 160/1 and its gate bias retuned.
+
+**Cascode-bias current source out of saturation at 85 C, 1.62 V** (-0.023 V).
+Fix: the pfet bias legs at half density and the cascode-bias diode 1.5/8.
 
 ## Multiplexer (tapir_mux8)
 
@@ -155,6 +186,31 @@ into the bias node, its capacitor removed.
 
 **Shorter tail devices.** L = 2 or 3 to speed the ss_cold, 85 C case made the
 tail beat vref, with releases on the 10 us ramp up to 106 mV early. Reverted.
+
+**The second cut leaves its window under mismatch (R10).** 30 fixed-seed samples:
+at fs, -40 C, 10 us ramp 15 of 30 release above 1.525 V (up to 1.590 V); at sf,
+85 C, 30 ms ramp 11 of 30 below 1.225 V (down to 1.162 V). Cause: the
+pfet_01v8_lvt bias and load mirrors (about 21 mV each, 1 sigma at the supply) and
+the 1/1 um comparator input (12 mV), amplified because vref tracks tap (about
+3 mV of trip a mV of offset). Record: runs/por_mismatch.md.
+
+**A third cut released early on ramps between 10 us and 30 ms.** Larger matched
+devices met the mismatch target, but vref carried 88 um^2 of gate: on 10 us the
+capacitor from VDD carried it, on 30 ms the 0.15 uA bias, and on 20 to 50 us
+neither, so the pair tripped early (1.085 V and two releases on 50 us at tt).
+The specification's two ramps did not show it; the brown-out deck's 20 us ramp
+did. Fix: not kept (runs/por_trip_table.md).
+
+**False release at low supply.** Larger pair or load units, or a larger capacitor
+on pb, released POR_N at 0.5 to 0.9 V; once, leakage of the short output pfet
+lifted POR_N at 0.54 V (sf, -40 C). Fix: the output pfet at L = 1.
+
+**Chatter at release.** A fast hysteresis switch kicked tap and the kick reached
+the comparator's output: POR_N fell and rose again (1 sample in 30, 30 ms ramp,
+85 C). Fix: the switch at L = 4.
+
+**A tail switch gated by vref** raised the comparator output's low level and
+chattered. Dropped.
 
 ## Drawn DAC core (layout/tapir_cdac.py)
 
