@@ -13,10 +13,10 @@
 * refbuf_loop with the DAC and comparator on REFOUT: DC loop gain 96.1 dB (tt),
 * 98.8 (ss, -40 C), 84.1 (ff, 85 C); phase margin 72, 78, 67 deg; REFOUT - VREF
 * -1, +3, -17 uV (`signoff sim signoff/tapir.toml refbuf_loop`, 2026-12-22,
-* commit bdb2b26 with this file; schematic buffer, extracted DAC core).
+* commit 6c2b976 with this file's own IBC leg; schematic buffer, extracted DAC core).
 * Currents at tt: bias diode 10 uA (the bench's IBIAS), first stage 30 uA, second
 * stage 145 uA sink plus the divider current (45 uA at 25 C), IBC 10 uA to the
-* comparator, 2.5 uA in each of three bias legs.
+* comparator from its own 10 uA leg, 2.5 uA in each of three bias legs.
 *
 * Ports: VREF  reference input, 0.9 V (0.855 to 0.945 V)
 *        OUT   REFOUT, the buffered reference pin
@@ -55,10 +55,16 @@ XM7 OUT IBF VSS VSS sky130_fd_pr__nfet_01v8 W=52 L=2 ad=15.08 as=15.08 pd=104.58
 XRF IBIAS IBF VSS sky130_fd_pr__res_high_po_0p35 L=180
 XCF IBF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * PMOS bias: a quarter-unit copy (2.5 uA) into a pfet_01v8_lvt diode at 1.25 uA/um,
-* L = 2 (gm/ID = 6.6, vdsat = 0.28 V); IBC is a 4x copy, 10 uA to the comparator
+* L = 2 (gm/ID = 6.6, vdsat = 0.28 V), for the cascode-bias leg XM11
 XM8 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM10 IBC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* IBC, 10 uA to the comparator: its own leg, a unit copy into an lvt diode at the
+* same 1.25 uA/um and a 1:1 PMOS copy. A 4x copy of PB's diode left IBC short at
+* ss, -40 C (its VSD shrinks as the comparator's bias node rises) and broke
+* conversion at 200 kS/s there
+XM8C PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9C PBC PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM10 IBC PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS cascode bias, referred to the tail: 2.5 uA into an lvt diode from VCN to
 * TAIL, at 20 uA a square (VGS 0.90 V against the cascodes' 0.59 V), so the pair
 * keeps VDS ~ 0.3 V at any input level (0.855 to 0.945 V) and corner; its current

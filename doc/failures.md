@@ -106,6 +106,15 @@ gave 77 to 80.8 dB. Fix: cascode W/L 160/1 and its gate bias retuned.
 **Cascode-bias current source out of saturation at 85 C, 1.62 V** (-0.023 V).
 Fix: the pfet bias legs at half density and the cascode-bias diode 1.5/8.
 
+**200 kS/s lost at ss_cold with the telescopic buffer.** The first telescopic
+cut took IBC, the comparator's 10 uA, as a 4x copy of the 2.5 uA PMOS bias diode.
+At ss, -40 C that copy came short, the comparator's preamp slowed and channel 6
+read 16 LSB off at 200 kS/s (speed_stretch; 100 kS/s still 1 LSB). A smaller Cc
+(9 pF) changed nothing. Fix: IBC from a leg of its own, a unit copy into a
+1.25 uA/um lvt diode and a 1:1 PMOS copy: 1 LSB at 200 kS/s, ss_cold
+(`signoff sim signoff/tapir.toml convert --corner ss_cold`, schematic, extracted
+DAC core); loop figures unchanged (refbuf_loop at tt, ss_cold, ff_hot).
+
 ## Multiplexer (tapir_mux8)
 
 **Small margin on the switch resistance.** A 10/0.35 um lvt gate measured

@@ -9,6 +9,49 @@ benches/por_trip.sp: a slow supply triangle 0 -> 1.8 V -> 0 in 1 ms each way, wi
 does not use). trip_up_v: VDD where POR_N rises through VDD/2; trip_dn_v: where it falls again;
 hyst_mv = trip_up_v - trip_dn_v. Window: release 1.2 to 1.55 V, hysteresis >= 60 mV.
 
+## Fourth cut (design review R10 and R3: vref that follows every ramp): tried, not kept
+
+Started from the third cut, with less gate on vref: the vref diode as two nfet_01v8 1/10 in series
+(W/L 1/20 as before, 20 um2 for 72 um2; vref then carries 36 um2 of gate for 88 um2) and XCV
+3.5/5 for 8/5, in proportion. Runs on the **schematic**, 2026-12-22, commit 6c2b976 with the
+attempt's cell in the tree or as a scratch copy; the release figures of bench por (release_v,
+releases), in plain ngspice 45 (a copy of bench por's ramp and load with the kit's .lib section for
+the corner, one thread a run, three at once) unless named.
+
+| attempt | change from the third cut | result | why dropped |
+|---|---|---|---|
+| 1 | vref diode 2 x 1/10, XCV 3.5/5 | `signoff sim signoff/tapir.toml por --corner tt --at tramp=10u,20u,50u,1m,30m --at temp=25 -j 3 --out build/signoff/h4_a1`: 1.401, 1.250, 1.411, 1.395, 1.393 V, one release each, idd_ua 2.23; 26 us (plain): 1.421 V | 20 us release still 143 mV below the 30 ms one |
+| 2 | attempt 1 with XCV 2/5 or 5/5 | tt, 25 C, 20 us: 1.248 and 1.254 V; XCV 2/5 released twice on 26 us (1.200 V) | the push from VDD is not what is missing on 20 us |
+| 3 | attempt 1 without XCB | tt, 25 C: 1.466 (10 us), 1.293 (20 us), 1.238 V (26 us) | early on 20 to 26 us, late on 10 us |
+| 4 | attempt 1 with three bias nfets for four (1.33 x the bias) | tt, 25 C: 1.295 V and two releases (10 us), 1.51 to 1.53 V on the rest | centre moved 0.12 V up, chatter on 10 us |
+| 5 | attempt 1 with XCB 8/4 for 4/4 (pb held down longer, more bias current early in the ramp) | tt, 25 C: 1.330 to 1.440 V, one release each on 10, 20, 26, 50 us, 30 ms; over tt/ss/ff/sf/fs x -40, 85 C on 10, 20, 26, 50, 100 us, 1 ms and 30 ms: table below | two releases at ss, -40 C (20, 26 us) and sf, -40 C (20, 26 us) and sf, 85 C (20 us, first at 1.150 V); fs releases 1.505 to 1.604 V |
+
+Attempt 5 (release_v in V, two releases marked (2)):
+
+| corner | temp (C) | 10 us | 20 us | 26 us | 50 us | 100 us | 1 ms | 30 ms |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.382 | 1.516 | 1.505 | 1.480 | 1.458 | 1.429 | 1.426 |
+| tt | 85 | 1.478 | 1.451 | 1.442 | 1.425 | 1.413 | 1.402 | 1.400 |
+| ss | -40 | 1.437 | 1.310 (2) | 1.267 (2) | 1.499 | 1.485 | 1.440 | 1.425 |
+| ss | 85 | 1.350 | 1.440 | 1.430 | 1.412 | 1.400 | 1.387 | 1.385 |
+| ff | -40 | 1.323 | 1.471 | 1.461 | 1.444 | 1.435 | 1.425 | 1.424 |
+| ff | 85 | 1.498 | 1.466 | 1.458 | 1.442 | 1.432 | 1.421 | 1.421 |
+| sf | -40 | 1.367 | 1.240 (2) | 1.200 (2) | 1.431 | 1.424 | 1.403 | 1.355 |
+| sf | 85 | 1.290 | 1.150 (2) | 1.367 | 1.343 | 1.328 | 1.317 | 1.316 |
+| fs | -40 | 1.564 | 1.541 | 1.534 | 1.522 | 1.514 | 1.507 | 1.505 |
+| fs | 85 | 1.604 | 1.567 | 1.557 | 1.539 | 1.527 | 1.515 | 1.514 |
+
+Two findings. The vref diode of 1/10 units (W = 1 for 1.9) raised the slow (30 ms) release by
+about 35 mV at tt, -40 C and put fs at 1.50 to 1.51 V: the diode's L must be re-centred (shorter)
+with any change of its width. And the early release on 20 to 26 us ramps is not only vref's lag:
+on a 20 us ramp at tt, 25 C (attempt 1, scratch probe of the internal nodes) vref lagged its
+30 ms value by 42 mV at VDD = 1.2 V and tap by 27 mV, and the pair released with tap - vref =
+0.144 V, where on the 30 ms ramp it had not released at 0.180 V; the pair's threshold in moderate inversion moves
+with the tail and load-mirror currents while they settle, which less gate on vref does not fix.
+Not run with the fourth cut: the signoff ramp sweep at ss_cold and ff_hot and on
+benches/por_mismatch.toml, the mismatch samples (benches/por_mismatch.sh), the slow triangle
+(trip table, hysteresis); attempts 2 to 5 were not checked for the supply current.
+
 ## Third cut (design review R10: larger matched devices, 1 : 64 pair): tried, not kept
 
 It met the R10 mismatch target (runs/por_mismatch.md, third-cut section) and the start-up rows at the
