@@ -62,14 +62,16 @@ design-benches:
 	benches/record.sh cdac_ron ss_cold tt ff_hot
 
 # each block's shortest bench at the crossings outside CI (architecture 6), and the
-# hold-node droop at ff, 85 C (R1), in runs/
+# hold-node droop at ff, 85 C (R1), in runs/; the whole channel where cdac_comp
+# leaves a question (its pedestal at ff_low_hot and fs); summary in runs/crossings.md
 CROSSINGS = ss_hot ff_low_hot ff_cold sf fs ss_lowpass ff_highpass
-crossings:
+crossings: logic
 	benches/record.sh mux_ron $(CROSSINGS)
 	benches/record.sh refbuf_loop $(CROSSINGS)
 	benches/record.sh por $(CROSSINGS) -- --at tramp=10u,30m
 	benches/record.sh cdac_comp $(CROSSINGS)
 	benches/record.sh cdac_droop ff_hot ff_low_hot ff_highpass -- --at bits=0,1
+	benches/record.sh convert ff_low_hot fs
 
 # the reset's up and down trips over tt ss ff sf fs x -40 85 C (plain ngspice);
 # it prints the table that runs/por_trip_table.md records
