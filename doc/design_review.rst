@@ -22,8 +22,10 @@ they say "extracted".
      - Standard-Vt TGs are off near 0.9 V at ss, -40 C, 1.62 V
      - high
      - lvt TGs for the multiplexer and every DAC switch that meets VIN, VREFB or TOP
-     - runs/mux_ron.txt, runs/cdac_ron.txt (Ron at 0.95 V); hold-node droop at ff,
-       85 C: runs/cdac_droop.txt (``make crossings``)
+     - runs/mux_ron.txt (multiplexer Ron at most 1.20 kohm at 0 to 0.95 V, every
+       corner and crossing), runs/cdac_ron.txt (DAC switches sized to their bit:
+       time constant at most 1.16 ns at ss_cold); hold-node droop at ff, 85 C: runs/cdac_droop.txt,
+       summary in runs/crossings.md (``make crossings``)
    * - R2
      - The buffer's first stage has no headroom at 1.62 V with standard pfets
      - high
@@ -34,7 +36,8 @@ they say "extracted".
      - high
      - temperature-compensated MOS reference (falling VGS against a weak-inversion
        dVGS)
-     - rows startup_release, startup_once (full run); runs/por_trip_table.md
+     - rows startup_release, startup_once (full run); runs/por_trip_table.md;
+       bench por at the crossings, runs/por.txt
    * - R4
      - Fixed-level bridges hide faults and corrupt power-up
      - medium
@@ -79,8 +82,12 @@ they say "extracted".
    * - R11
      - The converter's offset misses 8 LSB at ff_hot
      - high
-     - see below
-     - runs/offset_corners.md (``make offset-corners``)
+     - telescopic buffer with a cascoded mirror (loop gain 84.1 to 98.8 dB, phase
+       margin 67 to 78 deg, refbuf_loop); comparator's second stage with larger
+       pair and loads: 3-sigma bound 5.41 / 5.74 / 5.39 LSB at tt / ss_cold /
+       ff_hot (target 6.4); noise estimate 60.8 to 79.6 uV (target 85)
+     - runs/offset_corners.md (``make offset-corners``), runs/refbuf_loop.txt,
+       runs/comp_noise.txt
    * - R12
      - The loop row's load was a stand-in
      - medium
