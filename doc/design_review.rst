@@ -84,8 +84,9 @@ they say "extracted".
      - high
      - telescopic buffer with a cascoded mirror (loop gain 84.1 to 98.8 dB, phase
        margin 67 to 78 deg, refbuf_loop); comparator's second stage with larger
-       pair and loads: 3-sigma bound 5.41 / 5.74 / 5.39 LSB at tt / ss_cold /
-       ff_hot (target 6.4); noise estimate 60.8 to 79.6 uV (target 85)
+       pair and loads; the comparator's bias from a leg of its own: 3-sigma bound
+       4.19 / 4.24 / 4.13 LSB at tt / ss_cold / ff_hot (target 6.4); noise
+       estimate 60.8 to 79.6 uV (target 85)
      - runs/offset_corners.md (``make offset-corners``), runs/refbuf_loop.txt,
        runs/comp_noise.txt
    * - R12

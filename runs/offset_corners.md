@@ -66,3 +66,30 @@ check (`signoff sim signoff/tapir.toml convert --corner C -j 2`, extracted core)
 err_lsb 1 at tt, ss_cold and ff_hot at 100 kS/s, idd_ua 261.1 at tt; at 200 kS/s
 1 LSB at tt and ff_hot, 16 LSB at ss_cold (the stretch row), also 16 LSB with the
 first cut's comparator in place of this one.
+
+## 2026-12-22 15:08 UTC, commit 3dc4e04 with the working tree's blocks
+
+Attempt 2 with tapir_refbuf's IBC from a bias leg of its own (a unit copy into a 1.25 uA/um lvt diode, 1:1 PMOS copy), which brought the 200 kS/s conversion at ss_cold back to 1 LSB; the final blocks.
+
+| corner | mean (LSB) | sigma (LSB) | mean - 3 sigma | mean + 3 sigma | 3-sigma bound | refbuf dc_gain_db | refbuf pm_deg | offset bench netlists |
+|---|---|---|---|---|---|---|---|---|
+| tt | +0.08 | 1.37 | -4.03 | +4.19 | 4.19 | 96.1 | 72.4 | Schematic of tapir_refbuf, tapir_cdac_drv, tapir_comp |
+| ss_cold | +0.06 | 1.39 | -4.12 | +4.24 | 4.24 | 98.8 | 78.4 | Schematic of tapir_refbuf, tapir_cdac_drv, tapir_comp |
+| ff_hot | +0.08 | 1.35 | -3.97 | +4.13 | 4.13 | 84.1 | 67.2 | Schematic of tapir_refbuf, tapir_cdac_drv, tapir_comp |
+
+Commands:
+
+    signoff sim signoff/tapir.toml offset --corner tt --samples 30 -j 2 --out build/signoff/offset_corners.tt
+    signoff sim signoff/tapir.toml refbuf_loop --corner tt -j 1 --out build/signoff/offset_corners.loop.tt
+    signoff sim signoff/tapir.toml offset --corner ss_cold --samples 30 -j 2 --out build/signoff/offset_corners.ss_cold
+    signoff sim signoff/tapir.toml refbuf_loop --corner ss_cold -j 1 --out build/signoff/offset_corners.loop.ss_cold
+    signoff sim signoff/tapir.toml offset --corner ff_hot --samples 30 -j 2 --out build/signoff/offset_corners.ff_hot
+    signoff sim signoff/tapir.toml refbuf_loop --corner ff_hot -j 1 --out build/signoff/offset_corners.loop.ff_hot
+
+This section's parts (the 30 samples' own cmp_offset_mv and buf_offset_mv, read from the
+run logs in build/signoff/offset_corners.C): comparator offset referred to VIN, sigma
+1.21 / 1.23 / 1.20 mV at tt / ss_cold / ff_hot (attempt 2: 1.56 mV at tt); buffer
+offset (REFOUT - VREF) sigma 0.52 / 0.53 / 0.51 mV (0.61 mV). Between the two sections
+only IBC's bias leg changed, and with it the comparator's bias current from sample to
+sample (the earlier leg copied 4x from a 2 um2 nfet and a 2.5 uA diode); no run here
+isolates that term. Largest 3-sigma bound 4.24 LSB (ss_cold), target 6.4: met.
