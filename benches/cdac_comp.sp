@@ -4,8 +4,9 @@
 * of the ten decisions the comparator's OUT is checked against the sign of
 * (trial DAC - VIN), computed from the measured VIN and VREFB.
 * vin = 0.4003 V (code 455, 455.45 LSB) leaves every trial >= 0.45 LSB from
-* VIN, more than the reset pedestal (-0.18 to +0.08 LSB) and kickback
-* budgets; at vin = 0.4 V the last trial is 0.11 LSB away, and the pedestal
+* VIN, more than the reset pedestal (-0.18 to +0.08 LSB at the CI corners;
+* at the crossings up to +0.96 LSB, and the last decision goes wrong there:
+* runs/crossings.md) and kickback budgets; at vin = 0.4 V the last trial is 0.11 LSB away, and the pedestal
 * (+0.08 LSB at ff_hot) leaves ~11 uV at TOP, under the comparator's
 * noise: that case checks the pedestal, not the comparator's sign.
 * Timing (architecture 3): fclk = 1.6 MHz, T = 625 ns, c0 at t0 = 100 ns.
