@@ -9,7 +9,8 @@ Reads every figure that the run judged (spec/values.csv: row, where, value, unit
 netlist), the limits (signoff/tapir.limits.toml) and the open items
 (signoff/pending), and prints one line per row of the specification: limit,
 worst value, where it was worst, met / unmet / pending / stretch, and whether it
-came from the schematic, an extracted layout or the model. With --write it
+came from the schematic, an extracted layout or the model (the DAC core's view is
+read from the cells that each run simulated). With --write it
 replaces the part of the file between the results (or, with --times, the times)
 markers. A row that the run did not measure shows its pending reason.
 """
@@ -103,6 +104,44 @@ def pending_reason(pending, row):
         if len(parts) >= 3 and parts[1] == "spec" and parts[2].split("/")[0] == row:
             return reason
     return None
+
+
+EXTRACTED_CDAC = "* tapir_cdac, extracted by Magic"
+
+
+def dac_core_view(spec_dir, bench):
+    """How the DAC core stood in a bench's runs, read from the cells that signoff
+    wrote into each run folder (BENCH/*/cells.spice): "extracted", "schematic", or
+    None where the bench holds no tapir_cdac. A bench with no run folders fails:
+    the table would otherwise not know which view it shows."""
+    files = sorted((Path(spec_dir) / bench).glob("*/cells.spice"))
+    if not files:
+        raise ResultsError(f"{Path(spec_dir) / bench}: no run folder with cells.spice")
+    views = set()
+    for f in files:
+        text = f.read_text()
+        if ".subckt tapir_cdac " not in text:
+            views.add(None)
+        elif EXTRACTED_CDAC in text.splitlines():
+            views.add("extracted")
+        else:
+            views.add("schematic")
+    if len(views) != 1:
+        raise ResultsError(f"{Path(spec_dir) / bench}: runs disagree on the DAC core's view {sorted(map(str, views))}")
+    return views.pop()
+
+
+def label_sources(specs, values, spec_dir):
+    """values with each netlist label extended by the DAC core's view, where the
+    row's bench holds the core ("schematic, extracted DAC core")."""
+    out = {}
+    for s in specs:
+        name = s["name"]
+        if name not in values:
+            continue
+        view = dac_core_view(spec_dir, s["figure"].split(".")[0])
+        out[name] = [(v, w, f"{n}, {view} DAC core" if view else n) for v, w, n in values[name]]
+    return out
 
 
 def fmt(x):
@@ -199,7 +238,8 @@ def main(argv=None):
         else:
             section = "results"
             specs = tomllib.loads(Path(args.limits).read_text())["spec"]
-            text = table(specs, read_values(args.values), read_pending(args.pending), args.run)
+            values = label_sources(specs, read_values(args.values), Path(args.values).parent)
+            text = table(specs, values, read_pending(args.pending), args.run)
         if args.write:
             path = Path(args.write)
             path.write_text(replace_section(path.read_text(), section, text))

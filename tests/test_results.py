@@ -102,3 +102,35 @@ def test_run_times_fail_without_raw_or_runs(tmp_path):
         results.run_times(tmp_path, ["powerup"])
     with pytest.raises(results.ResultsError):
         results.run_times(tmp_path, ["ratiometric"])
+
+
+def _cells(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+
+
+def test_dac_core_view_from_the_runs_cells(tmp_path):
+    ext = "* The cells of bench convert\n* tapir_cdac, extracted by Magic\n.subckt tapir_cdac VIN\n.ends\n"
+    sch = "* The cells of bench offset\n* tapir_cdac\n.subckt tapir_cdac VIN\n.ends\n"
+    _cells(tmp_path / "convert" / "tt", ext)
+    _cells(tmp_path / "convert" / "ss_cold", ext)
+    _cells(tmp_path / "offset" / "tt_sample_1", sch)
+    _cells(tmp_path / "por" / "tt", "* tapir_por\n.subckt tapir_por VDD VSS POR_N\n.ends\n")
+    assert results.dac_core_view(tmp_path, "convert") == "extracted"
+    assert results.dac_core_view(tmp_path, "offset") == "schematic"
+    assert results.dac_core_view(tmp_path, "por") is None
+    specs = [{"name": "voltage_reading", "figure": "convert.err_lsb"},
+             {"name": "startup_once", "figure": "por.releases"}]
+    values = {"voltage_reading": [(1.0, "tt", "schematic")], "startup_once": [(1.0, "tt", "schematic")]}
+    out = results.label_sources(specs, values, tmp_path)
+    assert out["voltage_reading"] == [(1.0, "tt", "schematic, extracted DAC core")]
+    assert out["startup_once"] == [(1.0, "tt", "schematic")]
+
+
+def test_dac_core_view_fails_without_runs_or_when_they_disagree(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.dac_core_view(tmp_path, "convert")
+    _cells(tmp_path / "convert" / "tt", "* tapir_cdac, extracted by Magic\n.subckt tapir_cdac VIN\n.ends\n")
+    _cells(tmp_path / "convert" / "ss_cold", "* tapir_cdac\n.subckt tapir_cdac VIN\n.ends\n")
+    with pytest.raises(results.ResultsError):
+        results.dac_core_view(tmp_path, "convert")
