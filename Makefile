@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table
+.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table
 
 all: logic layout
 
@@ -77,6 +77,10 @@ crossings: logic
 # it prints the table that runs/por_trip_table.md records
 por-trip-table:
 	sh benches/por_trip_table.sh
+
+# R10: the reset's release on seven supply ramps, 10 us to 30 ms, over the process corners
+por-ramp-table:
+	sh benches/por_ramp_table.sh
 
 # R10: 30 fixed-seed samples of the reset's release at tt, fs and sf (runs/por_mismatch.md)
 por-mismatch:

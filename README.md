@@ -139,6 +139,7 @@ Other targets:
 | `make design-benches` | block benches at the three corners, recorded in runs/ |
 | `make crossings` | each block's shortest bench at the crossings outside CI and the hold-node droop, recorded in runs/ |
 | `make por-mismatch` | 30 fixed-seed samples of the reset's release at tt, fs and sf (runs/por_mismatch.md, R10) |
+| `make por-ramp-table` | the reset's release on ramps of 10 us to 30 ms over tt, ss, ff, sf, fs x -40, 85 C, plain ngspice (runs/por_trip_table.md, R10) |
 | `make offset-corners` | the offset row's 30 samples at tt, ss_cold and ff_hot (runs/offset_corners.md, R11) |
 | `make brownout` | conversions at a static VDD of 1.2, 1.4 and 1.55 V, then at 1.62 V (runs/brownout.md, R5) |
 

@@ -221,6 +221,46 @@ the comparator's output: POR_N fell and rose again (1 sample in 30, 30 ms ramp,
 **A tail switch gated by vref** raised the comparator output's low level and
 chattered. Dropped.
 
+**The second cut's release spread (R10), traced.** Moving each device's VT by one
+sigma alone: the pfet_01v8_lvt mirror into vref (21 mV of release), the load
+mirror (18 mV) and the 1/1 input unit (16 mV) made most of the 34 mV sigma (tt,
+25 C, slow ramp); the nfet_01v8 VT corner (+-27 mV), only half undone by the
+nfet_01v8_lvt bias, moved the trip +-72 mV, the pfet_01v8_lvt corner +-30 mV, and
+the trip fell 73 mV from -40 to 85 C. Fix (fifth cut): a 1 : 64 input of four
+series 2/2 units, a wider vref diode (2 x 1/12 in series), 0.42/10 mirror units,
+a 2/4 load, 2/8 divider units: 14 to 15 mV sigma, fs, -40 C to sf, 85 C 1.45 to
+1.32 V (runs/por_trip_table.md, runs/por_mismatch.md).
+
+**Larger load mirror, chatter on 20 to 26 us ramps.** Loads of 1/8 and 2/8
+(pfet_01v8_lvt) left dm behind the tail as the bias turned on: POR_N rose twice
+at 1.08 to 1.25 V. Fix: 2/4.
+
+**Standard-VT load.** A pfet_01v8 load left co too little room at low supply:
+POR_N rose at 0.63 to 0.86 V on slow ramps. Fix: the load stays lvt.
+
+**Longer bias mirror units, late release on 10 us.** Units of 0.5/16 or
+0.42/20 put twice the gate on pb and the bias turned on late: release 1.54 to
+1.57 V (tt, 25 C; ss and fs, -40 C). A pb capacitor to VSS did not speed the
+10 us release either. Fix: 0.42/10, the old units' gate area.
+
+**Input stack on the capacitive divider.** The 16 um2 input stack added to the
+divider's bottom, so tap lagged on fast ramps: 1.49 to 1.55 V on 10 to 26 us
+against 1.39 V slow. Fix: XCT W = 33 (44 released 70 to 90 mV early).
+
+**Hysteresis below 60 mV.** With vref following tap less, one hysteresis unit
+gave 46 to 69 mV. Fix: two units.
+
+**False release at 0.54 to 0.74 V under mismatch, 10 us ramp.** Before the bias
+is up, co only leaks: it sat at 0.64 VDD with the larger load (1 sample of 30, tt,
+-40 C) and at 0.77 VDD, read low by the Schmitt stage (1 of 30, tt, 25 C). Fix: an
+accumulation-mode capacitor from VDD to co (XCO 1/2) and the Schmitt stage's
+nfets at W = 1.
+
+**Chatter at release, again.** With two hysteresis units, the 0.42/0.35 switch's
+step kicked tap 64 mV up and back while vref followed; POR_N fell 3 us after
+release and rose again (1 sample of 30, tt, 85 C, 30 ms). Fix: the switch at
+0.42/4, still a pfet gated by y.
+
 ## Drawn DAC core (layout/tapir_cdac.py)
 
 **Metal 2 spacing at the top supply lines.** The first DRC run failed KLayout m2.2

@@ -1,13 +1,172 @@
 # tapir_por trip table over the kit's process corners
 
-Made by `make por-trip-table` (`sh benches/por_trip_table.sh`; plain ngspice 45, one thread a run,
-two runs at once, run folder build/por_trip_table/) on 2026-12-22, commit b107156 with the third
-cut's spice/tapir_por.spice in the tree at the time (the cut was not kept: the tree holds the second
-cut again, whose table is below), on the **schematic** (no layout, no extraction). Each case is
-benches/por_trip.sp: a slow supply triangle 0 -> 1.8 V -> 0 in 1 ms each way, with the kit's combined
-.lib section for the corner (fet corner; nominal resistors and capacitors, which the MOS-only block
-does not use). trip_up_v: VDD where POR_N rises through VDD/2; trip_dn_v: where it falls again;
-hyst_mv = trip_up_v - trip_dn_v. Window: release 1.2 to 1.55 V, hysteresis >= 60 mV.
+Each trip table here is made by `make por-trip-table` (`sh benches/por_trip_table.sh`; plain ngspice
+45, one thread a run, two runs at once, run folder build/por_trip_table/), on the **schematic** (no
+layout, no extraction). Each case is benches/por_trip.sp: a slow supply triangle 0 -> 1.8 V -> 0 in
+1 ms each way, with the kit's combined .lib section for the corner (fet corner; nominal resistors and
+capacitors, which the MOS-only block does not use). trip_up_v: VDD where POR_N rises through VDD/2;
+trip_dn_v: where it falls again; hyst_mv = trip_up_v - trip_dn_v. Window: release 1.2 to 1.55 V,
+hysteresis >= 60 mV. The ramp table is made by `make por-ramp-table` (`sh benches/por_ramp_table.sh`:
+plain-ngspice copies of bench por, benches/por.sp, with the same .lib sections, one thread a run,
+three at once, run folder build/por_ramp_table/). The cell in the tree is the fifth cut.
+
+## Fifth cut (design review R10: release under mismatch), kept
+
+Runs on the **schematic**, 2026-12-22, commit 297ce53 with the fifth cut's spice/tapir_por.spice in
+the working tree. It meets the R10 mismatch target (runs/por_mismatch.md), releases once inside
+1.2 to 1.55 V on every ramp from 10 us to 30 ms at tt, ss, ff, sf, fs x -40, 85 C, meets the rows
+startup_release and startup_once at tt, ss_cold and ff_hot, and keeps >= 60 mV of hysteresis.
+
+### Analysis: which devices and terms set the release
+
+**Mismatch.** The kit models mismatch as a VT shift alone, sigma = A / sqrt(WL), A = 3.4 mV um for
+nfet_01v8, 5.5 for nfet_01v8_lvt, 5.9 for pfet_01v8 and 10.9 for pfet_01v8_lvt (10.9 / sqrt(4) =
+5.4 mV for a 1/4 pfet_01v8_lvt unit). Each device's VT was moved by +-1 sigma alone and the release of
+bench por measured; the table gives each group's share (mV of release, 1 sigma, the devices summed
+in quadrature). A scratch driver in build/ (not kept) wrote bench por with the kit's continuous
+models as `signoff sim` writes them, with a VT offset added to each instance (its mismatch samples
+matched signoff's, seeds 1 and 2, tt, 25 C, 10 us, to the printed digit).
+
+| group | devices | 2nd cut tt 25 C 1 ms | 2nd cut fs -40 C 10 us | 2nd cut sf 85 C 1 ms | 5th cut tt 25 C 1 ms | 5th cut sf 85 C 1 ms |
+|---|---|---|---|---|---|---|
+| bias mirror into vref | XBP, XPR | 21.3 | 25.5 | 19.4 | 8.9 | 9.8 |
+| comparator load mirror | XP1, XP2 | 18.1 | 18.2 | 19.4 | 8.6 | 9.7 |
+| comparator input, tap side | XM1 | 16.1 | 20.0 | 14.4 | 2.9 | 3.0 |
+| comparator input, vref side | XM2 (16 units) | 3.9 | 4.5 | 4.0 | 3.5 | 3.4 |
+| vref diode | XMR | 5.6 | 6.7 | 5.3 | 2.8 | 2.7 |
+| divider units | XD1, XD2 | 5.6 | 6.2 | 5.2 | 3.0 | 2.8 |
+| bias nfet stack | XBN0 to XBN3 | 2.2 | 2.5 | 1.7 | 1.5 | 1.5 |
+| tail | XPT, XMB, XMT | 1.6 | 1.9 | 0.7 | 2.9 | 2.9 |
+| all devices | | 33.6 | 38.6 | 32.3 | 14.2 | 15.4 |
+| 30 samples (runs/por_mismatch.md) | | 31.9 (30 ms) | 52.9 | 30.3 (30 ms) | 14.7 (30 ms) | 16.0 (30 ms) |
+
+Per mV of VT the comparator's input moved the release 3.6 mV: vref follows tap through the bias
+(the bias stack's current rises steeply with tap, and the 0.5/19 diode in moderate inversion turns
+each per cent of current into about 0.5 mV), so tap - vref grows only 0.28 V per V of supply. The
+pfet_01v8_lvt mirrors carry the largest A of the kit, and the 1/1 input unit the smallest area.
+
+**Process.** Each of the corner's parameter shifts applied alone to tt (release on a 1 ms ramp; the
+corners' u0 and tox shifts do not reach these models):
+
+| shift alone on tt | 2nd cut fs, -40 C | 2nd cut sf, 85 C | 5th cut fs, -40 C | 5th cut sf, 85 C |
+|---|---|---|---|---|
+| nfet_01v8 VT (+-27 mV): vref diode, pair, tail | +141 | -136 | +89 | -93 |
+| nfet_01v8_lvt VT (+-27 mV): bias stack | -69 | +62 | -52 | +53 |
+| pfet_01v8_lvt VT (-0.155, +0.149 V) | +28 | -32 | +14 | -30 |
+| pfet_01v8 VT (-0.037, +0.037 V) | -2 | +2 | -1 | +1 |
+| whole corner against tt (tt -> corner) | +106 (1.407 -> 1.513) | -95 (1.334 -> 1.238) | +53 (1.398 -> 1.451) | -64 (1.384 -> 1.320) |
+
+sf, 85 C sits low and fs, -40 C high for three reasons that add: the nfet_01v8 VT corner moves vref
+(the diode) twice as far as the nfet_01v8_lvt VT corner moves it back through the bias stack
+(the two shift together at sf and fs), which leaves +-72 mV for 27 mV; the pfet_01v8_lvt corner
+(+-0.15 V) adds +-30 mV; and the trip fell 73 mV from -40 to 85 C at tt (the ln16 PTAT term too
+small), which puts the cold corner higher and the hot one lower again. Mismatch then spread each by
++-2.5 sigma of 30 to 53 mV.
+
+### Changes from the second cut (sizing comments in spice/tapir_por.spice)
+
+- comparator input on tap: four nfet_01v8 2/2 in series (W/L 1/4, 16 um2) for one 1/1: ratio
+  1 : 64 with the 16 units on vref, which flattens the temperature slope (-73 -> -14 mV from -40
+  to 85 C at tt, 1 ms ramp) and cuts the unit's share from 16 to 3 mV;
+- vref diode: two nfet_01v8 1/12 in series (W/L 1/24) for 0.5/19: nearer weak inversion, vref
+  follows tap less, every offset's share and the process spread shrink (fs, -40 C to sf, 85 C:
+  1.451 to 1.320 V);
+- bias mirror units 0.42/10 for 1/4 (same gate area, 1/6 of the W/L);
+- load mirror 2/4 for 1/2;
+- divider and hysteresis units 2/8 for 1/4, two hysteresis units for one (hysteresis >= 60 mV);
+  XCT W = 33 for 24 (the input stack's gate added to the divider's bottom);
+- XCO, an accumulation-mode pfet_01v8_lvt 1/2 from VDD to co, and the Schmitt stage's nfets at
+  W = 1 (co high, read as high, before the bias is up on a fast ramp);
+- the hysteresis switch XHS, still a pfet_01v8_lvt gated by y, at 0.42/4 for 0.42/0.35.
+
+### Trip table (slow triangle), fifth cut
+
+`sh benches/por_trip_table.sh`, 2026-12-22, commit 297ce53 with the fifth cut in the tree, schematic:
+
+| corner | temp (C) | trip_up_v | trip_dn_v | hyst_mv |
+|---|---|---|---|---|
+| tt | -40 | 1.399 | 1.331 | 67 |
+| tt | 85 | 1.384 | 1.282 | 102 |
+| ss | -40 | 1.389 | 1.320 | 69 |
+| ss | 85 | 1.353 | 1.268 | 85 |
+| ff | -40 | 1.407 | 1.341 | 66 |
+| ff | 85 | 1.421 | 1.292 | 128 |
+| sf | -40 | 1.356 | 1.286 | 70 |
+| sf | 85 | 1.320 | 1.238 | 82 |
+| fs | -40 | 1.451 | 1.375 | 76 |
+| fs | 85 | 1.477 | 1.328 | 150 |
+
+Every case inside 1.2 to 1.55 V: 1.320 (sf, 85 C) to 1.477 V (fs, 85 C). Temperature moves the trip
+at tt by -15 mV from -40 to 85 C (R3: +-25 mV, met); the process spread at one temperature is -43
+to +52 mV around tt at -40 C and -64 to +93 mV at 85 C (R3: +-60 mV, missed at 85 C by fs).
+Hysteresis 66 to 150 mV (>= 60 mV).
+
+### Ramp table, fifth cut
+
+`sh benches/por_ramp_table.sh`, 2026-12-22, commit 297ce53 with the fifth cut in the tree,
+schematic; release_v in V, every case one release:
+
+| corner | temp (C) | 10 us | 20 us | 26 us | 50 us | 100 us | 1 ms | 30 ms |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.418 | 1.459 | 1.454 | 1.440 | 1.426 | 1.398 | 1.394 |
+| tt | 85 | 1.433 | 1.423 | 1.418 | 1.407 | 1.398 | 1.384 | 1.382 |
+| ss | -40 | 1.460 | 1.419 | 1.418 | 1.412 | 1.405 | 1.389 | 1.379 |
+| ss | 85 | 1.499 | 1.375 | 1.390 | 1.378 | 1.368 | 1.353 | 1.351 |
+| ff | -40 | 1.475 | 1.456 | 1.448 | 1.431 | 1.420 | 1.407 | 1.405 |
+| ff | 85 | 1.445 | 1.458 | 1.453 | 1.442 | 1.433 | 1.421 | 1.419 |
+| sf | -40 | 1.362 | 1.390 | 1.386 | 1.378 | 1.371 | 1.356 | 1.343 |
+| sf | 85 | 1.384 | 1.380 | 1.369 | 1.349 | 1.335 | 1.320 | 1.318 |
+| fs | -40 | 1.478 | 1.481 | 1.477 | 1.468 | 1.462 | 1.451 | 1.449 |
+| fs | 85 | 1.502 | 1.514 | 1.509 | 1.498 | 1.490 | 1.477 | 1.475 |
+
+1.318 to 1.514 V, 36 mV from either edge. The fast ramps release later than the slow one: the 10 us
+release is 19 to 148 mV above the 30 ms one (148 mV at ss, 85 C, where the bias comes up last),
+more than the architecture's 40 mV response budget at 5 of the 10 cases (the second cut: -32 to
++89 mV); inside the 1.2 to 1.55 V row at every case.
+
+### CI corners, bench por, fifth cut
+
+`signoff sim signoff/tapir.toml por --corner tt -j 2 --out build/signoff/p5_tt` (and ss_cold,
+ff_hot), 2026-12-22, commit 297ce53 with the fifth cut in the tree, schematic; the rows
+startup_release and startup_once met at all twelve cases:
+
+| corner | temp (C) | release_v 10 us | release_v 30 ms | releases | low_max_v 10 us, 30 ms | idd_ua |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.418 | 1.393 | 1, 1 | 0.084, 0.084 | 2.47 |
+| tt | 85 | 1.433 | 1.382 | 1, 1 | 0.083, 0.035 | 2.27 |
+| ss_cold | -40 | 1.434 | 1.380 | 1, 1 | 0.091, 0.118 | 1.44, 1.46 |
+| ss_cold | 85 | 1.466 | 1.356 | 1, 1 | 0.066, 0.016 | 1.23 |
+| ff_hot | -40 | 1.462 | 1.403 | 1, 1 | 0.076, 0.004 | 4.13 |
+| ff_hot | 85 | 1.431 | 1.413 | 1, 1 | 0.144, 0.096 | 3.87 |
+
+Supply current 1.23 to 4.13 uA after release (1.62 V at ss_cold to 1.98 V at ff_hot; 2.27 to 2.47 uA
+at tt, 1.8 V), inside the architecture's 5 uA.
+
+### Fifth cut: attempts
+
+Scratch copies of the cell, 2026-12-22, commit 297ce53, schematic; bench por and por_trip through the
+scratch driver above (the kit's continuous models as `signoff sim` writes them, one ngspice thread a
+run, three at once), tt/ss/ff/sf/fs at -40 and 85 C unless named; the kept cut's figures above come
+from the committed scripts.
+
+| attempt | change | result | why dropped or changed |
+|---|---|---|---|
+| 1 | second cut with XM1 4 x 2/2 in series (1 : 64), load 2/8, bias mirror units 0.5/16 | tt slow release 1.52 to 1.55 V | centre 0.17 V high |
+| 2 | 1 with the vref diode 0.5/12 (0.5/8, 1/19, 1/12, 2/19, 0.5/5 also tried: 1.12 to 1.33 V at tt) | tt 1 ms 1.347 to 1.384 V; sigma 11.0 mV (tt, 25 C, 1 ms, 12 samples); 10 us 1.54 V at tt, 25 C and 1.56 V at fs, -40 C | bias mirror gate on pb (80 um2) turned on late |
+| 3 | 2 with bias mirror units 0.42/10, 0.5/8 or 1/8 | 10 us at tt, 25 C 1.44 to 1.49 V; sigma 13 to 14 mV | 0.42/10 kept (least gate on pb for its sigma) |
+| 4 | 3 with divider units 2/8 (or 1.5/6) | sigma 10.7 mV; ramp sweep: two releases on 20 and 26 us at tt, ss, sf, fs, -40 C; 1.188 V at sf, 85 C, 26 us | the 2/8 load: its dm lagged the tail at turn-on (on the second cut alone, load 2/8 released at 1.08 to 1.22 V, twice) |
+| 5 | 4 with load pfet_01v8 1/2 or 1/4 | POR_N rose at 0.63 to 0.86 V on 1 ms ramps | too little room below VDD at low supply |
+| 6 | 4 with load pfet_01v8_lvt 1/4 or 1/2 | one release everywhere probed; 10 us 1.55 V at ss, -40 C; 20 to 26 us 1.45 to 1.51 V at -40 C | tap lagged on fast ramps: the input stack's 16 um2 added to the divider's bottom |
+| 7 | 6 with XCT W = 30, 36, 44 | ss, -40 C 10 us 1.47, 1.42, 1.37 V; W = 44 put the 20 and 26 us releases 70 to 90 mV before the slow one | W = 33 taken |
+| 8 | 6 with a pb capacitor to VSS (nfet_01v8_lvt 2/4, 4/4, 8/4) | ss, -40 C 10 us 1.50 to 1.59 V; 20 to 26 us 5 to 20 mV later | no gain |
+| 9 | 7 (XCT 33) with loads 1/4, 2/4, 1/8, 2/8 | 1/8 and 2/8 released twice on 20 and 26 us (tt, ss at -40 C, sf at 85 C) | 2/4 kept: ramp sweep 1.268 to 1.488 V, one release each; sf, 85 C slow 1.268 V with 16 mV sigma (sensitivity sum) |
+| 10 | 9 with the vref diode 2 x 1/12 in series (2 x 1/16: 1.48 V, 3 x 1/12: 1.55 V at tt) | ramp sweep 1.295 to 1.486 V, one release each; fs, -40 C to sf, 85 C 1.447 to 1.318 V; sensitivity sum 14.5 mV (tt, 25 C) | kept; bias units 0.42/16 and 0.42/20 on it: 10 us 1.51 to 1.57 V at ss and fs, -40 C |
+| 11 | 10, 30 samples (scratch) | tt, -40 C, 10 us: sample 19 rose at 0.743 V and twice (co at 0.64 VDD before the bias is up) | XCO 1/2 added: that sample 1.404 V, one release; (2/2: 1.442 V) |
+| 12 | 11, trip table | hysteresis 46 to 69 mV | second hysteresis unit: 65 to 104 mV |
+| 13 | 12, `sh benches/por_mismatch.sh` | tt, 25 C, 10 us: sample 24 rose at 0.538 V, twice; tt, 85 C, 30 ms: sample 10 fell about 3 us after release and rose again 4.5 us after it | XHS 0.42/4 (the kick of the switch, with two units, reached co) and Schmitt nfets W = 1 (co at 0.77 VDD at VDD 0.4 to 0.6 V was read low): the kept cut, 30 samples in all eight cases inside 1.225 to 1.525 V |
+
+Not run with the fifth cut: the response to a supply step (R3's 0.2 us), the brown-out bench
+(runs/brownout.md) and the whole-circuit power-up rows.
 
 ## Fourth cut (design review R10 and R3: vref that follows every ramp): tried, not kept
 
@@ -53,6 +212,9 @@ benches/por_mismatch.toml, the mismatch samples (benches/por_mismatch.sh), the s
 (trip table, hysteresis); attempts 2 to 5 were not checked for the supply current.
 
 ## Third cut (design review R10: larger matched devices, 1 : 64 pair): tried, not kept
+
+Its trip table below was made by `make por-trip-table` on 2026-12-22, commit b107156 with the third
+cut's spice/tapir_por.spice in the tree at the time.
 
 It met the R10 mismatch target (runs/por_mismatch.md, third-cut section) and the start-up rows at the
 CI corners, but on supply ramps between the specification's two it released early and chattered
@@ -117,7 +279,7 @@ process spread at 85 C (-72 to +102 mV against +-60 mV, table above) and the res
 ngspice, tt/ss/ff/sf/fs at -40 and 85 C: 0.41 and 0.73 us at fs, 0.33 and 0.38 us at tt and ff,
 85 C), which shows as the 10 us release's -101 to +71 mV from the 30 ms one.
 
-## Second cut (bias from an nfet stack on tap), as committed and kept
+## Second cut (bias from an nfet stack on tap), kept until the fifth cut
 
 | corner | temp (C) | trip_up_v | trip_dn_v | hyst_mv |
 |---|---|---|---|---|
