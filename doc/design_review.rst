@@ -77,8 +77,14 @@ they say "extracted".
    * - R10
      - The reset's release under mismatch at fs, -40 C and sf, 85 C
      - high
-     - see below
-     - runs/por_mismatch.md (``make por-mismatch``)
+     - a 1 : 64 input of four series units, a wider vref diode, bias-mirror units
+       at lower W/L, larger load and divider units (the sigma traced device by
+       device): 30 samples a case release once, 1.274 to 1.490 V (target 1.225 to
+       1.525 V); one release, 1.318 to 1.514 V, on ramps of 10 us to 30 ms at five
+       process corners x -40, 85 C. R3's response budget (40 mV on 10 us) and
+       process spread at 85 C stay missed (signoff/pending, por_budgets)
+     - runs/por_mismatch.md (``make por-mismatch``), runs/por_trip_table.md
+       (``make por-ramp-table``); rows startup_release, startup_once (full run)
    * - R11
      - The converter's offset misses 8 LSB at ff_hot
      - high

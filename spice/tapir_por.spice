@@ -11,14 +11,14 @@
 *          a function of nfet parameters and the divider ratio, not of the pfet threshold;
 *   the comparator pair is 1 : 64 in weak inversion (one stack of four series units against 16
 *          parallel units), so it trips at tap = vref + n*UT*ln64 (a second PTAT term, 0.17 V at
-*          25 C; with ln16 the second cut's trip fell 72 mV from -40 to 85 C at tt, this cut's 15 mV).
+*          25 C; with 1 : 16 the trip fell 72 mV from -40 to 85 C at tt, with 1 : 64 15 mV).
 * A Schmitt inverter and two inverters drive POR_N; once released, two units join the top one of the
 * divider (hysteresis). No loop sets any current: no wrong stable state, no start-up circuit.
-* Sizes of the fifth cut (design review R10): the release's mismatch sigma was dominated by the
-* pfet_01v8_lvt bias mirror into vref, the comparator's load mirror and the 1/1 input unit (about
-* 21, 18 and 16 mV at the supply, tt, 25 C, slow ramp; the kit models VT mismatch alone, sigma
+* Sizes for mismatch (design review R10): the release's sigma came mostly from the pfet_01v8_lvt
+* bias mirror into vref, the comparator's load mirror and the input unit (about 21, 18 and 16 mV at
+* the supply, tt, 25 C, slow ramp, with 1/4 and 1/1 units; the kit models VT mismatch alone, sigma
 * = A/sqrt(WL) with A = 10.9 mV um for pfet_01v8_lvt, 3.4 for nfet_01v8), each amplified because
-* vref follows tap through the bias; the sizes below bring the sum from 34 to about 15 mV.
+* vref follows tap through the bias; the sizes below hold the sum to about 15 mV (34 mV before).
 * Figures (schematic): runs/por_trip_table.md (trip over the process corners, ramps, bench por at
 * the CI corners, supply current), runs/por_mismatch.md (release under mismatch).
 * No logic input. Every device's body is its well: pfet units carry their own n-well (body = source)
