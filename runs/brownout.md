@@ -1,7 +1,7 @@
 # Brownout: the channel at a static low supply, then at 1.62 V (design review R5)
 
 Made by `make brownout` (sh benches/brownout.sh tt) on 2026-12-22, commit
-b107156 (with the working tree's files; tapir_por is the second cut, as committed), on the **schematic** netlists
+5defbda (with the working tree's files), on the **schematic** netlists
 (whole channel, spice/tapir_top.spice with the logic in d_cosim; no extraction).
 Deck benches/brownout.sp: VDD rises in 20 us to vlow, stays there 50 us, rises to 1.62 V in 10 us
 and stays 45 us; the logic holds IN3 (0.452 V DC through 10 kohm, 2 pF). The bridges and the
@@ -10,6 +10,22 @@ brownout): release_v and releases of POR_N; low_code_k, the results while VDD si
 (printed, not judged); step_code_k, results whose span crosses the step; high_count and
 high_code_k, the results once VDD is at 1.62 V (none would be a hang), high_err_lsb their largest
 distance from floor(1024 VIN / VREFB), VREFB read at each sampling instant.
+
+$ signoff sim benches/design.toml brownout --corner tt --at vlow=1.2,1.4,1.55 -j 2 --out build/signoff/design.brownout.tt
+    brownout tt vlow=1.2: vlow_v=1.2, vhigh_v=1.6198, releases=1, release_v=1.4009, low_count=0, step_count=0, high_count=2, high_code_1=513, high_code_2=513, high_ideal=514, high_err_lsb=1, high_first_valid_us=104.38
+    brownout tt vlow=1.4: vlow_v=1.4, vhigh_v=1.6198, releases=1, release_v=1.3997, low_count=3, low_code_1=513, low_code_2=513, low_code_3=513, low_vrefb_v=0.89999, step_count=1, step_code_1=512, high_count=4, high_code_1=513, high_code_2=513, high_code_3=513, high_code_4=513, high_ideal=514, high_err_lsb=1, high_first_valid_us=90.003
+    brownout tt vlow=1.55: vlow_v=1.55, vhigh_v=1.6198, releases=1, release_v=1.4151, low_count=3, low_code_1=513, low_code_2=513, low_code_3=513, low_vrefb_v=0.9, step_count=1, step_code_1=513, high_count=4, high_code_1=513, high_code_2=513, high_code_3=513, high_code_4=513, high_ideal=514, high_err_lsb=1, high_first_valid_us=88.128
+
+Summary (tt, the kept reset): at 1.2 V the reset does not release (no result at the low level);
+it releases on the step at 1.401 V, and after the start-up wait two results come at 1.62 V before
+the deck ends. At 1.4 V it releases at 1.400 V, as VDD arrives there, and at 1.55 V at 1.415 V;
+three results come at the low level (code 513), the step does not reset the logic, and four results
+follow at 1.62 V. No hang at any level; the results at 1.62 V are code 513 against the ideal 514
+(high_err_lsb = 1). ss_cold and ff_hot process and temperature were not run.
+
+## Earlier reset cuts, same deck and corner, same date (schematic)
+
+### Second cut of tapir_por (commit b107156)
 
 $ signoff sim benches/design.toml brownout --corner tt --at vlow=1.2,1.4,1.55 -j 2 --out build/signoff/design.brownout.tt
     brownout tt vlow=1.2: vlow_v=1.2, vhigh_v=1.6199, releases=1, release_v=1.3548, low_count=0, step_count=0, high_count=3, high_code_1=513, high_code_2=513, high_code_3=513, high_ideal=514, high_err_lsb=1, high_first_valid_us=103.13
@@ -23,7 +39,7 @@ logic, and three or four results follow at 1.62 V. No hang at any level; the res
 code 513 against the ideal 514 (high_err_lsb = 1). ss_cold and ff_hot process and temperature were
 not run.
 
-## Third cut of tapir_por (tried, not kept), same deck and corner, same date
+### Third cut of tapir_por (tried, not kept)
 
 $ signoff sim benches/design.toml brownout --corner tt --at vlow=1.2,1.4,1.55 -j 2 --out build/signoff/design.brownout.tt
     brownout tt vlow=1.2: vlow_v=1.2, vhigh_v=1.6199, releases=2, release_v=1.1693, low_count=0, step_count=0, high_count=3, high_code_1=513, high_code_2=513, high_code_3=513, high_ideal=514, high_err_lsb=1, high_first_valid_us=103.75

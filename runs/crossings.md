@@ -1,7 +1,8 @@
 # Crossings (architecture section 6; design review R1)
 
 `make crossings` on 2026-12-22: block benches of benches/design.toml at commit adc466b,
-the whole-channel convert at commit 3dc4e04 (same blocks), all on the **schematic**
+the whole-channel convert at commit 3dc4e04 (same blocks), and bench por again at commit
+5defbda with the kept (fifth) cut of tapir_por, all on the **schematic**
 (benches/design.toml gives no layout: the DAC core is its schematic here, with no
 extraction). Each bench's own lines, with the command, are in runs/BENCH.txt under the
 heading of that date and commit. Crossings: ss_hot (ss, 1.62 V, 85 C, passives high),
@@ -13,7 +14,7 @@ ff_low_hot (ff, 1.62 V, 85 C, low), ff_cold (ff, 1.98 V, -40 C, low), sf and fs 
 |---|---|---|---|---|
 | mux_ron (runs/mux_ron.txt) | Ron <= 2 kohm, 0 to 0.95 V | 1203 ohm (at 0.9 V) | ss_lowpass | met |
 | refbuf_loop (runs/refbuf_loop.txt) | DC loop gain >= 80 dB, phase margin >= 55 deg (row loaded_reference) | 84.1 dB (ff_highpass), 63.6 deg (ff_cold) | | met |
-| por, 10 us and 30 ms ramps (runs/por.txt) | one release, 1.2 to 1.55 V | 1.2539 V (sf, 30 ms), 1.4656 V (fs, 10 us); one release in all 14 | sf, fs | met |
+| por, 10 us and 30 ms ramps (runs/por.txt, second section: the kept reset, commit 5defbda) | one release, 1.2 to 1.55 V | 1.322 V (sf, 30 ms), 1.4916 V (fs, 10 us); one release in all 14 | sf, fs | met |
 | cdac_comp (runs/cdac_comp.txt) | every decision right at vin = 0.4003 V (each trial >= 0.45 LSB from VIN) | 1 decision wrong at ff_low_hot and at fs; top-plate reset pedestal 0.96 LSB (ff_low_hot), +0.51 (fs), -0.52 (sf) | ff_low_hot, fs | see below |
 | cdac_droop, bits 0 and 1 (runs/cdac_droop.txt) | R1: hold-node droop at ff, 85 C | 1.85 LSB (ff_low_hot, bits 0), 0.45 LSB (ff_low_hot, bits 1), 1.36 LSB (ff_highpass, bits 0) | ff_low_hot | recorded; whole-channel rows met (below) |
 | convert (runs/convert.txt) | voltage_reading: at most 2 LSB | 1 LSB at ff_low_hot and at fs (100 kS/s) | | met |
@@ -32,6 +33,11 @@ Hold-node droop: the reset switch's leakage is 0.006 LSB (doc/failures.md, hold-
 droop); the drift of up to 1.85 LSB over 6.9 us with every bit at 0 is the comparator's
 input settling after a 0.44 V step, which in a conversion exists only during the first
 trials. The whole-channel conversion at ff_low_hot (1 LSB) holds it.
+
+The reset changed after the first pass (its fifth cut): only bench por was run again at the
+crossings; mux_ron, refbuf_loop, cdac_comp, cdac_droop and convert hold no tapir_por, except
+convert, whose two crossing runs had the second cut (its release only starts the logic).
+The first pass of por (second cut) released at 1.254 to 1.466 V, once in all 14 cases.
 
 Not run at the crossings: offset under mismatch, ratiometric, powerup, the 200 kS/s
 stretch and the brown-out bench; the extracted DAC core (it stands in the CI corners'
