@@ -61,8 +61,11 @@ they say "extracted".
    * - R7
      - CI could not run the rows in 30 minutes
      - medium
-     - HOLD mode, short power-up, short offset search
-     - CI time in the README
+     - HOLD mode, short power-up, short offset search: CI 6 min 35 s; the
+       2 minutes per 100 us of transient is missed by convert (2.21),
+       ratiometric (2.33) and the 200 kS/s bench (3.68), listed in
+       signoff/pending (sim_speed)
+     - CI time and per-bench times in the README
    * - R8
      - The model cannot agree within 1 LSB without the transistors' terms
      - medium
