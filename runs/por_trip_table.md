@@ -165,8 +165,10 @@ from the committed scripts.
 | 12 | 11, trip table | hysteresis 46 to 69 mV | second hysteresis unit: 65 to 104 mV |
 | 13 | 12, `sh benches/por_mismatch.sh` | tt, 25 C, 10 us: sample 24 rose at 0.538 V, twice; tt, 85 C, 30 ms: sample 10 fell about 3 us after release and rose again 4.5 us after it | XHS 0.42/4 (the kick of the switch, with two units, reached co) and Schmitt nfets W = 1 (co at 0.77 VDD at VDD 0.4 to 0.6 V was read low): the kept cut, 30 samples in all eight cases inside 1.225 to 1.525 V |
 
-Not run with the fifth cut: the response to a supply step (R3's 0.2 us), the brown-out bench
-(runs/brownout.md) and the whole-circuit power-up rows.
+Not run with the fifth cut: the response to a supply step (R3's 0.2 us). Run afterwards on the
+kept cut: the brown-out bench (runs/brownout.md, commit 5defbda: release 1.400 to 1.415 V, no hang,
+1 LSB at 1.62 V), bench por at the crossings (runs/por.txt) and the whole-circuit rows
+startup_release, startup_once and startup_first_conversion (CI run of commit c7cfe16, README).
 
 ## Fourth cut (design review R10 and R3: vref that follows every ramp): tried, not kept
 
