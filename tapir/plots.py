@@ -12,7 +12,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tapir import measure
+from tapir import measure, results
 from tapir.raw import RawError, read_raw
 
 
@@ -52,13 +52,18 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m tapir.plots")
     ap.add_argument("--spec", default="build/signoff/tapir/spec")
     ap.add_argument("--out", default="doc/plots")
-    ap.add_argument("--label", default="tt, schematic")
+    ap.add_argument("--label", help="title after the bench's name (default: tt and the netlists, "
+                    "with the DAC core's view read from the run)")
     args = ap.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
     try:
+        label = args.label
+        if label is None:
+            view = results.dac_core_view(args.spec, "convert")
+            label = f"tt, schematic, {view} DAC core" if view else "tt, schematic"
         convert_plot(Path(args.spec) / "convert/tt/convert.raw",
-                     Path(args.out) / "convert_tt.png", args.label)
-    except (RawError, measure.MeasureError, OSError) as exc:
+                     Path(args.out) / "convert_tt.png", label)
+    except (RawError, measure.MeasureError, results.ResultsError, OSError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     return 0
