@@ -10,7 +10,7 @@
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 run="$root/build/por_ramp_table"
-lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+. "$root/benches/por_plain.sh"
 ramps="10u 20u 26u 50u 100u 1m 30m"
 rm -rf "$run"
 mkdir -p "$run"
@@ -18,21 +18,14 @@ cases=""
 for c in tt ss ff sf fs; do
   for t in -40 85; do
     for r in $ramps; do
-      {
-        echo "* por $c $t C, ramp $r, 1.8 V (written by benches/por_ramp_table.sh)"
-        echo ".lib $lib $c"
-        echo ".include $root/spice/tapir_por.spice"
-        echo ".temp $t"
-        echo ".param vdd=1.8"
-        tail -n +2 "$root/benches/por.sp" | sed "s/^\.param tramp=.*/.param tramp=$r/"
-      } > "$run/${c}_${t}_${r}.sp"
+      por_deck "por $c $t C, ramp $r, 1.8 V (written by benches/por_ramp_table.sh)" $c $t por.sp \
+        "s/^\.param tramp=.*/.param tramp=$r/" > "$run/${c}_${t}_${r}.sp"
       cases="$cases ${c}_${t}_${r}"
     done
   done
 done
 cd "$run"
 printf '%s\n' $cases | xargs -P 3 -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1 || true'
-fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3 } END { if (v == "") print "fail"; else print v }' "$2"; }
 printf '| corner | temp (C) |'; for r in $ramps; do printf ' %s |' "$r"; done; echo
 printf '|---|---|'; for r in $ramps; do printf -- '---|'; done; echo
 for c in tt ss ff sf fs; do

@@ -10,27 +10,20 @@
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 run="$root/build/por_trip_table"
-lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+. "$root/benches/por_plain.sh"
 rm -rf "$run"
 mkdir -p "$run"
 cases=""
 for c in tt ss ff sf fs; do
   for t in -40 85; do
-    {
-      echo "* por_trip $c $t C, 1.8 V (written by benches/por_trip_table.sh)"
-      echo ".lib $lib $c"
-      echo ".include $root/spice/tapir_por.spice"
-      echo ".temp $t"
-      echo ".param vdd=1.8"
-      tail -n +2 "$root/benches/por_trip.sp"
-    } > "$run/${c}_${t}.sp"
+    por_deck "por_trip $c $t C, 1.8 V (written by benches/por_trip_table.sh)" $c $t por_trip.sp \
+      > "$run/${c}_${t}.sp"
     cases="$cases ${c}_${t}"
   done
 done
 # two processes at once, one thread each (set num_threads=1 in the bench)
 cd "$run"
 printf '%s\n' $cases | xargs -P 2 -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1 || true'
-fig() { awk -v k="$1" '$1 == k && $2 == "=" { v = $3 } END { if (v == "") print "fail"; else print v }' "$2"; }
 echo "| corner | temp (C) | trip_up_v | trip_dn_v | hyst_mv |"
 echo "|---|---|---|---|---|"
 for k in $cases; do

@@ -60,7 +60,7 @@ def main(argv=None):
         label = args.label
         if label is None:
             view = results.dac_core_view(args.spec, "convert")
-            label = f"tt, schematic, {view} DAC core" if view else "tt, schematic"
+            label = "tt, " + results.source_label("schematic", view)
         convert_plot(Path(args.spec) / "convert/tt/convert.raw",
                      Path(args.out) / "convert_tt.png", label)
     except (RawError, measure.MeasureError, results.ResultsError, OSError) as exc:

@@ -131,6 +131,11 @@ def dac_core_view(spec_dir, bench):
     return views.pop()
 
 
+def source_label(netlist, view):
+    """A netlist label with the DAC core's view added where the bench holds the core."""
+    return f"{netlist}, {view} DAC core" if view else netlist
+
+
 def label_sources(specs, values, spec_dir):
     """values with each netlist label extended by the DAC core's view, where the
     row's bench holds the core ("schematic, extracted DAC core")."""
@@ -140,7 +145,7 @@ def label_sources(specs, values, spec_dir):
         if name not in values:
             continue
         view = dac_core_view(spec_dir, s["figure"].split(".")[0])
-        out[name] = [(v, w, f"{n}, {view} DAC core" if view else n) for v, w, n in values[name]]
+        out[name] = [(v, w, source_label(n, view)) for v, w, n in values[name]]
     return out
 
 
