@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table
+.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long
 
 all: logic layout
 
@@ -93,3 +93,8 @@ offset-corners: logic
 # R5: conversions at a static 1.2, 1.4 and 1.55 V supply, then at 1.62 V (runs/brownout.md)
 brownout: logic
 	sh benches/brownout.sh $(BROWNOUT_CORNERS)
+
+# the model's long records: DNL, INL and SNDR over 30 mismatch seeds at tt, ss_cold
+# and ff_hot, parameters from block runs at each (runs/model_long.md)
+model-long: logic layout
+	sh benches/model_long.sh

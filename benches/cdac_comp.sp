@@ -16,7 +16,8 @@
 * Prints: decisions_wrong (count), top_swing_v, cp_ca (Cp/Ca, from the
 * top-plate step between two trials near balance), tdec_ns (slowest latch decision
 * after CMP_CLK),
-* ped_lsb (top-plate reset pedestal, signed, in LSB at the input),
+* ped_lsb (top-plate reset pedestal, signed, in LSB at the input; ped_top_mv, the same
+* at TOP in mV),
 * kick_lsb (largest TOP excursion while the latch decides, in LSB at the input),
 * dac_err_lsb (largest distance, over the trials within 8 LSB of VIN, of the
 * settled TOP - VREFB, referred to the input, from the ideal trial DAC - VIN:
@@ -128,6 +129,8 @@ let tp = t0 + 5*tper - 20e-9
 meas tran topp find v(top) at=$&tp
 meas tran refp find v(vrefb) at=$&tp
 let ped_lsb = (topp - refp)*(1 + cp_ca)/lsb
+* the same at TOP, in mV (the behavioural model takes this)
+let ped_top_mv = 1000*(topp - refp)
 * swing of TOP over the conversion
 let tc5 = t0 + 5*tper
 let tc15 = t0 + 15*tper
@@ -213,6 +216,7 @@ echo "top_swing_v = $&top_swing_v"
 echo "cp_ca = $&cp_ca"
 echo "tdec_ns = $&tdec_ns"
 echo "ped_lsb = $&ped_lsb"
+echo "ped_top_mv = $&ped_top_mv"
 echo "kick_lsb = $&kick_lsb"
 let dac_err_lsb = errmax
 echo "dac_err_lsb = $&dac_err_lsb"

@@ -1,0 +1,21 @@
+* model/comp_cin: tapir_comp's input capacitance at INP, for the model's Cp on TOP.
+* CLK low (latch precharged, the preamp amplifying, as before each decision),
+* INN at 0.9 V, INP biased at 0.9 V with 1 V of AC at 1 MHz; the preamp's Miller
+* gain is in the reading. OUT loaded by a minimum inverter, as in the channel.
+* Prints cmp_cin_ff.
+VDD vdd0 0 {vdd}
+RDD vdd0 vdd 1
+VREF inn 0 0.9
+VX inp 0 dc 0.9 ac 1
+IIB vdd ib 10u
+RIB vdd ib 10Meg
+VCK ck 0 0
+XCMP inp inn ck out ib vdd 0 tapir_comp
+XLN outb out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.control
+ac lin 1 1meg 1meg
+let cmp_cin_ff = abs(imag(i(vx)))/(2*pi*1e6)*1e15
+echo "cmp_cin_ff = $&cmp_cin_ff"
+.endc
+.end
