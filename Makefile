@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long
+.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots
 
 all: logic layout
 
@@ -98,3 +98,7 @@ brownout: logic
 # and ff_hot, parameters from block runs at each (runs/model_long.md)
 model-long: logic layout
 	sh benches/model_long.sh
+
+# the datasheet's model plots (transfer, DNL/INL, spectrum) from the model-long runs
+model-plots:
+	$(PYTHON) -m tapir.model_plots

@@ -57,7 +57,8 @@ they say "extracted".
      - high
      - larger pairs, preamp gain, Cp/Ca <= 0.2, offset through the DAC
      - row offset (full run); runs/offset_corners.md; comparator noise estimate
-       in runs/comp_noise.txt
+       in runs/comp_noise.txt; model_sndr's cmp_noise_est_uv, referred through
+       the extracted network's (Ca + Cp)/Ca (58.8 to 79.5 uV, full run)
    * - R7
      - CI could not run the rows in 30 minutes
      - medium
@@ -69,14 +70,21 @@ they say "extracted".
    * - R8
      - The model cannot agree within 1 LSB without the transistors' terms
      - medium
-     - weights from the extracted capacitances, pedestal, tracking RC, noise off
-     - model_agreement, with the model (signoff/pending)
+     - the model (tapir/model.py) solves the extracted core's capacitive network
+       around TOP and LTOP for its weights and the gate lines' feedthrough, takes the
+       reset pedestal from a cdac_comp run, the comparator's offset, REFOUT's
+       residual and the tracking RC from block runs at the same corner; agreement
+       runs with its noise off. Near balance its TOP agrees with cdac_comp's
+       transistors within 0.019 to 0.030 LSB (trial_resid_lsb)
+     - row model_agreement (full run; bench model_agree: 1 / 0 / 0 LSB at tt /
+       ss_cold / ff_hot, 2026-12-22, commit f2b692d)
    * - R9
      - The stretch budgets close only at typical
      - low
      - second stage gm2 >= 1.8 mS; comparator noise <= 85 uV
-     - row speed_stretch (full run); runs/refbuf_step.txt; dynamic_range_stretch
-       with the model
+     - row speed_stretch (full run); runs/refbuf_step.txt; row
+       dynamic_range_stretch (full run; model SNDR 59.9 / 60.2 / 59.5 dB at tt /
+       ss_cold / ff_hot, worst of 10 mismatch seeds, commit f2b692d)
    * - R10
      - The reset's release under mismatch at fs, -40 C and sf, 85 C
      - high
@@ -115,7 +123,8 @@ they say "extracted".
      - high
      - budget on the sum of C(TOP, net) x swing; gate lines kept out of the array
      - cdac_weights feedthrough_lsb (signoff/cdac.toml); convert at ff_hot on the
-       extracted core (full run)
+       extracted core (full run); the model reads every extracted coupling to TOP
+       and LTOP and drives the gate lines at their levels (model_agree, model_sndr)
    * - R15
      - Magic counts metal 4 over a MIM unit as capacitance
      - medium

@@ -136,16 +136,36 @@ def source_label(netlist, view):
     return f"{netlist}, {view} DAC core" if view else netlist
 
 
+# benches whose figures are not a circuit's simulation alone: what they come from
+BENCH_SOURCE = {
+    "model_sndr": "model (block runs on the {netlist}, {view} DAC core)",
+    "model_agree": "model against the whole circuit ({netlist}, {view} DAC core)",
+    "sar_logic": "RTL in Icarus",
+    "sar_flow": "routed logic (OpenROAD, sky130hd)",
+}
+
+
 def label_sources(specs, values, spec_dir):
     """values with each netlist label extended by the DAC core's view, where the
-    row's bench holds the core ("schematic, extracted DAC core")."""
+    row's bench holds the core ("schematic, extracted DAC core"); the model's and
+    the logic's benches say what they are (BENCH_SOURCE)."""
     out = {}
     for s in specs:
         name = s["name"]
         if name not in values:
             continue
-        view = dac_core_view(spec_dir, s["figure"].split(".")[0])
-        out[name] = [(v, w, source_label(n, view)) for v, w, n in values[name]]
+        bench = s["figure"].split(".")[0]
+        form = BENCH_SOURCE.get(bench)
+        if form and "{view}" not in form:
+            out[name] = [(v, w, form) for v, w, _ in values[name]]
+            continue
+        view = dac_core_view(spec_dir, bench)
+        if form:
+            if view is None:
+                raise ResultsError(f"{bench}: its runs hold no DAC core")
+            out[name] = [(v, w, form.format(netlist=n, view=view)) for v, w, n in values[name]]
+        else:
+            out[name] = [(v, w, source_label(n, view)) for v, w, n in values[name]]
     return out
 
 

@@ -127,6 +127,22 @@ def test_dac_core_view_from_the_runs_cells(tmp_path):
     assert out["startup_once"] == [(1.0, "tt", "schematic")]
 
 
+def test_model_and_logic_rows_say_what_they_come_from(tmp_path):
+    ext = "* tapir_cdac, extracted by Magic\n.subckt tapir_cdac VIN\n.ends\n"
+    _cells(tmp_path / "model_sndr" / "tt", ext)
+    _cells(tmp_path / "model_agree" / "tt", "* tapir_por\n.subckt tapir_por A\n.ends\n")
+    specs = [{"name": "dynamic_range", "figure": "model_sndr.sndr_db"},
+             {"name": "logic_bench", "figure": "sar_logic.failures"},
+             {"name": "model_agreement", "figure": "model_agree.agree_lsb"}]
+    values = {"dynamic_range": [(60.0, "tt", "schematic")], "logic_bench": [(0.0, "tt", "schematic")]}
+    out = results.label_sources(specs, values, tmp_path)
+    assert out["dynamic_range"] == [(60.0, "tt", "model (block runs on the schematic, extracted DAC core)")]
+    assert out["logic_bench"] == [(0.0, "tt", "RTL in Icarus")]
+    values["model_agreement"] = [(1.0, "tt", "schematic")]
+    with pytest.raises(results.ResultsError):
+        results.label_sources(specs, values, tmp_path)
+
+
 def test_dac_core_view_fails_without_runs_or_when_they_disagree(tmp_path):
     with pytest.raises(results.ResultsError):
         results.dac_core_view(tmp_path, "convert")
