@@ -1,38 +1,30 @@
-* tapir_cdac: the drawn core of the 10-bit split-capacitor DAC (layout/tapir_cdac.py
-* draws it; its drivers are tapir_cdac_drv). Bottom-plate sampling on one array:
-*   MSB side 16-8-4-2-1 Cu on TOP (B9..B5); LSB side 16-8-4-2-1 Cu plus one
-*   terminating Cu on LTOP (B4..B0, T); bridge Cb from LTOP to TOP.
-*   RST_TOP on (RSTI/RSTB): TOP and LTOP tied to VREFB. INON/INONB: every bottom plate
-*   on VIN. The sampling instant is RSTI falling; then bit k's plates go to VREFB
-*   (RONk/RONBk) or VSS (GONk), and T's to VSS (GONT).
-*   TOP - VREFB = (DAC - VIN) * Ca/(Ca + Cp), DAC = VREFB * code/1024.
-* Cu = sky130_fd_pr__cap_mim_m3_1 W = L = 4 um (about 34 fF; 29 to 40 fF over the
-* passive corners), one instance a unit so that each draws its own mismatch (kit:
-* 0.47 %*um/sqrt(area), 0.11 % a unit). Each unit's top plate (capm, first terminal)
-* is on TOP or LTOP and its metal3 bottom plate on the switched node, so the larger
-* bottom-plate parasitic loads a driven node, not TOP. A ring of dummy units with both
-* plates on VSS surrounds the array in the layout (LVS drops shorted dummies).
-* LTOP swings from about 0.03 V to about VREFB + 0.85 V (1.75 V), above a 1.62 V
-* VDD: its reset nfet (n+ in the p-substrate) stays reverse-biased, and its reset
-* pfet (well on VDD) sees at most 0.13 V of forward drain junction at -40 C
-* (< 1e-17 A on 0.29 um^2) and VSG <= 0.13 V, far below |Vth|; no well is switched.
+* tapir_cdac: the drawn core of the 10-bit split-capacitor DAC (layout/tapir_cdac.py draws
+* it, tapir_cdac_drv drives its gate lines). Bottom-plate sampling on one array: 16-8-4-2-1 Cu
+* on TOP (B9..B5), 16-8-4-2-1 Cu and a terminating Cu on LTOP (B4..B0, T), a bridge Cb LTOP-TOP.
+* TOP - VREFB = (DAC - VIN) * Ca/(Ca + Cp), DAC = VREFB * code/1024, sampled as RSTI falls.
+* LTOP rises above VDD, to about VREFB + 0.85 V (see its reset).
 .subckt tapir_cdac VIN VREFB TOP INON INONB RSTI RSTB
 + RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
 + RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS
 
-* ---- top-plate reset: lvt TGs to VREFB ---------------------------------------
+* ---- top-plate reset: lvt TGs to VREFB while RSTI/RSTB are on ----------------
 * 1/0.35 nfet + 2/0.35 pfet: ~3 kohm at 0.9 V (table delay.csv tg_lvt: W = 1,
 * 4.74 kohm; W = 2, 2.24 kohm at 0.9 V, tt) into ~1.3 pF: ~4 ns against 2.5 us;
 * small so that the charge injected when RSTI falls stays under 1 fC (pedestal,
 * bench cdac_comp ped_lsb)
 XRTN TOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTP TOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* LTOP: minimum pfet (small junction above VDD, see above)
+* LTOP swings from about 0.03 V to about 1.75 V, above a 1.62 V VDD: the nfet (n+ in
+* the p-substrate) stays reverse-biased; the pfet (well on VDD) sees at most 0.13 V of
+* forward drain junction at -40 C (< 1e-17 A on 0.29 um^2) and VSG <= 0.13 V, far below
+* |Vth|. Minimum pfet for the smallest junction; no well is switched.
 XRLN LTOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRLP LTOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- bottom-plate switches, one group a bit ----------------------------------
+* INON/INONB put every bottom plate on VIN while tracking; then bit k's plates go to
+* VREFB (RONk/RONBk) or VSS (GONk), and T's to VSS (GONT).
 * Every switch that meets VIN or VREFB is an lvt TG at L = 0.35 (R1); plate to VSS
 * is a standard nfet at L = 0.15. Widths scale with the bit's capacitance (0.5 um
 * a unit), so every plate settles with the same RC: 16 Cu on 8/0.35 um is
@@ -102,7 +94,12 @@ XTITN PT INON VIN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145
 XTITP PT INONB VIN VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTGT PT GONT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- unit capacitors: top plate first ----------------------------------------
+* ---- unit capacitors ----------------------------------------------------------
+* Cu = cap_mim_m3_1 4 x 4 um (about 34 fF; 29 to 40 fF over the passive corners), one
+* instance a unit so that each draws its own mismatch (kit 0.47 %*um/sqrt(area), 0.11 %
+* a unit). Top plate (capm, first terminal) on TOP or LTOP, metal3 bottom plate on the
+* switched node, so the larger bottom-plate parasitic loads a driven node, not TOP.
+* The layout rings the array with dummy units, both plates on VSS (LVS drops them).
 XC9_01 TOP P9 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC9_02 TOP P9 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC9_03 TOP P9 sky130_fd_pr__cap_mim_m3_1 W=4 L=4

@@ -1,17 +1,6 @@
-* tapir_cdac_drv: the DAC's logic-facing drivers (schematic). It takes the
-* logic's TRK, RST_TOP and B9..B0 (0/VDD through the bridges) and drives the gate
-* lines of the drawn core tapir_cdac (architecture 7); neither cell holds the other.
-*   INON / INONB   VIN switches on (tracking), with break-before-make
-*   RSTI / RSTB    top-plate reset TGs on
-*   RONk / RONBk   bit k's plate to VREFB
-*   GONk           bit k's plate to VSS
-*   GONT           the terminating unit's plate to VSS (= CONV)
-* Break-before-make is local:
-*   INON  = TRK and TRKD  (VIN switches on late, off at once)
-*   CONV  = not (TRK or TRKD) (plate drivers enabled only once VIN switches are off)
-*   TRKD  = TRK through four L = 1 um inverters (bbm_gap_ns in cdac_comp)
-*   per bit: RONk = NOR3(not Bk, not CONV, GONk), GONk = NOR3(Bk, not CONV, RONk):
-*   the plate's VREFB gate and VSS nfet are never on together.
+* tapir_cdac_drv: the DAC's logic-facing drivers (schematic): TRK, RST_TOP and B9..B0 from the
+* logic (0/VDD through the bridges) in, the gate lines of the drawn core tapir_cdac out
+* (architecture 7), with local break-before-make; neither cell holds the other.
 .subckt tapir_cdac_drv TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 + INON INONB RSTI RSTB
 + RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
@@ -19,7 +8,9 @@
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS
 * ---- input inverter pairs (R4) -----------------------------------------------
 * minimum inverters (table delay.csv: inv W = 0.42, tp 49 ps into 5 fF, 136 ps
-* into 20 fF); RST_TOP's pair is W = 1 (65 ps into 20 fF) as it drives two TGs
+* into 20 fF); TRK's second inverter is W = 1 as it drives the NAND, the NOR and
+* the delay line; RST_TOP's pair is W = 1 (65 ps into 20 fF) as it drives two TGs
+* (RSTI/RSTB: top-plate reset on)
 XITR1N TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XITR1P TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XITR2N TRKI TRKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,6 +61,8 @@ XIB92N BI9 BB9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XIB92P BI9 BB9 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- break-before-make timing ------------------------------------------------
+* INON = TRK and TRKD: the VIN switches turn on late and off at once;
+* CONV = not (TRK or TRKD): the plate drivers are enabled only once they are off.
 * TRKD: four inverters at L = 1 um delay TRK; the gap between the VIN switches
 * turning off and the plate drivers turning on is this delay (bench cdac_comp
 * prints it as bbm_gap_ns).
@@ -99,10 +92,12 @@ XNO4 GONT TRKD NO1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 XICVN CONVB GONT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XICVP CONVB GONT VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-
 * ---- per-bit drivers: NOR3 pair and the RONB inverter -------------------------
+* RONk = NOR3(not Bk, not CONV, GONk), GONk = NOR3(Bk, not CONV, RONk): a plate's
+* VREFB TG and VSS nfet are never on together.
 * NOR3 pfets 1.5 um in series of three (~0.5 um effective against the 0.42 nfets);
-* the RONB inverter is W = 1/2 for bits with 4 um or more of pfet gate, minimum below
+* the RONB inverter is W = 1/2 for bits with 4 um or more of pfet gate (9, 8, 4, 3),
+* minimum for the others
 * bit 9
 XR9N1 RON9 BB9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR9N2 RON9 CONVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,38 +1,12 @@
-* tapir_comp: two-stage preamp (gain 13.6 to 15.6) into a StrongARM latch, an SR latch of
-* NAND gates and an output buffer. The SAR channel's clocked comparator.
-*
-* Convention: OUT = 1 when v(INP) > v(INN). In the channel INP = TOP and
-* INN = VREFB, so OUT = 1 means DAC > VIN: the trial bit is dropped.
-* The latch decides on CLK high (second half of each conversion clock); OUT
-* holds the last decision while CLK is low (the SR latch keeps it through
-* the StrongARM's precharge).
-*
-* Ports: INP, INN  inputs, common mode 0.86 to 0.95 V
-*        CLK       from the SAR logic (0/VDD); enters through an inverter pair (R4)
-*        OUT       decision, full-swing CMOS
-*        IB        10 uA sunk into an NMOS diode (fed by tapir_refbuf's IBC)
-*        VDD VSS
-*
-* Current: preamp 10 uA + 4 uA PMOS bias + 8 uA stage 2 from VDD, plus the 10 uA that
-* IB brings; the latch draws only while it decides.
-* Operating points quoted below: op at tt, 25 C, inputs at 0.9 V, CLK low
-* (schematic). Kit mismatch: vth0 slope nfet_01v8_lvt 5.46 mV*um, nfet_01v8
-* 3.36, pfet_01v8_lvt 13.9 mV*um per device over sqrt(W*L).
-*
-* Offset at INP is set by the stage-1 pair: its area is held at 52 um^2 by the
-* attenuation on TOP (input capacitance 3.3 fF/um^2 with Miller, 170 fF at tt,
-* ac): cdac_comp reads Cp/Ca 0.152 to 0.183 over the corners on the schematic
-* core (2026-12-22, commit b107156), against the 0.2 of R6 with the layout's
-* wires still to come; so every later stage is sized to add little to it.
-* Noise, an estimate from .noise (bench comp_noise: preamp with CLK low, its
-* output noise integrated over all frequencies over its DC gain; the latch left
-* out): 59 uV rms at INP at tt (51 at ss, -40 C; 66 at ff, 85 C), 71 uV at the
-* converter's input through (Ca + Cp)/Ca at the bound Cp/Ca = 0.2, within the
-* 85 uV budget at tt (R6, R9): `signoff sim benches/design.toml comp_noise`, schematic,
-* 2026-12-22, commit b107156 with this file's sizes.
+* tapir_comp: the channel's clocked comparator: a two-stage preamp into a StrongARM latch,
+* an SR latch of NAND gates and an output buffer.
+* OUT = 1 when v(INP) > v(INN) (in the channel INP = TOP, INN = VREFB: DAC > VIN, the trial bit
+* is dropped). The latch decides on CLK high; OUT holds the last decision while CLK is low.
 .subckt tapir_comp INP INN CLK OUT IB VDD VSS
+* Operating points below: op at tt, 25 C, inputs at 0.9 V, CLK low (schematic). VT mismatch
+* A/sqrt(W*L), kit A: nfet_01v8_lvt 5.46, nfet_01v8 3.36, pfet_01v8_lvt 10.9 mV*um.
 
-* ---- bias: IB into an NMOS diode; mirrors set both stages -------------------
+* ---- bias: IB (10 uA from tapir_refbuf's IBC) into an NMOS diode; mirrors set both stages --
 * diode and stage-1 tail share L = 4 for matching and rout; 10 uA on W = 5 is
 * 2 uA/um: table nfet_01v8_lvt L = 4, 1.98 uA/um: gm/ID 7.5, VGS 0.68 V,
 * Vdsat 0.21 V, under the 0.31 V that the stage-1 pair leaves its tail at
@@ -42,49 +16,47 @@ XMT1 TL1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=4 ad=1.45 as=1.45 pd=10.58
 * 4 uA into the PMOS bias diode (2/5 of IB, same 2 uA/um)
 XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS diode 4 uA, stage-2 tail 2x (8 uA): 0.5 uA/um at L = 4: gm/ID 6.7,
-* |VGS| 0.75 V. lvt (R2). Half the density of a W = 4/8 pair, so the tail stays
-* in saturation (VDS - VDSAT 0.04 to 0.05 V over the corners) above the wider
+* |VGS| 0.75 V; lvt for headroom (R2). Half the density of a W = 4/8 pair, so the tail
+* stays in saturation (VDS - VDSAT 0.04 to 0.05 V over the corners) above the wider
 * stage-2 pair, whose lower VSG lifts TL2.
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT2 TL2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- stage 1: NMOS lvt pair, PMOS lvt diode loads ---------------------------
-* pair W*L = 52 um^2, held there by Cp/Ca (header): 0.82 mV sigma of stage 1
-* alone over 30 fixed-seed samples (DC trip of S1P = S1M, tt); 5 uA each on
-* W = 26 is 0.19 uA/um at L = 2: gm/ID 21.4, VGS 0.53 V (weak inversion, least
-* Cgs for its area). Longer or wider shapes of the same area give the same
-* 3.3 fF/um^2 (ac at tt: 20/3, 26/2.5, 36/2).
-* INP up -> S1M down, S1P up.
+* pair W*L = 52 um^2 sets the comparator's offset. Its area is held there: its input
+* capacitance (3.3 fF/um^2 with Miller, ac at tt) adds to Cp on TOP, which must keep
+* Cp/Ca <= 0.2 with the wires (R6); every later stage is sized to add little to it.
+* 0.82 mV sigma of stage 1 alone (30 fixed-seed samples, DC trip of S1P = S1M, tt).
+* 5 uA each on W = 26 is 0.19 uA/um at L = 2: gm/ID 21.4, VGS 0.53 V (weak inversion,
+* least Cgs for its area); 20/3, 26/2.5 and 36/2 give the same 3.3 fF/um^2.
+* Inputs' common mode 0.86 to 0.95 V. INP up -> S1M down, S1P up.
 XM1 S1M INP TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM2 S1P INN TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* loads: W*L = 81 um^2 >= 50 (R6); 5 uA on W/L = 1: gm/ID 4.9 <= 8, |VGS|
-* 0.93 V. Stage-1 gain 21.4/4.9 ~ 4 (3.9 to 4.3 over the corners, ac) and the
-* loads' mismatch is referred to the input times 4.9/21.4: doubling their area
-* moved stage 1's sigma by under 1 % (30 samples), so they stay at 81 um^2.
-* Output common mode VDD - VSG: 0.57 V (ss, -40 C), 0.87 V (tt), 1.17 V
-* (ff, 85 C): a PMOS stage 2 takes it.
+* loads: W*L = 81 um^2 >= 50 and gm/ID <= 8 (R6); 5 uA on W/L = 1: gm/ID 4.9, |VGS|
+* 0.93 V. Stage-1 gain 21.4/4.9 ~ 4 (3.9 to 4.3 over the corners, ac); the loads'
+* mismatch is referred to the input times 4.9/21.4, so twice their area moves stage 1's
+* sigma by under 1 % (30 samples). Output common mode VDD - VSG, 0.57 V (ss, -40 C) to
+* 1.17 V (ff, 85 C): a PMOS stage 2 takes it.
 XMP1 S1M S1M VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMP2 S1P S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * ---- stage 2: PMOS lvt pair, NMOS diode loads with cross-coupled NMOS --------
-* pair W*L = 80 um^2: 2.2 mV sigma at pair level, divided by stage-1 gain 4.2;
+* pair W*L = 80 um^2: 1.7 mV sigma at pair level, divided by stage-1 gain ~4;
 * 3.6 uA each on W = 20 is 0.18 uA/um at L = 4: gm/ID ~12. Its gate capacitance
 * and the loads' 25 uS set stage 1's recovery from a large trial (tau ~ 12 ns):
-* at 160 um^2 the 200 kS/s conversion (156 ns half clock) missed by 31 LSB at tt.
-* S1M down -> MP4 conducts more -> S2P up: S2P rises when INP > INN.
+* 160 um^2 missed the 200 kS/s conversion (156 ns half clock) by 31 LSB at tt.
+* S1M down -> XMP4 conducts more -> S2P up: S2P rises when INP > INN.
 XMP3 S2M S1P TL2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP4 S2P S1M TL2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* loads: standard-Vt diodes at W/L = 1/3, W*L = 12 um^2 (3.36 mV*um: 1 mV a
-* device, referred to INP through gm_load/gm_pair2 and stage-1 gain, where at
-* 3 um^2 they were as large as stage 1's loads), small beside the 200 fF hold
-* caps on S2P/S2M; ~2.3 uA: gm/ID 8, VGS 0.77 V; the latch inputs sit at 0.75
-* to 0.80 V. With the pair above, the preamp's DC offset is 0.93 mV sigma against
-* 0.82 mV for stage 1 alone (1.13 mV with 3 um^2 loads; 30 fixed-seed samples, tt).
-* The cross-coupled pair at half the diode's W cancels half its gm: stage-2
-* gain 3.4 to 3.6 over the corners (ac; preamp 13.6 to 15.6, 14.7 at tt, just
-* under the 15 of R6), and the load cannot latch (gm_x/gm_d = 0.5 < 1). At 0.55
-* (preamp 16.6 at tt) the slower S2 nodes cost the 200 kS/s conversion 4 LSB
-* at tt, against 1 LSB here.
+* loads: standard-Vt diodes at W/L = 1/3, W*L = 12 um^2 (3.36 mV*um: 1 mV a device,
+* referred to INP through gm_load/gm_pair2 and stage-1 gain; 3 um^2 loads added as much
+* as stage 1's loads), small beside the 200 fF hold caps on S2P/S2M; ~2.3 uA: gm/ID 8,
+* VGS 0.77 V, which sets the latch inputs' common mode. Preamp DC offset 0.93 mV sigma
+* against 0.82 mV for stage 1 alone (1.13 mV with 3 um^2 loads; 30 fixed-seed samples, tt).
+* The cross-coupled pair at half the diode's W cancels half its gm: stage-2 gain 3.4 to
+* 3.6 over the corners (ac; preamp 13.6 to 15.6, 14.7 at tt, against the 15 of R6), and
+* the load cannot latch (gm_x/gm_d = 0.5 < 1). At 0.55 (preamp 16.6 at tt) the slower
+* S2 nodes cost the 200 kS/s conversion 4 LSB at tt, against 1 LSB at 0.5.
 XMN3 S2M S2M VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 S2P S2P VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN5 S2M S2P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,7 +66,7 @@ XMN6 S2P S2M VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=
 * kicks S2P/S2M by ~0.1 V when CLK rises, and unequally (the winning side
 * falls first); 200 fF cuts the kick ~40x against the nodes' 5 fF of wire, and
 * with stage 2's ~100 kohm output (tau ~20 ns << 300 ns) it sets the preamp's
-* noise bandwidth.
+* noise bandwidth (budget 85 uV at the converter's input, R6, R9).
 XC2M S2M VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC2P S2P VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
@@ -106,11 +78,11 @@ XCI2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XCI2P CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- StrongARM latch --------------------------------------------------------
-* input pair nfet lvt W*L = 4 um^2 (3.9 mV pair sigma, / preamp gain 15;
-* doubling it and the cross-coupled devices moved the comparator's sigma by
-* under 1 % over 30 samples, so it stays small and fast);
-* inputs at 0.76 to 0.84 V: table nfet_01v8_lvt L = 1, VGS 0.54 V at 1 uA/um,
-* so the pair starts in moderate inversion as the tail turns on.
+* input pair nfet lvt W*L = 4 um^2: 3.9 mV pair sigma, / preamp gain 15; twice the
+* area here and in the cross-coupled devices moves the comparator's sigma by under
+* 1 % (30 samples), so it stays small and fast. Inputs at 0.76 to 0.84 V: table
+* nfet_01v8_lvt L = 1, VGS 0.54 V at 1 uA/um, so the pair starts in moderate
+* inversion as the tail turns on.
 * S2P high (INP > INN) discharges XA first -> LA falls.
 XML1 XA S2P TLL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 XB S2M TLL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -131,8 +103,8 @@ XMR4 XB CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 
 * ---- isolation: two inverters on each latch output ---------------------------
 * Both are precharged to the same state, so the latch sees equal, state-free
-* loads. Without them the SR latch's gate capacitance depended on its stored
-* bit and the latch repeated its last decision (hysteresis, docs/failures.md).
+* loads; an SR latch on LA/LB loads them by its stored bit and the latch repeats
+* its last decision (hysteresis, doc/failures.md).
 XIA1 LAB LA VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIA2 LAB LA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIB1 LBB LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -159,12 +131,9 @@ XBO2 OUT QB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 XBD1 QD Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBD2 QD Q VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimate
+* wire estimates on the preamp's nodes
 C1 S1M VSS 5f
-* wire estimate
 C2 S1P VSS 5f
-* wire estimate
 C3 S2M VSS 5f
-* wire estimate
 C4 S2P VSS 5f
 .ends tapir_comp

@@ -1,116 +1,99 @@
-* tapir_refbuf: unity-gain reference follower. OUT is REFOUT, the chip pin: it
-* biases the off-chip thermistor divider (3.5 to 79 uA sourced over -40..85 C),
-* carries 20 pF on the pin, and is the DAC reference VREFB and the comparator's INN.
-* Two-stage Miller amplifier: a telescopic first stage (nfet_01v8_lvt input pair
-* with nfet_01v8_lvt cascodes, pfet_01v8_lvt wide-swing cascoded mirror), a
-* pfet_01v8_lvt common-source second stage and a Miller Cc (cap_mim_m3_1) in series
-* with a poly nulling resistor. Every lvt PMOS is there for headroom at ss, -40 C,
-* 1.62 V (R2).
-* Loop: DC gain >= 80 dB at every corner with the divider's 11.5 kohm at 85 C on
-* the class-A output, so that REFOUT follows VREF within tens of uV (the
-* converter's offset carries REFOUT - VREF in full); wu = gm1/Cc ~ 2 pi 3.5 MHz,
-* p2 = gm2/CL ~ 2 pi 13 MHz, Rz puts the Miller zero in the left half plane.
-* refbuf_loop with the DAC and comparator on REFOUT: DC loop gain 96.1 dB (tt),
-* 98.8 (ss, -40 C), 84.1 (ff, 85 C); phase margin 72, 78, 67 deg; REFOUT - VREF
-* -1, +3, -17 uV (`signoff sim signoff/tapir.toml refbuf_loop`, 2026-12-22,
-* commit 6c2b976 with this file's own IBC leg; schematic buffer, extracted DAC core).
-* Currents at tt: bias diode 10 uA (the bench's IBIAS), first stage 30 uA, second
-* stage 145 uA sink plus the divider current (45 uA at 25 C), IBC 10 uA to the
-* comparator from its own 10 uA leg, 2.5 uA in each of three bias legs.
-*
-* Ports: VREF  reference input, 0.9 V (0.855 to 0.945 V)
-*        OUT   REFOUT, the buffered reference pin
-*        IBIAS 10 uA bias current sunk from the pin into a diode nfet
-*        IBC   10 uA sourced to the comparator's bias input
-*        VDD VSS
-*
-* tapir_refbuf_core has the feedback input FB as a pin so that the loop bench
-* can break the loop at the one wire that closes it; tapir_refbuf closes it.
-* Operating points quoted below: refbuf_loop at tt, VREF 0.9 V (schematic).
+* tapir_refbuf: unity-gain reference follower. OUT is REFOUT, the pin: it biases the off-chip
+* thermistor divider (3.5 to 79 uA over -40..85 C), carries 20 pF and is the DAC's VREFB and
+* the comparator's INN. Two-stage Miller amplifier: telescopic first stage (nfet_01v8_lvt pair
+* and cascodes, pfet_01v8_lvt wide-swing cascoded mirror), pfet_01v8_lvt common-source second
+* stage, Cc (cap_mim_m3_1) in series with a poly nulling resistor.
 
 .subckt tapir_refbuf VREF OUT IBIAS IBC VDD VSS
 Xcore VREF OUT OUT IBIAS IBC VDD VSS tapir_refbuf_core
 .ends tapir_refbuf
 
+* FB is a pin of the core so that a loop bench can break the loop at the one wire that
+* closes it; tapir_refbuf closes it.
 .subckt tapir_refbuf_core VREF FB OUT IBIAS IBC VDD VSS
+* Every lvt PMOS is there for headroom at ss, -40 C, 1.62 V (R2). Operating points
+* below: tt, 25 C, VREF 0.9 V (0.855 to 0.945 V in use), schematic.
 
 * --- bias: IBIAS 10 uA into a diode; every current is a copy of it ---
 * 2.5 uA/um at L = 2: gm/ID = 9.9, VGS = 0.75 V, vdsat = 0.18 V;
 * L = 2 for the copies' output resistance (gm/gds = 179)
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: three unit copies, 30 uA (15 uA a side); vdsat 0.18 V leaves >= 0.14 V
-* of margin under the pair's source at 0.945 V in, 1.62 V, ss and tt, -40/85 C.
-* 30 uA rather than 40: the cascoded stage needs the lower vdsat of its PMOS at
-* ff, 85 C, where VSG of the output device is only 0.48 V.
+* tail: three unit copies, 30 uA, of which the pair carries 27.5 (XMCB's 2.5 uA joins);
+* vdsat 0.18 V leaves >= 0.14 V of margin under the pair's source at 0.945 V in, 1.62 V,
+* ss and tt, -40/85 C. Not 40 uA: the cascoded stage needs the lower vdsat of its PMOS
+* at ff, 85 C, where VSG of the output device is only 0.48 V.
 XMT1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * second-stage sink: 13 unit widths, 145 uA at VDS = 0.9 V; class A, so the output
 * sinks at most this (the DAC's returned 0.36 pC is absorbed by the 20 pF pin first).
-* Its gate is filtered: the 1:13 copy would multiply the diode's noise current
-* into REFOUT (half the output noise before the filter).
+* Its gate is filtered: the 1:13 copy multiplies the diode's noise current into
+* REFOUT (unfiltered, half the output noise).
 XM7 OUT IBF VSS VSS sky130_fd_pr__nfet_01v8 W=52 L=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
 * bias filter: 1112 ohm/um x 180 um + 2 x 590 ohm ends = 201 kohm, with 30 x 30 um
 * of MIM (1.8 pF): corner 440 kHz, under the loop's 3 MHz
 XRF IBIAS IBF VSS sky130_fd_pr__res_high_po_0p35 L=180
 XCF IBF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-* PMOS bias: a quarter-unit copy (2.5 uA) into a pfet_01v8_lvt diode at 1.25 uA/um,
-* L = 2 (gm/ID = 6.6, vdsat = 0.28 V), for the cascode-bias leg XM11
+* PMOS bias for the cascode-bias leg XM11: a quarter-unit copy (2.5 uA) into a
+* pfet_01v8_lvt diode 4/2 (0.6 uA/um: gm/ID 8.4, VSG 0.66 V)
 XM8 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* IBC, 10 uA to the comparator: its own leg, a unit copy into an lvt diode at the
-* same 1.25 uA/um and a 1:1 PMOS copy. A 4x copy of PB's diode left IBC short at
-* ss, -40 C (its VSD shrinks as the comparator's bias node rises) and broke
-* conversion at 200 kS/s there
+* IBC, 10 uA to the comparator: its own leg, a unit copy into an lvt diode at
+* 1.25 uA/um (gm/ID 6.5, vdsat 0.28 V) and a 1:1 PMOS copy. A 4x copy of PB's diode
+* runs short at ss, -40 C (its VSD shrinks as the comparator's bias node rises), and
+* conversion at 200 kS/s fails there.
 XM8C PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM9C PBC PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM10 IBC PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS cascode bias, referred to the tail: 2.5 uA into an lvt diode from VCN to
-* TAIL, at 20 uA a square (VGS 0.90 V against the cascodes' 0.59 V), so the pair
-* keeps VDS ~ 0.3 V at any input level (0.855 to 0.945 V) and corner; its current
-* joins the tail's (the pair carries 27.5 uA)
+* NMOS cascode bias, referred to the tail: 2.5 uA into an lvt diode from VCN to TAIL,
+* W/L 1.5/8, about 13 uA a square: VGS 0.81 V against the cascodes' 0.58 V sets the
+* pair's VDS (0.24 V; VDS - vdsat >= 0.1 V at 1.62 V, ss and tt, -40/85 C, refbuf_margin)
+* at any input level (0.855 to 0.945 V); its current joins the tail's.
 XM11 VCN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCB VCN VCN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * PMOS cascode bias: 2.5 uA into an lvt diode at 3.3 uA a square (VSG 0.81 V);
 * it leaves the mirror VSD = 0.28 V at tt, 0.1 V of margin over vdsat at the
-* corners, and the cascodes >= 0.03 V at ff, 85 C (R2 bench prints both)
+* corners, and the cascodes >= 0.03 V at ff, 85 C (refbuf_margin prints both, R2)
 XM12 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * --- first stage ---
+* DC loop gain >= 80 dB at every corner with the divider's 11.5 kohm (85 C) on the class-A
+* output, so that REFOUT follows VREF within tens of uV: the converter's offset carries
+* REFOUT - VREF in full.
 * input pair: W*L = 304 um^2 a device, sigma(VT) 0.31 mV (5.46 mV*um), 0.44 mV for
 * the pair; 0.18 uA/um at L = 4: gm/ID = 18.7, VGS = 0.55 V (weak inversion):
 * gm1 = 260 uS. XM1 (diode side) takes the feedback: VREF on XM2 is the
 * non-inverting input.
 XM1 D1 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
 XM2 D2 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
-* cascodes: W/L = 40 at gm/ID = 22, VGS 0.59 V; they lift the NMOS side's output
+* cascodes: W/L = 40 at gm/ID = 22, VGS 0.58 V; they lift the NMOS side's output
 * resistance ~100x (gm*ro of the cascode), short L keeps their source pole far
 * above wu
 XM1C X1 VCN D1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM2C X VCN D2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* mirror: W*L = 320 um^2, 0.19 uA/um at L = 4: gm/ID = 9.8, VSG = 0.63 V.
+* mirror: W*L = 320 um^2, 0.17 uA/um at L = 4: gm/ID = 9.8, VSG = 0.63 V.
 * Its offset share is gm3/gm1 = 0.52 of its pair sigma; the area (twice a simple
 * mirror's) holds that share under the input pair's. Gates on X1 (wide-swing): the
 * devices only need VSD ~ vdsat, as the cascodes below set it.
 XM3 S3 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XM4 S4 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * PMOS cascodes: W/L = 160 at gm/ID = 17, VSG 0.53 V (low vdsat: at ff, 85 C the
-* mirror and cascode share VDD - X = 0.48 V); L = 1 for gm*ro, since at L = 0.5 this
-* side limited the stage's gain to 52 dB at ff, 85 C
+* mirror and cascode share VDD - X = 0.48 V); L = 1 for gm*ro: at L = 0.5 this
+* side holds the stage's gain to 52 dB at ff, 85 C
 XM3C X1 VCP S3 VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XM4C X VCP S4 VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * --- second stage ---
-* common-source pfet_01v8_lvt: 1.6 uA/um at L = 0.8 (145 uA + 45 uA divider at
+* common-source pfet_01v8_lvt: 1.26 uA/um at L = 0.8 (145 uA + 45 uA divider at
 * 25 C): gm/ID = 9.4, VSG = 0.64 V: gm2 = 1.79 mS (1.70 at ff, 85 C; 1.90 at ss,
-* -40 C). L = 0.8 rather than 0.5: VSG at ff, 85 C rises from 0.38 to 0.48 V, the
-* headroom of the cascoded mirror above X, and gds halves (gain against the
+* -40 C). L = 0.8, not 0.5: VSG at ff, 85 C rises from 0.38 to 0.48 V,
+* the headroom of the cascoded mirror above X, and gds halves (gain against the
 * divider's 11.5 kohm). Cgg ~ 0.6 pF beside the 11.6 pF Cc. It sources the
 * divider current too (3.5 to 79 uA).
 XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=150 L=0.8 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
-* --- Miller compensation ---
+* --- Miller compensation: wu = gm1/Cc ~ 2 pi 3.5 MHz, p2 = gm2/CL ~ 2 pi 13 MHz ---
 * Rz: res_high_po_0p69, 491 ohm/um x 2 um + 2 x 390 ohm ends = 1.76 kohm, ~3.2/gm2:
 * the zero 1/(Cc (Rz - 1/gm2)) sits near 11 MHz in the left half plane and buys
 * back the phase of the mirror and cascode poles
@@ -120,10 +103,8 @@ XRZ X NZ VSS sky130_fd_pr__res_high_po_0p69 L=2
 * parasitic sits on the driven node OUT.
 XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 W=76 L=76
 
-* wire estimate
+* wire estimates
 CWX X VSS 10f
-* wire estimate
 CWX1 X1 VSS 10f
-* wire estimate
 CWO OUT VSS 30f
 .ends tapir_refbuf_core

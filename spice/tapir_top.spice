@@ -1,24 +1,8 @@
-* tapir_top: the tapir-monitor channel. Five transistor-level blocks, the SAR
-* logic co-simulated by d_cosim, and the bridges between them (design-review R4).
-* Decks include this file; it is not a listed cell, so each block's own netlist
-* (schematic or extracted) is what the whole circuit simulates.
-*
-* The deck defines the logic's model, named tapir_sar_logic:
+* tapir_top: the tapir-monitor channel: five transistor-level blocks, the SAR logic
+* co-simulated by d_cosim, and the bridges between them (R4). Decks include this file
+* (it is not a listed cell, so each block's own netlist, schematic or extracted, is
+* what the whole circuit simulates) and define the parameter vdd and the logic's model:
 *   .model tapir_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tapir_sar.vvp"]
-* and the parameter vdd (signoff sets it at each corner).
-*
-* Ports:
-*   VDD VSS        supply
-*   VREF           reference input, 0.9 V nominal (bench: through 100 ohm)
-*   IBIAS          10 uA bias input, sunk by tapir_refbuf
-*   CLK            conversion clock, 16 x fs (1.6 MHz at 100 kS/s)
-*   HOLD SEL2..0   HOLD = 1 converts channel SEL only
-*   IN0..IN7       multiplexer inputs
-*   REFOUT         buffered reference pin: thermistor divider, 20 pF, DAC reference
-*   D9..D0 VALID   the logic's result, bridged to VDD levels for the bench to
-*                  read (on chip these stay digital); the channel of a result is
-*                  the EN line high at its sampling instant
-*   POR_N          the reset's output, brought out for the benches
 .subckt tapir_top VDD VSS VREF IBIAS CLK HOLD SEL2 SEL1 SEL0
 + IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID POR_N
@@ -46,6 +30,7 @@ XCMP TOP REFOUT CMP_CLK CMP IBC VDD VSS tapir_comp
 * 0 to vdd with 1 ns edges; each drives only the input inverter pair of its block
 .model tapir_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1e-15 t_rise=1e-9 t_fall=1e-9)
+* CLK is the conversion clock, 16 x fs; HOLD = 1 converts channel SEL only
 AIN [CLK POR_N CMP HOLD SEL2 SEL1 SEL0] [dclk drst dcmp dhold dsel2 dsel1 dsel0] tapir_a2d
 * in  = {clk, rst_n, cmp, hold, sel[2:0]}
 * out = {en[7:0], trk, rst_top, dac[9:0], cmp_clk, data[9:0], valid}: 32 bits, the
@@ -58,6 +43,8 @@ AOUT [den7 den6 den5 den4 den3 den2 den1 den0 dtrk drst_top
 +     db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 dcmp_clk]
 +    [EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP
 +     B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK] tapir_d2a
+* the result at VDD levels for the bench to read (on chip it stays digital); a result's
+* channel is the EN line high at its sampling instant
 ARES [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid]
 +    [D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID] tapir_d2a
 
@@ -88,8 +75,8 @@ CWCK CMP_CLK VSS 5f
 CWVIN VIN VSS 10f
 CWREF REFOUT VSS 30f
 CWCMP CMP VSS 5f
-* wire estimates between the DAC's core and its neighbours (design review R16), which
-* neither the core's extraction nor a schematic holds:
+* wire estimates between the DAC's core and its neighbours (R16), which neither the
+* core's extraction nor a schematic holds:
 * TOP from the core's edge to tapir_comp's input, about 40 um of metal 4 over a
 * metal 3 VSS shield (about 0.2 fF/um)
 CWTOPC TOP VSS 8f
