@@ -28,6 +28,7 @@ HEAD
       > "build/signoff/model_long.$c.log" 2>&1 || { echo "FAILED: model_long at $c"; exit 1; }
     line=$(grep "^model_long $c:" "build/signoff/model_long.$c.log") \
       || { echo "FAILED: model_long at $c printed no figures"; exit 1; }
+    line=${line#*: }
     get() { echo "$line" | tr ',' '\n' | sed -n "s/^ *$1=//p"; }
     echo "| $c | $(get dnl_lsb) | $(get dnl_median_lsb) | $(get inl_lsb) | $(get inl_median_lsb) | $(get sndr_min_db) |"
   done

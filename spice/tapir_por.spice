@@ -47,7 +47,8 @@ XHD_1 tap tap h h sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps
 * -- parameters and the divider ratio, not of the pfet threshold. No loop: the current is a plain
 * -- function of tap. lvt so that it turns on early in a 10 us ramp (VDD about 0.9 V at ss,
 * -- -40 C; nfet_01v8 not before 1.3 V, and the release came late); four in series for the
-* -- current. W = 0.5, not 0.42: the kit's nfet_01v8 0.42/20 bin stops ss with a fatal Pclm < 0.
+* -- current. W = 0.5, not 0.42: nfet_01v8 0.42/20 stopped a run at ss with a fatal "Pclm not
+* -- positive" (doc/failures.md, kit model bin).
 * -- Before the bias turns on the comparator has no tail and co stays high.
 * -- mirror units (XBP, XPT, XPR): pfet_01v8_lvt 0.42/10, 4.2 um2 of gate, as a 1/4 unit's, so
 * -- that pb charges as fast on a 10 us ramp, at 1/6 the W/L of a 1/4 unit: the units run nearer strong
