@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout layout-plot cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots
+.PHONY: all logic layout layout-plot ratio-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots
 
 all: logic layout
 
@@ -102,3 +102,13 @@ model-long: logic layout
 # the datasheet's model plots (transfer, DNL/INL, spectrum) from the model-long runs
 model-plots:
 	$(PYTHON) -m tapir.model_plots
+
+# The ratiometric figure in fractional LSB (outside CI): the thermistor code's
+# transition against a staircase offset in series with IN7, at a bench reference of
+# 0.855, 0.9 and 0.945 V, on the extracted DAC core (benches/ratio_search.sp in
+# benches/extracted.toml); about 16 core-minutes a corner, two runs at once.
+# Appends to runs/ratio_search.md; doc/plots/ratio_search.png from its results.
+RATIO_CORNERS ?= tt,ss_cold,ff_hot
+ratio-search: logic layout
+	$(PYTHON) -m tapir.ratio_search --corners $(RATIO_CORNERS) --record runs/ratio_search.md
+	$(PYTHON) -m tapir.plots ratio --results build/ratio_search/results.json

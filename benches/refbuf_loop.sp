@@ -14,7 +14,8 @@
 * one wire that tapir_refbuf closes) by Middlebrook's double injection: a series
 * voltage source and a shunt current source, both 0 V / 0 A at DC, so the
 * operating point is the closed loop's. T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Prints dc_gain_db (T at 1 Hz), ugf_hz and pm_deg.
+* Prints dc_gain_db (T at 1 Hz), ugf_hz and pm_deg; writes T (complex, against
+* frequency) to refbuf_loop_ac.raw.
 * A second, closed instance of tapir_refbuf with the same load (its own copy of
 * the DAC and comparator) gives the block's supply current, its DC error against
 * VREF and the closed-loop response from VREF, whose peaking cross-checks the
@@ -137,6 +138,8 @@ let ti = ac2.i(vinj)/ac2.i(vir)
 let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
+* the loop gain T against frequency, for the datasheet's plot (python3 -m tapir.plots loop)
+write refbuf_loop_ac.raw tl
 let g0 = tdb[0]
 echo "dc_gain_db = $&g0"
 meas ac ugf_hz when tdb=0 fall=1

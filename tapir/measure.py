@@ -4,6 +4,7 @@
     python3 -m tapir.measure ratiometric   [--raw FILE]   shift_lsb
     python3 -m tapir.measure powerup       [--raw FILE]   first_err_lsb
     python3 -m tapir.measure brownout      [--raw FILE]   codes at the low level, high_count, high_err_lsb
+    python3 -m tapir.measure ratio_search  [--raw FILE]   x_kK for each code transition K bracketed
 
 Run by signoff as a bench's post script: the raw file is $SIGNOFF_DIR/BENCH.raw, and
 every figure is printed as 'name = number'. A missing or garbled input raises an error
@@ -281,8 +282,123 @@ def measure_brownout(run, settle=2.5e-6, tol=0.01):
     return out
 
 
+def staircase_levels(t, voff, min_len=1e-6, tol=1e-7):
+    """The plateaus of a staircase source's waveform: (t_start, t_end, value) of each
+    stretch at least min_len long over which it stays within tol, in time order."""
+    out = []
+    i = 0
+    n = len(t)
+    while i < n:
+        j = i
+        while j + 1 < n and abs(voff[j + 1] - voff[i]) <= tol:
+            j += 1
+        if t[j] - t[i] >= min_len:
+            out.append((float(t[i]), float(t[j]), float(np.median(voff[i:j + 1]))))
+        i = j + 1
+    return out
+
+
+@dataclass
+class SearchPoint:
+    voff: float       # the staircase offset at the sampling instant (V)
+    lsb: float        # REFOUT / 1024 at the sampling instant (V)
+    code: int
+    x_ideal: float    # 1024 * v(ntc) / REFOUT at the sampling instant: the undisturbed input
+
+
+def search_points(run, settle=2.5e-6, tol=1e-7):
+    """The ratio_search bench's conversions, one point a staircase level.
+
+    The offset VOFF = v(in7s) - v(ntc) is read at each conversion's own sampling
+    instant, and counts only when it stayed within tol from settle before that instant
+    (the tracking window): a conversion that saw a step is left out. Every level of
+    the staircase must hold at least one such conversion, or the run can't be read;
+    where a level holds two (the deck's repeated first level), the later one is taken.
+    Returns (points in level order, repeats that disagree with the point taken)."""
+    convs = conversions(run, prefix="xtop.")
+    if not convs:
+        raise MeasureError("no conversion finished in the run")
+    chans = {c.chan for c in convs}
+    if len(chans) != 1:
+        raise MeasureError(f"conversions of channels {sorted(chans)}, one held channel expected")
+    t = _vec(run, "time")
+    voff = _vec(run, "v(in7s)") - _vec(run, "v(ntc)")
+    ntc = _vec(run, "v(ntc)")
+    levels = staircase_levels(t, voff, tol=tol)
+    if not levels:
+        raise MeasureError("the offset source holds no level")
+    by_level = {}
+    for c in convs:
+        span = (t >= c.t_sample - settle) & (t <= c.t_sample)
+        if not np.any(span) or float(np.ptp(voff[span])) > tol:
+            continue
+        v = _at(t, voff, c.t_sample)
+        k = int(np.argmin([abs(v - lv[2]) for lv in levels]))
+        if abs(v - levels[k][2]) > tol:
+            raise MeasureError(f"a settled offset of {v:.6e} V at {c.t_sample:.3e} s is no level")
+        by_level.setdefault(k, []).append(c)
+    missing = [k for k in range(len(levels)) if k not in by_level]
+    if missing:
+        raise MeasureError("staircase levels with no settled conversion: "
+                           + ", ".join(f"{levels[k][2]:.6e} V from {levels[k][0]:.3e} s" for k in missing))
+    points = []
+    disagree = 0
+    for k in range(len(levels)):
+        cs = by_level[k]
+        c = cs[-1]
+        disagree += sum(1 for other in cs[:-1] if other.code != c.code)
+        if not c.vrefb > 0:
+            raise MeasureError(f"REFOUT {c.vrefb} V at {c.t_sample:.3e} s is not positive")
+        points.append(SearchPoint(levels[k][2], c.vrefb / FULL, c.code,
+                                  FULL * _at(t, ntc, c.t_sample) / c.vrefb))
+    return points, disagree
+
+
+def transition(points, k):
+    """The offset at which the code reaches k, and the input's fractional code.
+
+    The points are sorted by offset; n of them read a code below k. The transition
+    lies between the n-th and the (n+1)-th offset (their midpoint: half a step of
+    resolution); a monotonic staircase has all n below it, and the points on the
+    wrong side are counted. x = k - VOFF*/LSB, with LSB = REFOUT/1024 at those two
+    conversions: where the undisturbed input sits between codes.
+    Returns (voff_star in V, x, bracket (lo, hi) in V, points on the wrong side)."""
+    pts = sorted(points, key=lambda p: p.voff)
+    n = sum(1 for p in pts if p.code < k)
+    if n == 0 or n == len(pts):
+        raise MeasureError(f"the staircase does not bracket the transition to code {k} "
+                           f"(codes {pts[0].code} to {pts[-1].code})")
+    lo, hi = pts[n - 1], pts[n]
+    wrong = sum(1 for p in pts[:n] if p.code >= k) + sum(1 for p in pts[n:] if p.code < k)
+    vstar = 0.5 * (lo.voff + hi.voff)
+    lsb = 0.5 * (lo.lsb + hi.lsb)
+    return vstar, k - vstar / lsb, (lo.voff, hi.voff), wrong
+
+
+def measure_ratio_search(run):
+    points, disagree = search_points(run)
+    pts = sorted(points, key=lambda p: p.voff)
+    if pts[-1].code < pts[0].code:
+        raise MeasureError(f"the code falls from {pts[0].code} to {pts[-1].code} as the offset "
+                           "rises: the offset's sign or the comparator's sense is swapped")
+    lsb = float(np.mean([p.lsb for p in points]))
+    out = {"levels": len(points), "repeat_disagree": disagree,
+           "refout_v": lsb * FULL, "x_ideal": float(np.mean([p.x_ideal for p in points])),
+           "start_lsb": pts[0].voff / lsb, "step_lsb": (pts[-1].voff - pts[0].voff) / (len(pts) - 1) / lsb,
+           "code_first": pts[0].code, "code_last": pts[-1].code}
+    for k in range(pts[0].code + 1, pts[-1].code + 1):
+        vstar, x, (lo, hi), wrong = transition(points, k)
+        out[f"voff_lsb_k{k}"] = vstar / lsb
+        out[f"bracket_lo_lsb_k{k}"] = lo / lsb
+        out[f"bracket_hi_lsb_k{k}"] = hi / lsb
+        out[f"wrong_side_k{k}"] = wrong
+        out[f"x_k{k}"] = x
+    return out
+
+
 BENCHES = {"convert": measure_convert, "ratiometric": measure_ratiometric,
-           "powerup": measure_powerup, "brownout": measure_brownout}
+           "powerup": measure_powerup, "brownout": measure_brownout,
+           "ratio_search": measure_ratio_search}
 
 
 def main(argv=None):

@@ -283,3 +283,119 @@ def test_brownout_missing_or_garbled_input_fails(tmp_path):
     cut = tmp_path / "brownout.raw"
     cut.write_bytes(data[: len(data) // 2])
     assert measure.main(["brownout", "--raw", str(cut)]) == 1
+
+
+# --- ratio_search: the code transition against a staircase offset ---
+
+def search_run(vntc, vos, levels, refout=0.9, first_repeat=True, sign=1, extra_level=False,
+               flip=None):
+    """The ratio_search bench's run: channel 7 held; the staircase VOFF = v(in7s) - v(ntc)
+    at levels[i] for conversion i (+1 with the repeated first level), stepping at clock 8
+    of the conversion before. An ideal quantizer with input offset vos converts
+    vntc + sign * VOFF against refout. flip: index of a conversion whose code is 1 off."""
+    lv = ([levels[0]] if first_repeat else []) + list(levels)
+    codes = []
+    for i, v in enumerate(lv):
+        code = int(min(1023, max(0, math.floor(1024 * (vntc + sign * v + vos) / refout))))
+        if flip is not None and i == flip:
+            code += 1
+        codes.append(code)
+    run = make_run([(7, c) for c in codes], {}, vrefb=refout)
+    t = run["time"]
+    voff = np.full_like(t, lv[0])
+    for i in range(1, len(lv)):
+        voff[t >= (16 * (i - 1) + 8) * TCLK] = lv[i]
+    if extra_level:                     # a level that no conversion converts
+        voff[t >= (16 * (len(lv) - 1) + 8) * TCLK] = lv[-1] + 1e-3
+    run["v(ntc)"] = np.full_like(t, vntc)
+    run["v(in7s)"] = vntc + voff
+    return run
+
+
+LSB9 = 0.9 / 1024
+
+
+def coarse_levels(start=-1.0, step=0.25, n=9, lsb=LSB9):
+    return [(start + i * step) * lsb for i in range(n)]
+
+
+def test_search_finds_known_fractional_code():
+    # undisturbed input at 512.30 LSB, converter offset +0.40 LSB: read as 512.70 LSB
+    vntc, vos = 512.30 * LSB9, 0.40 * LSB9
+    figs = measure.measure_ratio_search(search_run(vntc, vos, coarse_levels()))
+    assert figs["levels"] == 9 and figs["repeat_disagree"] == 0
+    assert figs["step_lsb"] == pytest.approx(0.25, abs=1e-6)
+    assert figs["start_lsb"] == pytest.approx(-1.0, abs=1e-6)
+    assert figs["x_ideal"] == pytest.approx(512.30, abs=1e-6)
+    # inputs 511.70 to 513.70 LSB: codes 511 to 513, both transitions bracketed;
+    # to 512 between -0.75 and -0.5 LSB, to 513 between +0.25 and +0.5 LSB:
+    # midpoints -0.625 and +0.375, so x = 512.625 from each (1/8 LSB resolution)
+    assert (figs["code_first"], figs["code_last"]) == (511, 513)
+    assert figs["voff_lsb_k512"] == pytest.approx(-0.625, abs=1e-6)
+    assert figs["voff_lsb_k513"] == pytest.approx(0.375, abs=1e-6)
+    assert figs["bracket_lo_lsb_k513"] == pytest.approx(0.25, abs=1e-6)
+    assert figs["bracket_hi_lsb_k513"] == pytest.approx(0.5, abs=1e-6)
+    assert figs["x_k512"] == pytest.approx(512.625, abs=1e-6)
+    assert figs["x_k513"] == pytest.approx(512.625, abs=1e-6)
+    # the fine pass over the bracket in 1/32 LSB: to 513 between 9/32 and 10/32 LSB,
+    # x = 513 - 19/64 = 512.703, within 1/64 LSB of 512.70
+    figs = measure.measure_ratio_search(search_run(vntc, vos, coarse_levels(start=0.25, step=1 / 32)))
+    assert figs["voff_lsb_k513"] == pytest.approx(19 / 64, abs=1e-6)
+    assert figs["x_k513"] == pytest.approx(512.703125, abs=1e-6)
+    assert figs["wrong_side_k513"] == 0
+
+
+def test_search_lsb_follows_refout():
+    # REFOUT 5 % high, input and offset scaled with it (ratiometric): the same x
+    ref = 0.945
+    lsb = ref / 1024
+    fine = coarse_levels(start=0.25, step=1 / 32, lsb=lsb)
+    figs = measure.measure_ratio_search(search_run(512.30 * lsb, 0.40 * lsb, fine, refout=ref))
+    assert figs["refout_v"] == pytest.approx(ref)
+    assert figs["x_k513"] == pytest.approx(512.703125, abs=1e-6)
+    # a fixed offset of 0.40 LSB of 0.9 V is 0.381 LSB of 0.945 V: x = 512.681 read as
+    # 512.672 (between 10/32 and 11/32 LSB), not 512.703
+    figs = measure.measure_ratio_search(search_run(512.30 * lsb, 0.40 * LSB9, fine, refout=ref))
+    assert figs["x_k513"] == pytest.approx(513 - 21 / 64, abs=1e-6)
+
+
+def test_search_swapped_offset_sign_fails():
+    run = search_run(512.30 * LSB9, 0.40 * LSB9, coarse_levels(), sign=-1)
+    with pytest.raises(measure.MeasureError, match="swapped"):
+        measure.measure_ratio_search(run)
+
+
+def test_search_counts_a_flipped_point_and_disagreeing_repeat():
+    vntc, vos = 512.30 * LSB9, 0.40 * LSB9
+    # conversion 3 converts level 2 (-0.5 LSB, code 512) and reads 513: two points on
+    # the wrong side of the transition to 513, which the count moves down one step
+    figs = measure.measure_ratio_search(search_run(vntc, vos, coarse_levels(), flip=3))
+    assert figs["wrong_side_k513"] == 2
+    assert figs["x_k513"] == pytest.approx(512.875, abs=1e-6)
+    assert figs["wrong_side_k512"] == 0
+    # conversion 0, the repeat of level 0, reads one high: counted, the later one taken
+    figs = measure.measure_ratio_search(search_run(vntc, vos, coarse_levels(), flip=0))
+    assert figs["repeat_disagree"] == 1
+    assert figs["x_k513"] == pytest.approx(512.625, abs=1e-6)
+
+
+def test_search_without_a_transition_names_it():
+    # inputs 512.30 to 512.55 LSB: code 512 throughout
+    pts, _ = measure.search_points(search_run(512.30 * LSB9, 0.0, coarse_levels(start=0.0, step=1 / 32)))
+    assert {p.code for p in pts} == {512}
+    with pytest.raises(measure.MeasureError, match="bracket"):
+        measure.transition(pts, 513)
+
+
+def test_search_missing_level_vector_or_file_fails(tmp_path):
+    run = search_run(512.30 * LSB9, 0.40 * LSB9, coarse_levels(), extra_level=True)
+    with pytest.raises(measure.MeasureError, match="no settled conversion"):
+        measure.measure_ratio_search(run)
+    run = search_run(512.30 * LSB9, 0.40 * LSB9, coarse_levels())
+    del run["v(in7s)"]
+    with pytest.raises(measure.MeasureError):
+        measure.measure_ratio_search(run)
+    data = (CASES / "rc_step.raw").read_bytes()
+    cut = tmp_path / "ratio_search.raw"
+    cut.write_bytes(data[: len(data) // 2])
+    assert measure.main(["ratio_search", "--raw", str(cut)]) == 1
