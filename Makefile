@@ -110,5 +110,23 @@ model-plots:
 # Appends to runs/ratio_search.md; doc/plots/ratio_search.png from its results.
 RATIO_CORNERS ?= tt,ss_cold,ff_hot
 ratio-search: logic layout
+	rm -rf build/ratio_search
 	$(PYTHON) -m tapir.ratio_search --corners $(RATIO_CORNERS) --record runs/ratio_search.md
 	$(PYTHON) -m tapir.plots ratio --results build/ratio_search/results.json
+
+# Datasheet plots, each from a run of its own (doc/plots/; the plot's footer names
+# the command, date and commit, and the netlists read from the run's cells):
+# startup.png, the powerup bench at tt at -40, 25 and 85 C (10 us ramp, the 32-clock
+# wait, the first conversion); refbuf_loop.png, the buffer's loop gain at tt, ss_cold
+# and ff_hot. The DAC core is its extraction (make layout), as signoff/tapir.toml has it.
+STARTUP_SIM = $(SIGNOFF) sim signoff/tapir.toml powerup --corner tt --at temp=-40,25,85 -j 1 --out build/plots/powerup_tt
+LOOP_SIM = $(SIGNOFF) sim signoff/tapir.toml refbuf_loop --corner tt,ss_cold,ff_hot -j 1 --out build/plots/refbuf_loop
+startup-plot: logic layout
+	rm -rf build/plots/powerup_tt
+	$(STARTUP_SIM)
+	$(PYTHON) -m tapir.plots startup --runs build/plots/powerup_tt/spec/powerup --made-by "$(STARTUP_SIM)" --out doc/plots/startup.png
+loop-plot: layout
+	rm -rf build/plots/refbuf_loop
+	$(LOOP_SIM)
+	$(PYTHON) -m tapir.plots loop --runs build/plots/refbuf_loop/spec/refbuf_loop --made-by "$(LOOP_SIM)" --out doc/plots/refbuf_loop.png
+plots: startup-plot loop-plot

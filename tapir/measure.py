@@ -282,6 +282,36 @@ def measure_brownout(run, settle=2.5e-6, tol=0.01):
     return out
 
 
+def loop_margins(freq, t):
+    """DC gain, unity-gain frequency and phase margin of a loop gain T(f).
+
+    freq rising (Hz), t complex, in the sense of the refbuf_loop bench: the loop closes
+    as 1 + T, so T is positive and real at low frequency. The gain is |T| at the first
+    frequency in dB; the unity-gain frequency is the first fall of |T| through 0 dB,
+    interpolated in dB against log f; the phase margin is 180 + the phase of T there
+    (degrees, unwrapped from the first frequency). Returns (dc_gain_db, ugf_hz, pm_deg)."""
+    f = np.asarray(freq, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if len(f) < 2 or len(f) != len(t) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("the frequency vector is too short, not positive or not rising")
+    db = 20 * np.log10(np.abs(t))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    if abs(ph[0]) > 90:
+        raise MeasureError(f"the loop gain's phase at {f[0]:.3g} Hz is {ph[0]:.0f} degrees: "
+                           "not a negative-feedback loop gain (its sign is swapped)")
+    if db[0] <= 0:
+        raise MeasureError(f"the loop gain at {f[0]:.3g} Hz is {db[0]:.1f} dB, below unity")
+    below = np.nonzero(db <= 0)[0]
+    if not len(below):
+        raise MeasureError("the loop gain stays above unity over the whole sweep")
+    i = below[0]
+    lf = np.log10(f)
+    frac = db[i - 1] / (db[i - 1] - db[i])
+    ugf = 10 ** (lf[i - 1] + frac * (lf[i] - lf[i - 1]))
+    ph_u = ph[i - 1] + frac * (ph[i] - ph[i - 1])
+    return float(db[0]), float(ugf), float(180 + ph_u)
+
+
 def staircase_levels(t, voff, min_len=1e-6, tol=1e-7):
     """The plateaus of a staircase source's waveform: (t_start, t_end, value) of each
     stretch at least min_len long over which it stays within tol, in time order."""

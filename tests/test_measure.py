@@ -399,3 +399,61 @@ def test_search_missing_level_vector_or_file_fails(tmp_path):
     cut = tmp_path / "ratio_search.raw"
     cut.write_bytes(data[: len(data) // 2])
     assert measure.main(["ratio_search", "--raw", str(cut)]) == 1
+
+
+# --- the reference buffer's loop gain (complex AC data) ---
+
+def two_pole(f, a0=1e4, p1=100.0, p2=3e6):
+    return a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def test_loop_margins_of_a_known_two_pole_loop():
+    f = np.logspace(0, 9, 361)               # 40 points a decade, as the bench sweeps
+    fine = np.logspace(5, 7, 200001)
+    mag = np.abs(two_pole(fine))
+    fu = fine[np.argmin(np.abs(mag - 1))]
+    pm = 180 - math.degrees(math.atan(fu / 100.0) + math.atan(fu / 3e6))
+    gain, ugf, margin = measure.loop_margins(f, two_pole(f))
+    assert gain == pytest.approx(80.0, abs=0.01)
+    assert ugf == pytest.approx(fu, rel=0.01)          # about 0.95 MHz
+    assert margin == pytest.approx(pm, abs=0.3)        # about 72.5 degrees
+    # a third pole near the crossing takes margin away: caught, not the same figure
+    _, _, worse = measure.loop_margins(f, two_pole(f) / (1 + 1j * f / 2e6))
+    assert worse < margin - 20
+
+
+def test_loop_margins_swapped_sign_or_no_crossing_fail():
+    f = np.logspace(0, 9, 361)
+    with pytest.raises(measure.MeasureError, match="swapped"):
+        measure.loop_margins(f, -two_pole(f))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(f[:100], two_pole(f[:100]))    # sweep ends before unity gain
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(f[::-1], two_pole(f[::-1]))
+
+
+def test_ac_raw_reader_reads_ngspice_file():
+    from tapir.raw import read_ac_raw
+    run = read_ac_raw(CASES / "rc_ac.raw")
+    f, h = run["frequency"], run["h"]
+    assert len(f) == 51 and f[0] == pytest.approx(1e3)
+    i = np.argmin(np.abs(f - 158489.3))                 # 10^5.2, next to fc = 159.155 kHz
+    expect = 1 / (1 + 1j * f[i] / 159154.9)
+    assert h[i] == pytest.approx(expect, rel=1e-6)
+    assert 20 * np.log10(abs(h[i])) == pytest.approx(-2.99, abs=0.02)
+    assert np.degrees(np.angle(h[i])) == pytest.approx(-44.88, abs=0.05)
+
+
+def test_ac_raw_reader_fails_on_real_cut_or_garbled_files(tmp_path):
+    from tapir.raw import read_ac_raw
+    with pytest.raises(RawError, match="real data"):
+        read_ac_raw(CASES / "rc_step.raw")
+    with pytest.raises(RawError, match="complex data"):
+        read_raw(CASES / "rc_ac.raw")
+    data = (CASES / "rc_ac.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:-40])
+    with pytest.raises(RawError, match="truncated"):
+        read_ac_raw(cut)
+    with pytest.raises(RawError):
+        read_ac_raw(tmp_path / "none.raw")

@@ -54,7 +54,7 @@ missed (its response on a 10 us ramp and its process spread at 85 C).
 | benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
 | tapir/ | Python: gm/ID and delay tables, raw reader, measurements, results table |
 | signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), the locked limits, pending |
-| doc/ | design_review.rst (one line a review finding), failures.md, plots |
+| doc/ | datasheet.md (first cut), design_review.rst (one line a review finding), failures.md, plots |
 
 Interface of the channel (spice/tapir_top.spice):
 
@@ -140,6 +140,19 @@ at three corners (offset_corners.md, R11: largest 3-sigma bound 4.24 LSB against
 R15). doc/design_review.rst gives each finding of the design review its fix and the
 test or run that covers it; doc/failures.md notes each design failure met.
 
+## Set-up
+
+The machine provides ngspice 45 (with d_cosim), Icarus Verilog, Magic, netgen,
+KLayout's Python ($PYTHON_EXE, for `make layout-plot`), `signoff` and the SKY130
+kit under PDK_ROOT (/opt/pdk). The Python packages that tapir/, tests/ and the plot
+generators import are in requirements.txt (numpy, pytest, gdstk, matplotlib); in a
+venv of the project's own, as .ci/run does:
+
+    python3 -m venv build/ci-venv
+    build/ci-venv/bin/pip install -r requirements.txt
+    export PATH=$PWD/build/ci-venv/bin:$PATH PDK_ROOT=/opt/pdk
+    make layout logic
+
 ## Commands
 
 The main job, the whole channel converting its eight inputs at tt and printing the codes:
@@ -165,6 +178,9 @@ Other targets:
 | `make por-ramp-table` | the reset's release on ramps of 10 us to 30 ms over tt, ss, ff, sf, fs x -40, 85 C, plain ngspice (runs/por_trip_table.md, R10) |
 | `make offset-corners` | the offset row's 30 samples at tt, ss_cold and ff_hot (runs/offset_corners.md, R11) |
 | `make brownout` | conversions at a static VDD of 1.2, 1.4 and 1.55 V, then at 1.62 V (runs/brownout.md, R5) |
+| `make ratio-search` | the thermistor input's code transition against a staircase offset at a bench reference of 0.855, 0.9 and 0.945 V, tt, ss_cold and ff_hot, extracted DAC core: the ratiometric figure in fractional LSB (runs/ratio_search.md, doc/plots/ratio_search.png) |
+| `make startup-plot` | doc/plots/startup.png from the powerup bench at tt, -40, 25 and 85 C |
+| `make loop-plot` | doc/plots/refbuf_loop.png from the refbuf_loop bench at tt, ss_cold and ff_hot |
 
 ## Sign-off
 

@@ -1,0 +1,195 @@
+# tapir-monitor: datasheet, first cut
+
+Engineering notes on the channel as built and simulated. Every figure names the run
+that made it and says where it comes from: **schematic** (the block netlists in
+spice/ with junction areas and estimated wire loads), **extracted** (Magic's
+capacitance-only extraction of the drawn DAC core, build/gds/tapir_cdac.gds) or
+**model** (none yet). Silicon has not been made; nothing here is measured on it.
+
+## The IP
+
+tapir-monitor is a 10-bit, 100 kS/s successive-approximation ADC channel for
+monitoring supply voltages and NTC thermistors on a SKY130 sensor-readout chip,
+on 1.8 V devices (supply 1.62 to 1.98 V, -40 to 85 C). An 8-to-1 multiplexer of lvt
+transmission gates feeds a bottom-plate, 5 + 5 split-capacitor DAC of cap_mim_m3_1
+units, a two-stage preamplifier and a StrongARM latch; a two-stage Miller buffer
+drives one reference node, REFOUT, which biases the off-chip thermistor divider and
+is the DAC's reference and the comparator's common mode, so an error of the
+reference cancels in the thermistor's code. A MOS-only, temperature-compensated
+power-on reset starts the SAR logic, which is synthesisable SystemVerilog
+(co-simulated in ngspice through d_cosim). Supply current at tt, 1.8 V, 25 C:
+278.6 uA with the thermistor divider's 45 uA and the 10 uA bias input (row power,
+schematic blocks with the extracted DAC core, `make test` in .ci/run, 2026-12-22,
+commit c7cfe16); the logic's power is not in that figure.
+
+## Block diagram
+
+```
+ VREF 0.9 V ──►┌──────────────┐ REFOUT pin ──┬── 20 pF ── 10k ──┬── IN7 (thermistor)
+ IBIAS 10 uA ─►│ tapir_refbuf │──────────────┤                  NTC 10k, B 3435
+               └──────┬───────┘ IBC 10 uA    │ VREFB = VCM
+ IN0..IN7 ──►┌────────────┐ VIN ┌────────────┴─────┐ TOP ┌────────────┐ CMP
+             │ tapir_mux8 │────►│ tapir_cdac       │────►│ tapir_comp │─────┐
+             └─────▲──────┘     │ 5+5 split array  │     │ preamp +   │     │
+                   │ EN[7:0]    └──▲───────────────┘     │ StrongARM  │     │
+                   │      TRK RST_TOP B[9:0]             └─────▲──────┘     │
+               ┌───┴───────────────┴───────────────────────────┴ CMP_CLK ─┐ │
+ CLK 1.6 MHz ─►│ tapir_sar (SystemVerilog, d_cosim through bridges)       │◄┘
+ HOLD SEL[2:0]►│ DATA[9:0] VALID                                          │
+ ┌──────────┐  │                                                          │
+ │tapir_por │─►└──────────────────────────────────────────────────────────┘
+ └──────────┘ POR_N
+```
+
+## Pins
+
+The channel's ports (spice/tapir_top.spice), with the levels and loads that the
+whole-circuit benches give them (benches/channel.inc and the decks).
+
+| pin | direction | level | as the benches drive or load it |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | VDD through 1 ohm; 0 to VDD in 10 us (powerup) or 2 us (ratiometric) |
+| VREF | input | 0.9 V nominal; 0.855 to 0.945 V in the ratiometric benches | a source through 100 ohm; the buffer's input pair, no DC current |
+| IBIAS | input | 10 uA into the pin | 10 uA from VDD with 10 Mohm in parallel |
+| CLK | input | 0 to VDD; 16 x fs: 1.6 MHz at 100 kS/s (3.2 MHz for the 200 kS/s stretch row) | a pulse source through 50 ohm, 2 ns edges; the logic reads it at one threshold, 0.9 V |
+| HOLD, SEL2..SEL0 | input | logic levels; HOLD = 1 converts channel SEL only, HOLD = 0 scans 0 to 7 | tied through 10 kohm to VDD or VSS |
+| IN0..IN7 | input | 0 to REFOUT | a source through 10 kohm with 2 pF on the pin; IN7 is the thermistor divider's middle node (through 1 ohm) in ratiometric and ratio_search |
+| REFOUT | output | VREF (buffered), the DAC's reference | 20 pF to VSS, 10 kohm to the NTC (10 kohm at 25 C, B = 3435) to VSS: 45 uA at 25 C, 3.5 uA at -40 C, 79 uA at 85 C |
+| D9..D0, VALID | output | the logic's result and its strobe; VALID is high for the clock after each result | bridged to 0 / VDD in simulation, 10 fF each |
+| POR_N | output | low from the first 0.3 V of supply until the release, between 1.2 and 1.55 V | brought out for the benches, unloaded there; inside, the logic's input bridge (one threshold, 0.9 V) |
+
+The channel of a result is the one whose enable was high at its sampling instant
+(the logic keeps the channel number inside, see doc/failures.md).
+
+## Conversion timing
+
+One conversion takes 16 clocks (fclk = 16 x fs; 625 ns a clock at 1.6 MHz):
+
+| clock | action |
+|---|---|
+| c0 | EN[channel] rises (all enables were low since c5 of the conversion before: break before make); TRK = 1, RST_TOP = 1 |
+| c0 to c3 | tracking, 2.5 us: the bottom plates follow VIN through the multiplexer and the switches; TOP is held at REFOUT |
+| c4 | RST_TOP falls: the sampling instant |
+| c5 | TRK falls, every enable low; B9 = 1 (the MSB trial) |
+| c5 to c14 | each rising edge keeps or drops the last trial by the comparator and sets the next; the DAC and REFOUT settle in the first half clock, CMP_CLK is high in the second half and the latch decides |
+| c15 | the last decision; DATA and VALID are updated |
+
+Start-up: the reset releases the logic between 1.2 and 1.55 V of supply; a two-flop
+synchroniser in the logic releases it on the second rising clock edge after POR_N;
+the logic then waits 32 clocks (20 us at 1.6 MHz) for REFOUT to settle, and the
+first conversion starts. At 1.6 MHz its result is valid about 49 clocks (31 us)
+after the release. The wait is a parameter of the logic: 16384 clocks (10.2 ms)
+covers the time that a 30 ms supply ramp spends between the release and 1.62 V
+(see 'Not qualified'). The runs in this sheet are on the logic without the
+synchroniser, whose first conversion starts two clocks earlier (47 clocks from the
+release to the first result).
+
+![start-up at tt](plots/startup.png)
+
+doc/plots/startup.png (`make startup-plot`: `signoff sim signoff/tapir.toml powerup
+--corner tt --at temp=-40,25,85 -j 1`, STARTUP_RUN; schematic, extracted DAC core;
+logic without the synchroniser): the powerup bench at tt process and 1.8 V, one run a
+temperature. VDD rises in 10 us; POR_N, VDD and REFOUT through the ramp and the
+32-clock wait; below, REFOUT's distance from its value at the first sampling
+instant, in LSB, inside +-0.25 LSB well before it. STARTUP_FIGURES
+
+## Ratiometric reading
+
+Row ratiometric (whole codes): the thermistor code moves by at most 1 LSB when the
+bench reference steps by +5 % and -5 %; met, worst 1 LSB at ff_hot (schematic blocks,
+extracted DAC core, `make test` in .ci/run, 2026-12-22, commit c7cfe16). A whole-code
+step says little about the thermistor input's position between codes, so
+`make ratio-search` finds it: a staircase offset in series with IN7 locates the code
+transition nearest the thermistor's voltage to 1/64 LSB, at each reference, and x is
+the undisturbed thermistor voltage's fractional code as the converter reads it
+(runs/ratio_search.md gives the method and every figure).
+
+RATIO_TABLE
+
+![ratiometric search](plots/ratio_search.png)
+
+doc/plots/ratio_search.png (`make ratio-search`, RATIO_RUN; schematic blocks,
+extracted DAC core; logic without the synchroniser): x(VREF) - x(0.9 V) at each
+corner, with the search's resolution.
+
+## Reference buffer
+
+![loop gain](plots/refbuf_loop.png)
+
+doc/plots/refbuf_loop.png (`make loop-plot`: `signoff sim signoff/tapir.toml
+refbuf_loop --corner tt,ss_cold,ff_hot -j 1`, LOOP_RUN; tapir_refbuf, the DAC's
+drivers and the comparator schematic, the DAC core extracted): the loop gain T of
+tapir_refbuf with its full load (the 20 pF pin, the divider at the corner's
+temperature, the DAC tracking with its top plates reset, the comparator's input),
+broken by double injection at the operating point of the closed loop. LOOP_FIGURES
+Row loaded_reference: phase margin at least 55 degrees.
+
+## Layout
+
+![DAC core](plots/cdac_layout.png)
+
+doc/plots/cdac_layout.png (`make layout-plot` from build/gds/tapir_cdac.gds, which
+layout/tapir_cdac.py draws; drawn layout, commit f0e2183, 2026-12-22): the DAC core,
+63 active cap_mim_m3_1 units in two common-centroid sub-arrays inside a ring of
+dummies, the bridge between them and the switch rows along the edge; 71.9 um x
+105.8 um. KLayout and Magic DRC clean, netgen LVS match (signoff/cdac.toml; README).
+The other blocks are not drawn.
+
+## Rows
+
+Generated from the sign-off run by `python3 -m tapir.results --write doc/datasheet.md`
+(the same table as the README's Results); not filled in this cut. Until then the
+README's table, from the CI run of commit c7cfe16, is the one to read.
+
+<!-- results: generated by python3 -m tapir.results; do not edit by hand -->
+(not generated yet)
+<!-- results: end -->
+
+## Model plots
+
+Placeholders: they come with the behavioural model (tapir/model.py and its benches
+model_sndr and model_agree), which is not built yet. Each will name its run and say
+**model**.
+
+- Transfer: code against input over the full scale. Not made yet.
+- DNL and INL. Not made yet.
+- Spectrum of a near-full-scale sine at 100 kS/s, with SNDR (row dynamic_range).
+  Not made yet.
+
+## Not qualified
+
+What the records show was not run, or is outside the specification; readings there
+are not covered by this sheet.
+
+- **Conversions between the reset's release and 1.62 V on a slow ramp** (design
+  review R5; architecture section 4, 'Start-up'). On a 30 ms ramp the reset releases
+  between 1.2 and 1.55 V and the channel may then convert for up to 7.8 ms (about
+  400 to 780 results flagged valid) below the specified supply. These results are not
+  qualified: use the long start-up wait (16384 clocks) or discard results until the
+  supply is in range. Brown-out record (runs/brownout.md, tt only, schematic): at a
+  static 1.4 and 1.55 V the channel converts and recovers at 1.62 V without a hang
+  (code 513 against 514); at 1.2 V the reset does not release. ss_cold and ff_hot
+  were not run.
+- **The reset's design budgets** (design review R3; signoff/pending, por_budgets):
+  the release on the 10 us ramp lies 19 to 148 mV above the 30 ms one against a 40 mV
+  response budget, and the process spread at 85 C is -64 to +93 mV around tt against
+  +-60 mV. The rows startup_release and startup_once are met; the reset's response to
+  a supply step was not run on the kept cut (runs/por_trip_table.md).
+- **Crossings not run** (runs/crossings.md): offset under mismatch, ratiometric,
+  powerup, the 200 kS/s stretch and the brown-out bench; the extracted DAC core at the
+  crossings. The ratiometric search ran at tt, ss_cold and ff_hot only.
+- **Mismatch**: the offset row's 30 fixed-seed samples (comparator and buffer on the
+  schematic; runs/offset_corners.md: 3-sigma bound at most 4.24 LSB at tt, ss_cold
+  and ff_hot) and the reset's release (30 samples a case at tt, fs -40 C and sf 85 C;
+  runs/por_mismatch.md) are the only mismatch runs. No whole-channel conversion ran
+  with mismatch; the DAC units' mismatch belongs to the model, not built yet.
+- **Noise, linearity, SNDR**: transient simulations carry no device noise. The
+  comparator's input-referred noise is an estimate from .noise, 61 to 80 uV at the
+  three corners (runs/comp_noise.txt, schematic). DNL, INL and SNDR (rows
+  dynamic_range, model_agreement) wait for the model.
+- **Logic**: its self-checking bench, reset test and OpenROAD flow (timing, routing,
+  power) are not built (signoff/pending); the synchroniser's two clocks are in the
+  timing above but in none of the runs of this sheet.
+- **Layout**: only the DAC core is drawn; the multiplexer, drivers, comparator,
+  buffer and reset are schematics with estimated wire loads. No pads, ESD or
+  chip-level wiring.
