@@ -87,11 +87,15 @@ release to the first result).
 ![start-up at tt](plots/startup.png)
 
 doc/plots/startup.png (`make startup-plot`: `signoff sim signoff/tapir.toml powerup
---corner tt --at temp=-40,25,85 -j 1`, STARTUP_RUN; schematic, extracted DAC core;
+--corner tt --at temp=-40,25,85 -j 1`, DATE_STARTUP, commit COMMIT_PLOTS; schematic, extracted DAC core;
 logic without the synchroniser): the powerup bench at tt process and 1.8 V, one run a
 temperature. VDD rises in 10 us; POR_N, VDD and REFOUT through the ramp and the
 32-clock wait; below, REFOUT's distance from its value at the first sampling
-instant, in LSB, inside +-0.25 LSB well before it. STARTUP_FIGURES
+instant, in LSB, inside +-0.25 LSB well before it. The reset released at 1.418 V (-40 C), 1.434 V (25 C) and 1.434 V (85 C);
+the first result was valid at 37.5 us at each temperature, code 514 against the
+ideal 514 (IN3 at 0.452 V, the ideal code from REFOUT at the sampling instant). Row
+startup_first_conversion (within 2 LSB, -40 and 85 C at every corner) is met with 0
+LSB in the CI run of commit c7cfe16.
 
 ## Ratiometric reading
 
@@ -104,11 +108,29 @@ transition nearest the thermistor's voltage to 1/64 LSB, at each reference, and 
 the undisturbed thermistor voltage's fractional code as the converter reads it
 (runs/ratio_search.md gives the method and every figure).
 
-RATIO_TABLE
+x at each bench reference, each within 1/64 LSB (the fine pass's 1/32 LSB step),
+schematic blocks with the extracted DAC core, `make ratio-search` (python3 -m
+tapir.ratio_search --corners tt,ss_cold,ff_hot), 2026-12-22, commit 40965f7, logic
+without the synchroniser:
+
+| corner | thermistor code at 0.9 V | x at 0.855 V | x at 0.9 V | x at 0.945 V | largest \|x - x(0.9 V)\| (LSB) |
+|---|---|---|---|---|---|
+| tt (25 C) | 512 | 512.359 | 512.141 | 511.953 | 0.219 (at 0.855 V) |
+| ss_cold (-40 C) | 984 | 984.641 | 984.484 | 984.328 | 0.156 (at 0.945 V) |
+| ff_hot (85 C) | 129 | 130.141 | 129.891 | 129.672 | 0.250 (at 0.855 V) |
+
+The ratiometric figure in fractional LSB: **0.25 LSB** (ff_hot, -5 %). x falls as the
+reference rises, by 0.16 to 0.25 LSB for each 5 % step at every corner, while the
+thermistor's own fractional code, 1024 v(ntc)/REFOUT, stays within 0.007 LSB: about
+0.4 % of a change of the reference appears at the converter's transition as an
+offset at its input. Its cause is not traced yet. At ff_hot the thermistor sits
+0.11 LSB below the transition to code 130, so the -5 % step moves the whole code from
+129 to 130, which is the row's 1 LSB.
 
 ![ratiometric search](plots/ratio_search.png)
 
-doc/plots/ratio_search.png (`make ratio-search`, RATIO_RUN; schematic blocks,
+doc/plots/ratio_search.png (`make ratio-search`, `python3 -m tapir.ratio_search --corners tt,ss_cold,ff_hot`, 2026-12-22, commit
+40965f7; schematic blocks,
 extracted DAC core; logic without the synchroniser): x(VREF) - x(0.9 V) at each
 corner, with the search's resolution.
 
@@ -117,11 +139,14 @@ corner, with the search's resolution.
 ![loop gain](plots/refbuf_loop.png)
 
 doc/plots/refbuf_loop.png (`make loop-plot`: `signoff sim signoff/tapir.toml
-refbuf_loop --corner tt,ss_cold,ff_hot -j 1`, LOOP_RUN; tapir_refbuf, the DAC's
+refbuf_loop --corner tt,ss_cold,ff_hot -j 1`, DATE_LOOP, commit COMMIT_PLOTS; tapir_refbuf, the DAC's
 drivers and the comparator schematic, the DAC core extracted): the loop gain T of
 tapir_refbuf with its full load (the 20 pF pin, the divider at the corner's
 temperature, the DAC tracking with its top plates reset, the comparator's input),
-broken by double injection at the operating point of the closed loop. LOOP_FIGURES
+broken by double injection at the operating point of the closed loop. Low-frequency loop gain 96.1, 98.8 and 84.1 dB, unity gain at 3.10, 3.40
+and 2.98 MHz, phase margin 72.4, 78.4 and 67.2 degrees at tt, ss_cold and ff_hot
+(from the raw files; the plot checks each margin against the pm_deg that the run
+printed).
 Row loaded_reference: phase margin at least 55 degrees.
 
 ## Layout
