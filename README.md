@@ -136,7 +136,9 @@ bench with the hold-node droop and the whole channel at two of them (crossings.m
 R1), the brown-out conversions (brownout.md, R5), the reset's release under mismatch
 (por_mismatch.md, R10: 1.274 to 1.490 V in every sample), the offset's 30 samples
 at three corners (offset_corners.md, R11: largest 3-sigma bound 4.24 LSB against
-6.4) and one MIM unit's extraction with its stray terms (cdac_unit_extraction.md,
+6.4), the thermistor input's fractional code at the
+bench reference's +5 % and -5 % (ratio_search.md, extracted DAC core: it moves by
+at most 0.25 LSB) and one MIM unit's extraction with its stray terms (cdac_unit_extraction.md,
 R15). doc/design_review.rst gives each finding of the design review its fix and the
 test or run that covers it; doc/failures.md notes each design failure met.
 

@@ -87,12 +87,13 @@ release to the first result).
 ![start-up at tt](plots/startup.png)
 
 doc/plots/startup.png (`make startup-plot`: `signoff sim signoff/tapir.toml powerup
---corner tt --at temp=-40,25,85 -j 1`, DATE_STARTUP, commit COMMIT_PLOTS; schematic, extracted DAC core;
-logic without the synchroniser): the powerup bench at tt process and 1.8 V, one run a
-temperature. VDD rises in 10 us; POR_N, VDD and REFOUT through the ramp and the
-32-clock wait; below, REFOUT's distance from its value at the first sampling
-instant, in LSB, inside +-0.25 LSB well before it. The reset released at 1.418 V (-40 C), 1.434 V (25 C) and 1.434 V (85 C);
-the first result was valid at 37.5 us at each temperature, code 514 against the
+--corner tt --at temp=-40,25,85 -j 1`, 2026-12-22, commit ad2d882; schematic blocks,
+extracted DAC core; logic without the synchroniser): the powerup bench at tt process
+and 1.8 V, one run a temperature. VDD rises in 10 us; POR_N, VDD and REFOUT through
+the ramp and the 32-clock wait; below, REFOUT's distance from its value at the first
+sampling instant, in LSB, inside +-0.25 LSB from about 11 us on, long before it (the
+spikes are the DAC's trials). The reset released at 1.418 V (-40 C), 1.434 V (25 C)
+and 1.434 V (85 C); the first result was valid at 37.5 us at each temperature, code 514 against the
 ideal 514 (IN3 at 0.452 V, the ideal code from REFOUT at the sampling instant). Row
 startup_first_conversion (within 2 LSB, -40 and 85 C at every corner) is met with 0
 LSB in the CI run of commit c7cfe16.
@@ -129,25 +130,26 @@ offset at its input. Its cause is not traced yet. At ff_hot the thermistor sits
 
 ![ratiometric search](plots/ratio_search.png)
 
-doc/plots/ratio_search.png (`make ratio-search`, `python3 -m tapir.ratio_search --corners tt,ss_cold,ff_hot`, 2026-12-22, commit
-40965f7; schematic blocks,
-extracted DAC core; logic without the synchroniser): x(VREF) - x(0.9 V) at each
-corner, with the search's resolution.
+doc/plots/ratio_search.png (`make ratio-search`: `python3 -m tapir.ratio_search
+--corners tt,ss_cold,ff_hot`, 2026-12-22, commit 40965f7; schematic blocks, extracted
+DAC core; logic without the synchroniser): x(VREF) - x(0.9 V) at each corner, with
+the search's resolution.
 
 ## Reference buffer
 
 ![loop gain](plots/refbuf_loop.png)
 
 doc/plots/refbuf_loop.png (`make loop-plot`: `signoff sim signoff/tapir.toml
-refbuf_loop --corner tt,ss_cold,ff_hot -j 1`, DATE_LOOP, commit COMMIT_PLOTS; tapir_refbuf, the DAC's
-drivers and the comparator schematic, the DAC core extracted): the loop gain T of
-tapir_refbuf with its full load (the 20 pF pin, the divider at the corner's
-temperature, the DAC tracking with its top plates reset, the comparator's input),
-broken by double injection at the operating point of the closed loop. Low-frequency loop gain 96.1, 98.8 and 84.1 dB, unity gain at 3.10, 3.40
-and 2.98 MHz, phase margin 72.4, 78.4 and 67.2 degrees at tt, ss_cold and ff_hot
-(from the raw files; the plot checks each margin against the pm_deg that the run
-printed).
-Row loaded_reference: phase margin at least 55 degrees.
+refbuf_loop --corner tt,ss_cold,ff_hot -j 1`, 2026-12-22, commit ad2d882;
+tapir_refbuf, the DAC's drivers and the comparator schematic, the DAC core
+extracted): the loop gain T of tapir_refbuf with its full load (the 20 pF pin, the
+divider at the corner's temperature, the DAC tracking with its top plates reset, the
+comparator's input), broken by double injection at the operating point of the closed
+loop. Low-frequency loop gain 96.1, 98.8 and 84.1 dB, unity gain at 3.10, 3.40 and
+2.98 MHz, phase margin 72.4, 78.4 and 67.2 degrees at tt, ss_cold and ff_hot (from the
+raw files; the plot checks each margin against the pm_deg that the run printed). Row
+loaded_reference (phase margin at least 55 degrees) is met, worst 67.17 degrees at
+ff_hot, in the CI run of commit c7cfe16.
 
 ## Layout
 
