@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout layout-plot ratio-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots
+.PHONY: all logic layout layout-plot ratio-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
 
 all: logic layout
 
@@ -11,6 +11,17 @@ logic: build/tapir_sar.vvp
 build/tapir_sar.vvp: rtl/tapir_sar.sv rtl/tapir_sar_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the logic's self-checking Icarus bench with its reset test (row logic_bench):
+# prints each failure and failures = N (work folder build/sar_logic)
+logic-bench:
+	bash benches/sar_logic.sh
+
+# the logic through the kit's stock OpenROAD flow (flow/run.sh, build/flow/), timed at
+# the slow and fast corners with the 5 % derate (rows logic_setup_slack,
+# logic_hold_slack, logic_route); NUM_CORES from the environment, 2 by default
+flow:
+	bash benches/sar_flow.sh
 
 # the DAC core's layout, drawn by its gdstk script (never committed)
 layout: build/gds/tapir_cdac.gds

@@ -2,10 +2,11 @@ tapir-monitor brownout: the channel at a static low supply, then stepped to 1.62
 * Architecture 4 (start-up) and design review R5: on a slow ramp the reset releases
 * between 1.2 and 1.55 V, and the channel converts below the specified supply until VDD
 * reaches 1.62 V. Here VDD rises in 20 us to the static level vlow (1.2, 1.4 or 1.55 V),
-* stays there 50 us (release, the logic's 32-clock wait and two or more conversions if
-* the reset has released), then rises to 1.62 V in 10 us and stays there 45 us (the wait
-* again if the reset releases only now, and two or more conversions). The logic converts
-* IN3 (HOLD = 1, SEL = 3), a mid-scale DC input of 0.452 V through 10 kohm with 2 pF.
+* stays there 50 us (release, the logic's 2 synchroniser clocks and 32-clock wait, and
+* two or more conversions if the reset has released), then rises to 1.62 V in 10 us and
+* stays there 45 us (the wait again if the reset releases only now, and two or more
+* conversions). The logic converts IN3 (HOLD = 1, SEL = 3), a mid-scale DC input of
+* 0.452 V through 10 kohm with 2 pF.
 * The bridges and the clock swing 0 to {vdd}, the corner's supply, as in every
 * whole-circuit deck; the channel's own supply is this deck's VVDD.
 * Post: python3 -m tapir.measure brownout from brownout.raw: the codes at the low level

@@ -1,15 +1,16 @@
 tapir-monitor convert: the whole channel converts IN0..IN7 once each
 * Eight DC inputs at 2, 16, 30, 44, 58, 72, 86 and 98 % of 0.9 V, each through
 * 10 kohm with 2 pF on its pin; the channel scans 0..7 (HOLD = 0). The supply
-* ramps up in 2 us so that the reset starts the logic; the logic waits 32 clocks
-* for REFOUT, then converts. fsample = 100k, or 200k for the speed stretch row.
+* ramps up in 2 us so that the reset starts the logic; its reset synchroniser takes
+* two clocks, then the logic waits 32 clocks for REFOUT, then converts.
+* fsample = 100k, or 200k for the speed stretch row.
 * Post: python3 -m tapir.measure convert (err_lsb, idd_ua) from convert.raw.
 .param fsample=100k
 .param fclk={16*fsample}
 .param tramp=2u
 .param tclk0={tramp}
-* ramp, 32 waiting clocks, 8 conversions of 16 clocks and 3 spare clocks
-.param tstop={tramp + 1u + (32 + 8*16 + 3)/fclk}
+* ramp, 2 synchroniser and 32 waiting clocks, 8 conversions of 16 clocks, 3 spare clocks
+.param tstop={tramp + 1u + (2 + 32 + 8*16 + 3)/fclk}
 .include $ROOT/benches/channel.inc
 
 VVDD vsup 0 pwl(0 0 {tramp} {vdd})

@@ -1,16 +1,17 @@
 tapir-monitor powerup: the first conversion after a 10 us supply ramp
 * VDD rises from 0 to vdd in 10 us (1 ohm source); the clock runs from the start.
-* The reset holds the logic until it releases; the logic waits 32 clocks for
-* REFOUT, then converts IN3 (HOLD = 1, SEL = 3), a mid-scale input of 0.452 V
-* (515.0 LSB of 0.9 V, mid-code) through 10 kohm with 2 pF. The run ends after
-* that first conversion.
+* The reset holds the logic until it releases; after the logic's reset
+* synchroniser (2 clocks) it waits 32 clocks for REFOUT, then converts IN3
+* (HOLD = 1, SEL = 3), a mid-scale input of 0.452 V (515.0 LSB of 0.9 V,
+* mid-code) through 10 kohm with 2 pF. The run ends after that first conversion.
 * Post: python3 -m tapir.measure powerup (first_err_lsb) from powerup.raw.
 .param fsample=100k
 .param fclk={16*fsample}
 .param tramp=10u
 .param tclk0=0
-* release no later than the ramp's end, 32 waiting clocks, one conversion, spare
-.param tstop={tramp + (32 + 16 + 3)/fclk}
+* release no later than the ramp's end, 2 synchroniser and 32 waiting clocks, one
+* conversion, spare
+.param tstop={tramp + (2 + 32 + 16 + 3)/fclk}
 .include $ROOT/benches/channel.inc
 
 VVDD vsup 0 pwl(0 0 {tramp} {vdd})

@@ -12,8 +12,8 @@ tapir-monitor ratiometric: the thermistor channel with the bench reference stepp
 .param fclk={16*fsample}
 .param tramp=2u
 .param tclk0={tramp}
-* first conversion starts after the 32-clock wait
-.param tconv0={tramp + 32/fclk}
+* first conversion starts after the reset synchroniser's 2 clocks and the 32-clock wait
+.param tconv0={tramp + (2 + 32)/fclk}
 .param tstep1={tconv0 + 24/fclk}
 .param tstep2={tconv0 + 56/fclk}
 .param tstop={tconv0 + (5*16 + 3)/fclk}

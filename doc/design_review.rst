@@ -43,8 +43,8 @@ they say "extracted".
      - medium
      - every logic output enters through kit inverters on VDD; one adc_bridge
        threshold
-     - row startup_first_conversion (full run); the logic's X test comes with its
-       bench (signoff/pending)
+     - row startup_first_conversion (full run); row logic_bench (bench sar_logic:
+       no output X or Z after reset is asserted, full run)
    * - R5
      - On the 30 ms ramp the channel converts below 1.62 V
      - medium
@@ -115,8 +115,15 @@ they say "extracted".
    * - R13
      - The logic leaves reset asynchronously to CLK
      - low
-     - a two-flop reset synchroniser, with the logic's bench
-     - sar_logic (signoff/pending)
+     - a two-flop reset synchroniser in rtl/tapir_sar.sv: rst_n clears every
+       register at once, the internal reset is released on CLK two edges later,
+       then the 32-clock wait (trk first rises 35 edges after rst_n, 36 for a
+       release inside the first flop's recovery window); the whole-circuit decks
+       allow the two clocks, with the same eight codes at tt as before
+     - row logic_bench (bench sar_logic: the release at ten phases of the clock,
+       reset in mid-conversion); rows logic_setup_slack and logic_hold_slack
+       (bench sar_flow: recovery and removal of the internal reset timed at the
+       slow and fast corners), full run; runs/sar_flow.md (``make flow``)
    * - R14
      - A coupling bound a net lets the gate lines' feedthrough move the MSB
        decision

@@ -15,8 +15,16 @@
 // the sampled input.
 //
 // Channel scan: channels 0..7 in turn, or with hold = 1 the channel sel only.
-// After rst_n rises, WAIT clocks pass before the first conversion so that the
-// reference buffer's output settles (32 by default; 16384 for slow supply ramps).
+//
+// Reset (design review R13): rst_n from tapir_por falls at any time and resets
+// every register at once, asynchronously. Its rise reaches the logic through a
+// two-flop synchroniser, so the internal reset rst_i_n is released on a rising
+// edge of clk and the registers' recovery and removal are timed against clk; a
+// rise of rst_n inside the first flop's recovery window may cost one clock, no
+// more. rst_i_n rises at the second rising edge after rst_n, then WAIT clocks pass
+// before the first conversion so that the reference buffer's output settles (32 by
+// default; 16384 for slow supply ramps): trk first rises WAIT + 3 rising edges
+// after rst_n (WAIT + 4 if the rise falls in the recovery window).
 `timescale 1ns/1ps
 module tapir_sar #(
     parameter int WAIT = 32
@@ -37,6 +45,15 @@ module tapir_sar #(
 );
     localparam int WBITS = (WAIT > 1) ? $clog2(WAIT + 1) : 1;
 
+    // reset synchroniser: cleared at once by rst_n, released after two rising edges
+    logic [1:0] rst_sync;
+    logic       rst_i_n;       // internal reset, active low
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    end
+    assign rst_i_n = rst_sync[1];
+
     logic [WBITS-1:0] wait_cnt;
     logic             running;
     logic [3:0]       step;        // clock of the conversion, 0..15
@@ -48,8 +65,8 @@ module tapir_sar #(
     logic [2:0] ch_next;
     assign ch_next = hold ? sel : ch + 3'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_i_n) begin
+        if (!rst_i_n) begin
             wait_cnt <= '0;
             running  <= 1'b0;
             step     <= 4'd0;

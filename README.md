@@ -49,8 +49,10 @@ missed (its response on a 10 us ramp and its process spread at 85 C).
 | spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator |
 | spice/tapir_por.spice | MOS-only, temperature-compensated power-on reset with hysteresis |
 | spice/tapir_top.spice | the channel: the five blocks, the logic's d_cosim instance and its bridges |
-| rtl/tapir_sar.sv | SAR logic: 16-clock conversion, channel scan or hold, start-up wait |
+| rtl/tapir_sar.sv | SAR logic: two-flop reset synchroniser, start-up wait, 16-clock conversion, channel scan or hold |
 | rtl/tapir_sar_cosim.sv | the logic with one input and one output vector, for d_cosim |
+| tb/tapir_sar_tb.sv | the logic's self-checking Icarus bench around a behavioural DAC and comparator, with the reset test (benches/sar_logic.sh) |
+| flow/ | the logic in the kit's stock OpenROAD flow on sky130hd: config.mk, tapir_sar.sdc (3.2 MHz), run.sh, and timing.tcl for the routed block at each corner (benches/sar_flow.sh) |
 | benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
 | tapir/ | Python: gm/ID and delay tables, raw reader, measurements, results table |
 | signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), the locked limits, pending |
@@ -183,6 +185,8 @@ Other targets:
 | `make ratio-search` | the thermistor input's code transition against a staircase offset at a bench reference of 0.855, 0.9 and 0.945 V, tt, ss_cold and ff_hot, extracted DAC core: the ratiometric figure in fractional LSB (runs/ratio_search.md, doc/plots/ratio_search.png) |
 | `make startup-plot` | doc/plots/startup.png from the powerup bench at tt, -40, 25 and 85 C |
 | `make loop-plot` | doc/plots/refbuf_loop.png from the refbuf_loop bench at tt, ss_cold and ff_hot |
+| `make logic-bench` | the logic's self-checking Icarus bench with its reset test (benches/sar_logic.sh; prints failures = N) |
+| `make flow` | the logic through the stock OpenROAD flow (build/flow/), then its slack at the slow and fast corners, route checks, area and power (benches/sar_flow.sh; runs/sar_flow.md) |
 
 ## Sign-off
 

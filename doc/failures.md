@@ -15,6 +15,25 @@ Fix: the wrapper's output vector is 32 bits; the channel number stays inside the
 logic, and the benches read a result's channel from the enable that is high at
 its sampling instant.
 
+**The logic's bench failed every output as unknown.** Its reset test reported X or Z on
+every output at every clock edge, with every bit printed 0 or 1. Cause: Icarus 13 reads
+`$isunknown` of a concatenation as true inside a condition, whatever its bits (its value
+prints right; on a named vector it is right). Fix: the bench gathers the outputs in one
+named vector and tests that.
+
+**The logic's bench counted a release a picosecond late.** The start-up check found 34
+edges after a release at a rising edge where 35 or 36 were expected. Cause: the bench
+converted the time to ps with `longint'(t * 1000 + 0.5)`, and a cast from real already
+rounds, so 2031.25 ns became 2031251 ps. Fix: no added half.
+
+**The strobe's gating was not timed.** cmp_clk = deciding & ~clk maps to one
+sky130_fd_sc_hd__nor2b (Y = !A & B_N) behind the port's buffer, and OpenSTA inferred no
+clock-gating check on it, with cmp_clk as a generated clock on its port or without one.
+A set_data_check between the gate's pins paired the wrong edges (deciding launched a
+clock late against the fall it must precede). Fix: flow/timing.tcl reads the timer's
+derated arrivals on the gate's two pins and prints both conditions: deciding settled
+before clk falls at the gate, and moving only after clk has risen there.
+
 ## DAC and comparator (tapir_cdac, tapir_comp)
 
 **Latch repeated its last decision.** The SR latch's gate capacitance on the
