@@ -30,21 +30,13 @@ logs=$FLOW_WORK/logs/sky130hd/tapir_sar/base
 
 # the corners' Liberty files, as flow/config.mk gives them to the flow
 vars=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$FLOW_WORK" \
-  print-SLOW_LIB_FILES print-FAST_LIB_FILES)
+  print-SLOW_LIB_FILES print-FAST_LIB_FILES) || fail "the flow's Makefile gave no corner libraries"
 slow_lib=$(printf '%s\n' "$vars" | sed -n 's/^SLOW_LIB_FILES: *//p')
 fast_lib=$(printf '%s\n' "$vars" | sed -n 's/^FAST_LIB_FILES: *//p')
 typ_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 for f in "$slow_lib" "$fast_lib" "$typ_lib"; do
   [ -n "$f" ] && [ -f "$f" ] || fail "corner library '$f' is missing"
 done
-
-# value NAME FILE: the last "NAME = value" in FILE, or fail
-value() {
-  local v
-  v=$(awk -v k="$1" '$1 == k && $2 == "=" { v = $3 } END { print v }' "$2")
-  [ -n "$v" ] || fail "no $1 in $2"
-  printf '%s' "$v"
-}
 
 for corner in slow fast typ; do
   case $corner in
@@ -64,7 +56,7 @@ route_log=$logs/5_2_route.log
 drc_rpt=$reports/5_route_drc.rpt
 [ -f "$route_log" ] || fail "$route_log is missing"
 [ -f "$drc_rpt" ] || fail "$drc_rpt is missing"
-drc=$(grep -o 'Number of violations = [0-9]*' "$route_log" | tail -n 1 | awk '{ print $5 }')
+drc=$(grep -o 'Number of violations = [0-9]*' "$route_log" | tail -n 1 | awk '{ print $5 }' || true)
 [ -n "$drc" ] || fail "no violation count in $route_log"
 drc_listed=$(grep -c '^violation type:' "$drc_rpt" || true)
 [ "$drc" -eq "$drc_listed" ] || fail "the router counted $drc violations, its report lists $drc_listed"
@@ -75,16 +67,17 @@ from pathlib import Path
 
 d, drc = Path(sys.argv[1]), int(sys.argv[2])
 
+need = ["setup_slack", "hold_slack", "recovery_slack", "removal_slack", "strobe_setup",
+        "strobe_hold", "unrouted", "antenna", "cell_area_um2", "die_area_um2"]
+
 def figs(corner):
+    # the lines "name = value" that flow/timing.tcl prints; a value that is no number fails
     out = {}
     for line in (d / f"timing_{corner}.log").read_text().splitlines():
         parts = line.split()
-        if len(parts) == 3 and parts[1] == "=":
+        if len(parts) == 3 and parts[1] == "=" and parts[0] in need + ["power_uw"]:
             out[parts[0]] = float(parts[2])
     return out
-
-need = ["setup_slack", "hold_slack", "recovery_slack", "removal_slack", "strobe_setup",
-        "strobe_hold", "unrouted", "antenna", "cell_area_um2", "die_area_um2"]
 c = {k: figs(k) for k in ("slow", "fast", "typ")}
 for k, f in c.items():
     missing = [n for n in need + (["power_uw"] if k == "typ" else []) if n not in f]

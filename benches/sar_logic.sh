@@ -24,7 +24,7 @@ if [ "$rc" -ne 0 ]; then
   exit 1
 fi
 # the summary is the bench's last line but for Icarus's own $finish note
-last=$(grep -v '\$finish called at' sar_tb.log | tail -n 1)
+last=$(grep -v '\$finish called at' sar_tb.log | tail -n 1 || true)
 count=$(grep -c '^failures = ' sar_tb.log || true)
 if [ "$count" -ne 1 ] || ! printf '%s\n' "$last" | grep -Eq '^failures = [0-9]+$'; then
   echo "sar_logic: the bench did not end on one 'failures = N' line" >&2

@@ -13,9 +13,11 @@ export SDC_FILE = $(TAPIR_ROOT)/flow/tapir_sar.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Timing at the kit's slow and fast Liberty corners, repaired at both: ss, 1.60 V,
-# -40 C (the slowest library at or below the 1.62 V supply minimum) and ff, 1.95 V,
-# -40 C (the fastest at or below the 1.98 V maximum). Synthesis maps on the typical
-# library (the platform's LIB_FILES).
+# -40 C and ff, 1.95 V, -40 C, the libraries nearest the supply's 1.62 V minimum and
+# 1.98 V maximum on the slow and fast side. On the routed block (2026-12-22) ss at
+# -40 C left less setup slack than ss at 100 C (27.68 against 28.19 ns), and ff at
+# -40 C less hold slack than ff at 100 C (0.096 against 0.117 ns). Synthesis maps on
+# the typical library (the platform's LIB_FILES).
 SC_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
