@@ -44,7 +44,8 @@ they say "extracted".
      - every logic output enters through kit inverters on VDD; one adc_bridge
        threshold
      - row startup_first_conversion (full run); row logic_bench (bench sar_logic:
-       no output X or Z after reset is asserted, full run)
+       no output X or Z after reset is asserted; runs/reset_sync.md, not yet in a
+       full run)
    * - R5
      - On the 30 ms ramp the channel converts below 1.62 V
      - medium
@@ -120,10 +121,12 @@ they say "extracted".
        then the 32-clock wait (trk first rises 35 edges after rst_n, 36 for a
        release inside the first flop's recovery window); the whole-circuit decks
        allow the two clocks, with the same eight codes at tt as before
+       (runs/reset_sync.md)
      - row logic_bench (bench sar_logic: the release at ten phases of the clock,
        reset in mid-conversion); rows logic_setup_slack and logic_hold_slack
        (bench sar_flow: recovery and removal of the internal reset timed at the
-       slow and fast corners), full run; runs/sar_flow.md (``make flow``)
+       slow and fast corners); runs/sar_flow.md (``make flow``) and
+       runs/reset_sync.md, not yet in a full run
    * - R14
      - A coupling bound a net lets the gate lines' feedthrough move the MSB
        decision

@@ -14,9 +14,14 @@ State: every block at transistor level; the DAC's core (unit array, bridge and
 switches) is drawn by a gdstk script, checked by the kit's KLayout and Magic DRC and by
 netgen LVS, and its capacitance-only extraction is what the whole-circuit benches
 simulate. The other blocks are schematics with junction areas and estimated wire
-loads. Two planted faults are caught (a reset slip and a unit on the wrong bus of the
-drawn core). The behavioural model, the logic's own bench and its OpenROAD flow, and
-their two planted faults are not built yet; `signoff/pending` lists each of these,
+loads. The SAR logic releases its reset through a two-flop synchroniser; its
+self-checking Icarus bench with a reset test (tb/) and its OpenROAD flow on sky130hd
+(flow/, timed at the kit's slow and fast corners with a 5 % derate) are built, and their
+rows met in `signoff sim` and in the clean copy of a faults run (runs/reset_sync.md,
+runs/sar_flow.md), not yet in the full run of the results table. Three planted faults
+are caught (a reset slip, a unit on the wrong bus of the drawn core, and the logic's last
+decision ignored). The behavioural model and its planted fault are not built yet;
+`signoff/pending` lists these,
 every row not yet met, and the reset's two budgets of design review R3 that are still
 missed (its response on a 10 us ramp and its process spread at 85 C).
 

@@ -29,7 +29,7 @@ Area: 3847 um^2 of cells (report_design_area, 56 % of the core, with the flow's
 buffers, tie and tap cells; synthesis alone mapped 280 cells, 2799 um^2), die 85.65 x
 85.65 um = 7336 um^2. Power: 21.5 uW at tt, 1.8 V, 25 C and 3.2 MHz, every input but
 the clock at 0.1 transitions a clock, propagated through the logic by OpenSTA (its
-estimate, no simulated workload); 58 % of it in the clock tree.
+estimate, no simulated workload).
 
 Wall time: 108 s for the flow (flow_wall_s), 110 s for the bench with its three timing
 sessions. The same figures came from `signoff sim signoff/tapir.toml sar_flow --corner tt`
@@ -37,4 +37,4 @@ and from the clean-copy run of `signoff run signoff/tapir.toml --only faults` on
 sources (runs/reset_sync.md).
 
 Left out: the flow's `make lvs` (not part of the rows; it fails as installed), a min/max
-RC split (one OpenRCX corner), and the datasheet's entry for the logic's area and power.
+RC split (one OpenRCX corner). There is no datasheet yet to carry the area and power.
