@@ -10,21 +10,6 @@ multiplexer, bottom-plate split-capacitor DAC with its switches, preamplifier an
 StrongARM comparator, Miller reference buffer, MOS-only power-on reset) and the SAR logic
 in SystemVerilog, which ngspice co-simulates through d_cosim.
 
-State: every block at transistor level; the DAC's core (unit array, bridge and
-switches) is drawn by a gdstk script, checked by the kit's KLayout and Magic DRC and by
-netgen LVS, and its capacitance-only extraction is what the whole-circuit benches
-simulate. The other blocks are schematics with junction areas and estimated wire
-loads. The SAR logic releases its reset through a two-flop synchroniser; its
-self-checking Icarus bench with a reset test (tb/) and its OpenROAD flow on sky130hd
-(flow/, timed at the kit's slow and fast corners with a 5 % derate) are built, and their
-rows met in `signoff sim` and in the clean copy of a faults run (runs/reset_sync.md,
-runs/sar_flow.md), not yet in the full run of the results table. Three planted faults
-are caught (a reset slip, a unit on the wrong bus of the drawn core, and the logic's last
-decision ignored). The behavioural model and its planted fault are not built yet;
-`signoff/pending` lists these,
-every row not yet met, and the reset's two budgets of design review R3 that are still
-missed (its response on a 10 us ramp and its process spread at 85 C).
-
 ## Block diagram
 
 ```
@@ -44,54 +29,15 @@ missed (its response on a 10 us ramp and its process spread at 85 C).
  └──────────┘ POR_N
 ```
 
-| file | block |
-|---|---|
-| spice/tapir_mux8.spice | 8-to-1 multiplexer, nfet_01v8_lvt + pfet_01v8_lvt transmission gates |
-| spice/tapir_cdac.spice | the DAC's drawn core: 5+5 split array of cap_mim_m3_1 units, bridge, lvt switches, top-plate reset (the schematic that LVS compares) |
-| spice/tapir_cdac_drv.spice | the DAC's drivers (schematic): input inverters, break-before-make, per-bit NOR3 drivers |
-| layout/tapir_cdac.py | gdstk script of the drawn core: common-centroid sub-arrays in a dummy ring, Cb from the extraction, the switch rows (`make layout`) |
-| spice/tapir_comp.spice | two-stage preamplifier, StrongARM latch, SR latch |
-| spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator |
-| spice/tapir_por.spice | MOS-only, temperature-compensated power-on reset with hysteresis |
-| spice/tapir_top.spice | the channel: the five blocks, the logic's d_cosim instance and its bridges |
-| rtl/tapir_sar.sv | SAR logic: two-flop reset synchroniser, start-up wait, 16-clock conversion, channel scan or hold |
-| rtl/tapir_sar_cosim.sv | the logic with one input and one output vector, for d_cosim |
-| tb/tapir_sar_tb.sv | the logic's self-checking Icarus bench around a behavioural DAC and comparator, with the reset test (benches/sar_logic.sh) |
-| flow/ | the logic in the kit's stock OpenROAD flow on sky130hd: config.mk, tapir_sar.sdc (3.2 MHz), run.sh, and timing.tcl for the routed block at each corner (benches/sar_flow.sh) |
-| benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
-| tapir/ | Python: gm/ID and delay tables, raw reader, measurements, results table |
-| signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), the locked limits, pending |
-| doc/ | datasheet.md (first cut), design_review.rst (one line a review finding), failures.md, plots |
-
-Interface of the channel (spice/tapir_top.spice):
-
-```
-VDD VSS        supply, 1.62 to 1.98 V
-VREF           reference input, 0.9 V nominal
-IBIAS          10 uA bias input
-CLK            16 x the sample rate (1.6 MHz for 100 kS/s)
-HOLD SEL2..0   HOLD = 1 converts channel SEL only; HOLD = 0 scans 0..7
-IN0..IN7       inputs, 0 to REFOUT
-REFOUT         buffered reference pin (thermistor divider, 20 pF)
-D9..D0 VALID   result and its strobe (the logic's outputs)
-POR_N          the reset's output
-```
-
 ## Results
-
-![convert bench at tt](doc/plots/convert_tt.png)
-
-doc/plots/convert_tt.png (`python3 -m tapir.plots`, from the convert run at tt of the
-run named in the table): REFOUT through the start-up wait and the eight conversions,
-kicked by the DAC's trials and by the top-plate reset when the input changes from
-IN7 to IN0 at the end, and each code against its ideal code.
 
 Every row of the specification, from one whole run of `signoff run signoff/tapir.toml`
 (the run and its date are in the last column). "schematic" means the block netlists in
 spice/ with junction areas and estimated wire loads; "extracted DAC core" means that
 the run simulated Magic's extraction of the drawn tapir_cdac (build/gds/tapir_cdac.gds,
-capacitance only) in place of its schematic, read from the cells of each run. No
-figure here comes from the model yet.
+capacitance only) in place of its schematic, read from the cells of each run;
+"model" rows come from tapir/model.py with its parameters from block runs at the
+same corner, "RTL" and "routed logic" from the logic's Icarus bench and its flow.
 
 <!-- results: generated by python3 -m tapir.results; do not edit by hand -->
 | row | limit | worst | unit | where | status | from | run |
@@ -134,6 +80,14 @@ DRC (KLayout and Magic) clean, LVS match, both faults of the configuration caugh
 (a B8 unit on B7's bus: LVS, and bit_weight); SIGNOFF PASS for signoff/cdac.toml.
 <!-- cdac: end -->
 
+![convert bench at tt](doc/plots/convert_tt.png)
+
+doc/plots/convert_tt.png (`python3 -m tapir.plots`, from the convert run at tt of the
+run named in the table): REFOUT through the start-up wait and the eight conversions,
+kicked by the DAC's trials and by the top-plate reset when the input changes from
+IN7 to IN0 at the end, and each code against its ideal code.
+
+
 Records outside CI, in runs/, each with its date and commit (schematic unless it says
 otherwise): the switches' on-resistance (mux_ron.txt, cdac_ron.txt, design review R1),
 the buffer's VDS − VDSAT margins at 1.62 V (refbuf_margin.txt, R2), REFOUT settling
@@ -145,9 +99,65 @@ R1), the brown-out conversions (brownout.md, R5), the reset's release under mism
 at three corners (offset_corners.md, R11: largest 3-sigma bound 4.24 LSB against
 6.4), the thermistor input's fractional code at the
 bench reference's +5 % and -5 % (ratio_search.md, extracted DAC core: it moves by
-at most 0.25 LSB) and one MIM unit's extraction with its stray terms (cdac_unit_extraction.md,
-R15). doc/design_review.rst gives each finding of the design review its fix and the
+at most 0.25 LSB) one MIM unit's extraction with its stray terms (cdac_unit_extraction.md,
+R15), the model's DNL, INL and SNDR over 30 mismatch seeds at three corners
+(model_long.md, model), the logic's flow (sar_flow.md, routed) and the whole channel's
+codes before and after the reset synchroniser (reset_sync.md). doc/design_review.rst gives each finding of the design review its fix and the
 test or run that covers it; doc/failures.md notes each design failure met.
+
+## State
+
+Every block is at transistor level. The DAC's core (unit array, bridge and switches) is
+drawn by a gdstk script, checked by the kit's KLayout and Magic DRC and by netgen LVS,
+and its capacitance-only extraction is what the whole-circuit benches and the model
+simulate; the other blocks are schematics with junction areas and estimated wire
+loads. The behavioural model (tapir/model.py) runs the long records (SNDR, DNL, INL)
+on the extracted core's capacitive network with parameters from block runs at each
+corner, and agrees with the transistors within a code. The SAR logic releases its
+reset through a two-flop synchroniser, passes its self-checking Icarus bench with a
+reset test (tb/), and goes through the kit's stock OpenROAD flow on sky130hd (flow/),
+timed at the slow and fast corners with a 5 % derate. Four planted faults are caught
+(a reset slip, a bridge drawn at the wrong width, a unit on the wrong bus of the drawn
+core, the logic's last decision ignored). `signoff/pending` lists the design budgets
+still missed: the reset's response and process spread (R3), the simulation speed (R7)
+and the buffer's second-stage gm (R9); every row of the specification is met.
+doc/datasheet.md has the channel's notes and plots.
+
+## Files
+
+| file | block |
+|---|---|
+| spice/tapir_mux8.spice | 8-to-1 multiplexer, nfet_01v8_lvt + pfet_01v8_lvt transmission gates |
+| spice/tapir_cdac.spice | the DAC's drawn core: 5+5 split array of cap_mim_m3_1 units, bridge, lvt switches, top-plate reset (the schematic that LVS compares) |
+| spice/tapir_cdac_drv.spice | the DAC's drivers (schematic): input inverters, break-before-make, per-bit NOR3 drivers |
+| layout/tapir_cdac.py | gdstk script of the drawn core: common-centroid sub-arrays in a dummy ring, Cb from the extraction, the switch rows (`make layout`) |
+| spice/tapir_comp.spice | two-stage preamplifier, StrongARM latch, SR latch |
+| spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator |
+| spice/tapir_por.spice | MOS-only, temperature-compensated power-on reset with hysteresis |
+| spice/tapir_top.spice | the channel: the five blocks, the logic's d_cosim instance and its bridges |
+| rtl/tapir_sar.sv | SAR logic: two-flop reset synchroniser, start-up wait, 16-clock conversion, channel scan or hold |
+| rtl/tapir_sar_cosim.sv | the logic with one input and one output vector, for d_cosim |
+| tb/tapir_sar_tb.sv | the logic's self-checking Icarus bench around a behavioural DAC and comparator, with the reset test (benches/sar_logic.sh) |
+| flow/ | the logic in the kit's stock OpenROAD flow on sky130hd: config.mk, tapir_sar.sdc (3.2 MHz), run.sh, and timing.tcl for the routed block at each corner (benches/sar_flow.sh) |
+| benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
+| tapir/ | Python: gm/ID and delay tables, raw reader, measurements, the behavioural model (model.py) and its benches (model_bench.py, blocks.py), results table, plots |
+| benches/model/ | the model's block decks (MIM law, comparator input capacitance, REFOUT's response to a trial's charge) |
+| signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), the locked limits, pending |
+| doc/ | datasheet.md, design_review.rst (one line a review finding), failures.md, plots |
+
+Interface of the channel (spice/tapir_top.spice):
+
+```
+VDD VSS        supply, 1.62 to 1.98 V
+VREF           reference input, 0.9 V nominal
+IBIAS          10 uA bias input
+CLK            16 x the sample rate (1.6 MHz for 100 kS/s)
+HOLD SEL2..0   HOLD = 1 converts channel SEL only; HOLD = 0 scans 0..7
+IN0..IN7       inputs, 0 to REFOUT
+REFOUT         buffered reference pin (thermistor divider, 20 pF)
+D9..D0 VALID   result and its strobe (the logic's outputs)
+POR_N          the reset's output
+```
 
 ## Set-up
 
@@ -190,6 +200,8 @@ Other targets:
 | `make ratio-search` | the thermistor input's code transition against a staircase offset at a bench reference of 0.855, 0.9 and 0.945 V, tt, ss_cold and ff_hot, extracted DAC core: the ratiometric figure in fractional LSB (runs/ratio_search.md, doc/plots/ratio_search.png) |
 | `make startup-plot` | doc/plots/startup.png from the powerup bench at tt, -40, 25 and 85 C |
 | `make loop-plot` | doc/plots/refbuf_loop.png from the refbuf_loop bench at tt, ss_cold and ff_hot |
+| `make model-long` | the model's DNL, INL and SNDR over 30 mismatch seeds at tt, ss_cold and ff_hot, parameters from block runs at each (runs/model_long.md) |
+| `make model-plots` | doc/plots/model_transfer.png, model_dnl_inl.png and model_spectrum.png from the model-long run at tt |
 | `make logic-bench` | the logic's self-checking Icarus bench with its reset test (benches/sar_logic.sh; prints failures = N) |
 | `make flow` | the logic through the stock OpenROAD flow (build/flow/), then its slack at the slow and fast corners, route checks, area and power (benches/sar_flow.sh; runs/sar_flow.md) |
 

@@ -1,10 +1,10 @@
-# tapir-monitor: datasheet, first cut
+# tapir-monitor: datasheet
 
 Engineering notes on the channel as built and simulated. Every figure names the run
 that made it and says where it comes from: **schematic** (the block netlists in
 spice/ with junction areas and estimated wire loads), **extracted** (Magic's
 capacitance-only extraction of the drawn DAC core, build/gds/tapir_cdac.gds) or
-**model** (none yet). Silicon has not been made; nothing here is measured on it.
+**model** (tapir/model.py, its parameters from block runs at the same corner). Silicon has not been made; nothing here is measured on it.
 
 ## The IP
 
@@ -80,23 +80,23 @@ the logic then waits 32 clocks (20 us at 1.6 MHz) for REFOUT to settle, and the
 first conversion starts. At 1.6 MHz its result is valid about 49 clocks (31 us)
 after the release. The wait is a parameter of the logic: 16384 clocks (10.2 ms)
 covers the time that a 30 ms supply ramp spends between the release and 1.62 V
-(see 'Not qualified'). The runs in this sheet are on the logic without the
-synchroniser, whose first conversion starts two clocks earlier (47 clocks from the
-release to the first result).
+(see 'Not qualified'). The ratiometric search below ran on the logic before the
+synchroniser, whose first conversion started two clocks earlier; a start two clocks
+later gave the same codes and fractional code at tt (runs/ratio_search.md).
 
 ![start-up at tt](plots/startup.png)
 
 doc/plots/startup.png (`make startup-plot`: `signoff sim signoff/tapir.toml powerup
---corner tt --at temp=-40,25,85 -j 1`, 2026-12-22, commit ad2d882; schematic blocks,
-extracted DAC core; logic without the synchroniser): the powerup bench at tt process
-and 1.8 V, one run a temperature. VDD rises in 10 us; POR_N, VDD and REFOUT through
-the ramp and the 32-clock wait; below, REFOUT's distance from its value at the first
-sampling instant, in LSB, inside +-0.25 LSB from about 11 us on, long before it (the
-spikes are the DAC's trials). The reset released at 1.418 V (-40 C), 1.434 V (25 C)
-and 1.434 V (85 C); the first result was valid at 37.5 us at each temperature, code 514 against the
-ideal 514 (IN3 at 0.452 V, the ideal code from REFOUT at the sampling instant). Row
-startup_first_conversion (within 2 LSB, -40 and 85 C at every corner) is met with 0
-LSB in the CI run of commit c7cfe16.
+--corner tt --at temp=-40,25,85 -j 1`, 2026-12-22, on the commit that the plot's
+footer names; schematic blocks, extracted DAC core, the logic with its synchroniser):
+the powerup bench at tt process and 1.8 V, one run a temperature. VDD rises in 10 us;
+POR_N, VDD and REFOUT through the ramp and the 32-clock wait; below, REFOUT's distance
+from its value at the first sampling instant, in LSB, inside +-0.25 LSB from about
+11 us on, long before it (the spikes are the DAC's trials). The reset released at
+1.418 V (-40 C), 1.434 V (25 C) and 1.434 V (85 C); the first result was valid at
+38.8 us at each temperature, code 514 against the ideal 514 (IN3 at 0.452 V, the ideal
+code from REFOUT at the sampling instant). Row startup_first_conversion (within 2 LSB,
+-40 and 85 C at every corner) is in the Rows table.
 
 ## Ratiometric reading
 
@@ -172,16 +172,70 @@ README's table, from the CI run of commit c7cfe16, is the one to read.
 (not generated yet)
 <!-- results: end -->
 
-## Model plots
+## Dynamic range and linearity (model)
 
-Placeholders: they come with the behavioural model (tapir/model.py and its benches
-model_sndr and model_agree), which is not built yet. Each will name its run and say
-**model**.
+Transient simulation carries no device noise and a 4096-point record on transistors
+would take days, so SNDR, DNL and INL come from the behavioural model
+(tapir/model.py). It is a successive-approximation loop on the drawn DAC core's own
+capacitive network: the extraction's MIM units, bridge and every coupling capacitor
+around TOP and LTOP give the bit weights and the gate lines' feedthrough; each unit
+draws its mismatch from the kit's coefficient (sw_mm_cmim, 0.47 %·um) under a fixed
+seed; the comparator's offset and input noise (an estimate from .noise), the
+top-plate reset pedestal, REFOUT's residual half a clock after each trial's charge,
+the tracking RC and kT/C on TOP at the corner's temperature come from block runs made
+in the same bench at the same corner (benches/model/, cdac_comp, comp_offset,
+mux_ron, cdac_ron). Its codes agree with the whole circuit's on the convert bench's
+eight inputs (row model_agreement).
 
-- Transfer: code against input over the full scale. Not made yet.
-- DNL and INL. Not made yet.
-- Spectrum of a near-full-scale sine at 100 kS/s, with SNDR (row dynamic_range).
-  Not made yet.
+| figure (model) | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| SNDR, -0.5 dBFS, 40.6 kHz, 100 kS/s, worst of 10 mismatch seeds (dB) | 59.9 | 60.2 | 59.5 | model_sndr, `signoff sim signoff/tapir.toml model_sndr --corner C`, commit f2b692d |
+| SNDR with no mismatch, noise on / off (dB) | 60.5 / 60.9 | 60.7 / 61.1 | 60.0 / 60.7 | same |
+| comparator noise at the input, estimate from .noise (uV rms) | 69.0 | 58.8 | 79.5 | same |
+| kT/C on TOP at the input (uV rms) | 65.7 | 53.5 | 78.8 | same |
+| (Ca + Cp)/Ca - 1 of the network with the comparator's ac input capacitance | 0.172 | 0.159 | 0.197 | same |
+| TOP against cdac_comp's transistors near balance (LSB) | 0.019 | 0.025 | 0.030 | same (trial_resid_lsb) |
+| model against transistors, eight DC inputs (LSB) | 1 | 0 | 0 | model_agree, same commit |
+| DNL, worst / median of 30 seeds (LSB) | 0.65 / 0.29 | 0.59 / 0.23 | 0.74 / 0.35 | `make model-long`, commit ded7841 (runs/model_long.md) |
+| INL, end points, worst / median of 30 seeds (LSB) | 0.42 / 0.31 | 0.39 / 0.27 | 0.50 / 0.37 | same |
+| SNDR, lowest of 30 seeds (dB) | 59.8 | 60.0 | 59.4 | same |
+
+The ideal 10-bit quantiser gives 61.46 dB on this record; the DAC's weights from the
+extraction cost about 0.5 dB (bit 4 is 16.12 LSB: TOP's 0.17 fF to its plate), noise
+about 0.5 dB and unit mismatch up to 0.6 dB. The model's run of 4096 conversions takes
+about 0.25 s (the bench prints it). Rows dynamic_range (56 dB) and
+dynamic_range_stretch (59 dB) are met at every corner; the table under Rows names the
+CI run.
+
+![transfer](plots/model_transfer.png)
+
+doc/plots/model_transfer.png (`make model-plots` from the tt run of `make model-long`,
+commit ded7841; **model**, seed 1, noise on): code against input on a ramp, and its
+distance from floor(1024 VIN / REFOUT).
+
+![DNL and INL](plots/model_dnl_inl.png)
+
+doc/plots/model_dnl_inl.png (same run; **model**): DNL and end-point INL by code
+density, 256 samples a code, seed 1 with the envelope of 30 seeds. The spikes at
+every 32nd code are the MSB half's steps against the LSB half through the bridge.
+
+![spectrum](plots/model_spectrum.png)
+
+doc/plots/model_spectrum.png (same run; **model**, seed 1): the 4096-point SNDR
+record.
+
+## Logic
+
+The SAR logic (rtl/tapir_sar.sv) through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd at 3.2 MHz (the 200 kS/s clock), timed at the slow (ss, 1.60 V,
+-40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate (runs/sar_flow.md,
+`make flow`, commit c7899bb, routed): setup slack 27.7 ns, hold slack 0.23 ns, removal
+of the synchronised reset 0.49 ns, no routing, antenna or unrouted violation; 3847 um²
+of cells on a 85.7 x 85.7 um die; 21.5 uW at tt and 3.2 MHz (OpenSTA's estimate at an
+activity of 0.1, no simulated workload). Its self-checking Icarus bench (bench
+sar_logic: random inputs on every channel in scan and hold, the start-up wait, reset
+released at several phases of the clock, and a reset test that fails on any X or Z
+output) reports no failure.
 
 ## Not qualified
 
@@ -209,14 +263,15 @@ are not covered by this sheet.
   schematic; runs/offset_corners.md: 3-sigma bound at most 4.24 LSB at tt, ss_cold
   and ff_hot) and the reset's release (30 samples a case at tt, fs -40 C and sf 85 C;
   runs/por_mismatch.md) are the only mismatch runs. No whole-channel conversion ran
-  with mismatch; the DAC units' mismatch belongs to the model, not built yet.
+  with mismatch; the DAC units' mismatch is the model's (30 seeds a corner).
 - **Noise, linearity, SNDR**: transient simulations carry no device noise. The
-  comparator's input-referred noise is an estimate from .noise, 61 to 80 uV at the
-  three corners (runs/comp_noise.txt, schematic). DNL, INL and SNDR (rows
-  dynamic_range, model_agreement) wait for the model.
-- **Logic**: its self-checking bench, reset test and OpenROAD flow (timing, routing,
-  power) are not built (signoff/pending); the synchroniser's two clocks are in the
-  timing above but in none of the runs of this sheet.
+  comparator's input-referred noise is an estimate from .noise (no periodic noise
+  analysis in ngspice). DNL, INL and SNDR are the model's; no transistor-level
+  linearity test was run beyond the eight DC inputs of the convert bench, and the
+  model leaves out the comparator's kickback after each decision, the hold node's
+  leakage and the buffer's noise.
+- **Logic**: power is OpenSTA's estimate at an assumed activity; no gate-level
+  simulation of the routed netlist was run, and its LVS is not part of the checks.
 - **Layout**: only the DAC core is drawn; the multiplexer, drivers, comparator,
   buffer and reset are schematics with estimated wire loads. No pads, ESD or
   chip-level wiring.
