@@ -124,7 +124,13 @@ The ratiometric figure in fractional LSB: **0.25 LSB** (ff_hot, -5 %). x falls a
 reference rises, by 0.16 to 0.25 LSB for each 5 % step at every corner, while the
 thermistor's own fractional code, 1024 v(ntc)/REFOUT, stays within 0.007 LSB: about
 0.4 % of a change of the reference appears at the converter's transition as an
-offset at its input. Its cause is not traced yet. At ff_hot the thermistor sits
+offset at its input. The cause is the top-plate reset's pedestal, which follows
+VREFB: the cdac_comp block bench at tt (schematic blocks, extracted DAC core, its
+input scaled with the reference; run by hand through tapir.blocks on 2026-12-22,
+commit a6fd794) reads it as -0.27, -0.05 and +0.14 LSB at a reference of 0.855, 0.9 and
+0.945 V, and a pedestal above zero lowers the code: 0.22 and 0.19 LSB of change against
+the search's 0.22 and 0.19 at tt. The comparator's offset stays at -1.2 uV at all
+three (comp_offset). The model takes the pedestal at 0.9 V only. At ff_hot the thermistor sits
 0.11 LSB below the transition to code 130, so the -5 % step moves the whole code from
 129 to 130, which is the row's 1 LSB.
 
