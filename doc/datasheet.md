@@ -127,7 +127,7 @@ thermistor's own fractional code, 1024 v(ntc)/REFOUT, stays within 0.007 LSB: ab
 offset at its input. The cause is the top-plate reset's pedestal, which follows
 VREFB: the cdac_comp block bench at tt (schematic blocks, extracted DAC core, its
 input scaled with the reference; run by hand through tapir.blocks on 2026-12-22,
-commit a6fd794) reads it as -0.27, -0.05 and +0.14 LSB at a reference of 0.855, 0.9 and
+commit f025985) reads it as -0.27, -0.05 and +0.14 LSB at a reference of 0.855, 0.9 and
 0.945 V, and a pedestal above zero lowers the code: 0.22 and 0.19 LSB of change against
 the search's 0.22 and 0.19 at tt. The comparator's offset stays at -1.2 uV at all
 three (comp_offset). The model takes the pedestal at 0.9 V only. At ff_hot the thermistor sits
