@@ -310,3 +310,27 @@ the comparator's input capacitance settling after a large step (its input pair
 far out of balance). In a conversion TOP is that far from VREFB only during the
 first trials, and the whole-circuit rows are met; kept as a record
 (runs/cdac_droop.txt), not mended.
+
+## Behavioural model (tapir/model.py)
+
+**Cp/Ca against the MSB half alone.** The first model_sndr run printed Cp/Ca 0.21 at
+tt, against 0.147 from the cdac_comp block run. Cause: Ca was taken as TOP's direct
+capacitance to the plates, which leaves out the LSB half that reaches TOP through
+the bridge. Fix: (Ca + Cp)/Ca is the inverse of the network's input gain, TOP's
+change per volt on every plate together: 0.172 at tt. The 0.025 left is the
+comparator's input capacitance: 170 fF from .ac at its operating point (the model's),
+against what a trial's step in cdac_comp implies, about 140 fF. It scales only the
+referred noise, not a code.
+
+**Agreement on a code edge.** model_agree at tt reads channel 2 (0.270 V, 307.20 LSB
+of the buffered reference) as 306 where the transistors read 307; the model's DAC level
+for code 307 is 307.25, from the extracted weights (bit 4 is 16.12 LSB). Near balance
+the model's TOP agrees with cdac_comp's transistors within 0.02 LSB, so the 0.05 LSB
+between them at this code is below what either resolves: 1 LSB, inside the row
+(ss_cold and ff_hot: 0). Kept.
+
+**The ratiometric fractional shift.** The search read the thermistor's fractional code
+0.16 to 0.25 LSB lower for each 5 % rise of the reference. Cause: the top-plate reset
+pedestal follows VREFB (cdac_comp at tt: -0.27, -0.05, +0.14 LSB at 0.855, 0.9,
+0.945 V), and a pedestal above zero lowers the code. The row (whole codes, 1 LSB) is
+met; the model takes the pedestal at 0.9 V only. Not mended.
