@@ -2,7 +2,7 @@ Design review of tapir-monitor
 ==============================
 
 One line a finding of the design review (R1 to R9 on the plan, R10 to R13 on the
-first landing, R14 to R16 on the drawn core): the case that fails, its severity,
+first landing, R14 to R16 on the drawn core, the model and the logic's flow): the case that fails, its severity,
 the fix or the reason for none, and the test or run that covers it. "Full run" is
 ``make test`` (``signoff run`` on every configuration in signoff/) on the commit
 that the README's results table names; runs/ holds the records of make targets
@@ -63,10 +63,10 @@ they say "extracted".
    * - R7
      - CI could not run the rows in 30 minutes
      - medium
-     - HOLD mode, short power-up, short offset search: CI 6 min 35 s; the
-       2 minutes per 100 us of transient is missed by convert (2.21),
-       ratiometric (2.33) and the 200 kS/s bench (3.68), listed in
-       signoff/pending (sim_speed)
+     - HOLD mode, short power-up, short offset search: CI 9 min 16 s with the
+       model's and the logic's benches (commit 51039d5); the 2 minutes per
+       100 us of transient is missed by convert (2.20) and the 200 kS/s bench
+       (2.76), listed in signoff/pending (sim_speed)
      - CI time and per-bench times in the README
    * - R8
      - The model cannot agree within 1 LSB without the transistors' terms
@@ -125,8 +125,8 @@ they say "extracted".
      - row logic_bench (bench sar_logic: the release at ten phases of the clock,
        reset in mid-conversion); rows logic_setup_slack and logic_hold_slack
        (bench sar_flow: recovery and removal of the internal reset timed at the
-       slow and fast corners); runs/sar_flow.md (``make flow``) and
-       runs/reset_sync.md, not yet in a full run
+       slow and fast corners), full run; runs/sar_flow.md (``make flow``) and
+       runs/reset_sync.md
    * - R14
      - A coupling bound a net lets the gate lines' feedthrough move the MSB
        decision
