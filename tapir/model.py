@@ -394,7 +394,13 @@ def channel(p, cells_text, top_text, mismatch_seed=None, noise=True, noise_seed=
 
 # --- records --------------------------------------------------------------------------
 
-def coherent_sine(r0, n=4096, cycles=1663, backoff_db=0.5, fsample=100e3):
+# the SNDR record: 4096 samples holding 1663 periods (prime, so every sample falls on
+# its own phase): 40.6 kHz at 100 kS/s
+RECORD = 4096
+CYCLES = 1663
+
+
+def coherent_sine(r0, n=RECORD, cycles=CYCLES, backoff_db=0.5, fsample=100e3):
     """n samples of a sine of 'cycles' periods in the record (coherent, cycles prime),
     centred in 0..r0 at backoff_db below full scale."""
     if math.gcd(n, cycles) != 1:

@@ -129,7 +129,7 @@ def trial_residual_lsb(ch, work, vin=0.4003, r=0.9, window=8):
     return worst
 
 
-def environment(args):
+def environment():
     env = {}
     for key, var in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"),
                      ("dir", "SIGNOFF_DIR"), ("corner", "SIGNOFF_CORNER")):
@@ -149,7 +149,7 @@ def environment(args):
 def sndr(env, p, cells, top):
     r0 = 0.9
     vin, fin = model.coherent_sine(r0, fsample=p["fsample"])
-    cycles = 1663
+    cycles = model.CYCLES
     results = []
     t0 = time.perf_counter()
     for seed in SNDR_SEEDS:
@@ -191,8 +191,6 @@ def run_convert(env, work):
     text = blocks.inline((ROOT / CONVERT_DECK).read_text())
     # d_cosim's path: the link in the run folder (ngspice lowers a path's case)
     text = text.replace(f"{ROOT}/build/tapir_sar.vvp", "tapir_sar.vvp")
-    deck = d / "convert.sp"
-    deck.write_text(text)
     blocks.run_text(text, "convert", work, env["header"], env["netlist"])
     return read_raw(d / "convert.raw")
 
@@ -237,7 +235,7 @@ def long_run(env, p, cells, top):
         rec = ch.convert(sine, r0)
         per_seed.append({"seed": seed, "dnl_max": float(np.abs(dnl).max()),
                          "inl_max": float(np.abs(inl).max()),
-                         "sndr_db": model.sndr_db(rec, 1663)})
+                         "sndr_db": model.sndr_db(rec, model.CYCLES)})
         if seed == LONG_SEEDS[0]:
             keep = {"dnl": dnl, "inl": inl, "ramp": ramp[::64], "ramp_codes": codes[::64],
                     "sine_codes": rec}
@@ -260,7 +258,7 @@ def main(argv=None):
     ap.add_argument("what", choices=("sndr", "agree", "long"))
     args = ap.parse_args(argv)
     try:
-        env = environment(args)
+        env = environment()
         work = env["dir"]
         cells = Path(env["netlist"]).read_text()
         top = (ROOT / "spice" / "tapir_top.spice").read_text()

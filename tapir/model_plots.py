@@ -75,13 +75,13 @@ def plots(runs, out, corner="tt"):
     spec = np.abs(np.fft.rfft(rec_codes - rec_codes.mean())) ** 2
     db = 10 * np.log10(spec / spec.max() + 1e-20)
     f = np.arange(spec.size) * rec["params"]["fsample"] / n / 1e3
-    sndr = model.sndr_db(rec_codes, 1663)
+    sndr = model.sndr_db(rec_codes, model.CYCLES)
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     ax.plot(f[1:], db[1:], lw=0.5)
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("dB from the signal")
     ax.set_ylim(-130, 5)
-    ax.set_title(f"4096-point record, -0.5 dBFS at {f[1663]:.1f} kHz, 100 kS/s: SNDR {sndr:.1f} dB\n"
+    ax.set_title(f"4096-point record, -0.5 dBFS at {f[model.CYCLES]:.1f} kHz, 100 kS/s: SNDR {sndr:.1f} dB\n"
                  f"({label}, seed 1)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "model_spectrum.png", dpi=100)

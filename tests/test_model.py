@@ -80,8 +80,8 @@ def test_sndr_of_an_ideal_10_bit_quantiser():
     ch = model.channel(params(), ideal_cells(), TOP_TEXT, noise=False)
     vin, _ = model.coherent_sine(R)
     expect = 6.02 * 10 + 1.76 - 0.5
-    assert abs(model.sndr_db(ch.convert(vin, R), 1663) - expect) < 0.2
-    assert abs(model.sndr_db(ideal_codes(vin), 1663) - expect) < 0.2
+    assert abs(model.sndr_db(ch.convert(vin, R), model.CYCLES) - expect) < 0.2
+    assert abs(model.sndr_db(ideal_codes(vin), model.CYCLES) - expect) < 0.2
 
 
 def test_sndr_falls_with_noise_as_the_powers_add():
@@ -94,7 +94,7 @@ def test_sndr_falls_with_noise_as_the_powers_add():
     ch.noise_v = sigma * gin
     ch_ktc = ch.ktc_sigma()
     vin, _ = model.coherent_sine(R)
-    got = model.sndr_db(ch.convert(vin, R), 1663)
+    got = model.sndr_db(ch.convert(vin, R), model.CYCLES)
     q2 = lsb ** 2 / 12
     n2 = q2 + sigma ** 2 + (ch_ktc / gin) ** 2
     expect = 6.02 * 10 + 1.76 - 0.5 - 10 * math.log10(n2 / q2)
