@@ -341,6 +341,19 @@ class Channel:
         v0 = (self.cpin_f * vin + ca * vprev) / (self.cpin_f + ca)
         return vin + (v0 - vin) * math.exp(-4 * self.tclk / self.tau_track_s)
 
+    def _sampled(self, vin, r0):
+        """Driven and floating levels at the sampling instant, eq. (2) without noise."""
+        return self._levels(vin.size, vin, r0), np.stack([r0 + self.ped_v, r0], axis=1)
+
+    def trial_top(self, vin, r0, bits):
+        """TOP - VREFB (V) at a trial, noise off and REFOUT held at r0: eqs. (1), (2)."""
+        vin = np.atleast_1d(np.asarray(vin, dtype=float))
+        r0 = np.broadcast_to(np.asarray(r0, dtype=float), vin.shape).astype(float)
+        bits = np.atleast_2d(np.asarray(bits, dtype=float))
+        vd0, vf0 = self._sampled(vin, r0)
+        vf = vf0 + (self._levels(vin.size, vin, r0, bits) - vd0) @ self.net.g.T
+        return vf[:, 0] - r0
+
     def convert(self, vin, r0, vprev=None):
         """Codes for the inputs vin (V, at the sampling instants) against REFOUT r0."""
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
@@ -349,8 +362,7 @@ class Channel:
         if vprev is not None:
             vin = self.tracked(vin, np.broadcast_to(vprev, (n,)))
         net, h = self.net, self.h_v_per_c
-        vd0 = self._levels(n, vin, r0)
-        vf0 = np.stack([r0 + self.ped_v, r0], axis=1)
+        vd0, vf0 = self._sampled(vin, r0)
         if self.noise:
             vf0[:, 0] += self.ktc_sigma() * self.rng.standard_normal(n)
         q_before = net.charges(vd0, vf0)

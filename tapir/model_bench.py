@@ -110,21 +110,15 @@ def trial_residual_lsb(ch, work, vin=0.4003, r=0.9, window=8):
     if sorted(seen) != list(range(model.BITS)):
         raise model.ModelError("cdac_comp's log lacks its ten decision lines")
     code = int(math.floor(model.FULL * vin / r))
-    net = ch.net
-    x = np.array([vin])
-    r_ = np.array([r])
-    vd0 = ch._levels(1, x, r_)
-    vf0 = np.array([[r + ch.ped_v, r]])
-    lsb_top = r / model.FULL * net.input_gain()
+    lsb_top = r / model.FULL * ch.net.input_gain()
     worst, acc = 0.0, 0
     for j in range(model.BITS - 1, -1, -1):
-        bits = np.array([[((acc | (1 << j)) >> b) & 1 for b in range(model.BITS)]], dtype=float)
+        bits = [((acc | (1 << j)) >> b) & 1 for b in range(model.BITS)]
         trial, top = seen[j]
         if trial != acc | (1 << j):
             raise model.ModelError(f"cdac_comp's trial {trial} at bit {j} is not the SAR's")
-        vf = vf0 + (ch._levels(1, x, r_, bits) - vd0) @ net.g.T
         if abs(trial - model.FULL * vin / r) < window:
-            worst = max(worst, abs(top - (vf[0, 0] - r)) / lsb_top)
+            worst = max(worst, abs(top - ch.trial_top(vin, r, bits)[0]) / lsb_top)
         acc |= ((code >> j) & 1) << j
     return worst
 
