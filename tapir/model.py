@@ -2,10 +2,11 @@
 capacitances.
 
 The DAC is the capacitive network of the drawn core, read from its extraction
-(MIM units, the bridge and every coupling capacitor), around its two floating
-nodes TOP and LTOP. Every other net is driven: the bottom plates p9..p0 and pt,
-VIN, VREFB, VDD, VSS and the switches' gate lines. With the floating nodes'
-Maxwell matrix Cf (2 x 2) and their couplings to the driven nets Cfd (2 x M),
+(MIM units, the bridge and every coupling capacitor), around its three floating
+nodes TOP, LTOP and TOPR (TOP's replica at the comparator's other input). Every
+other net is driven: the bottom plates p9..p0 and pt, VIN, VREFB, VDD, VSS and
+the switches' gate lines. With the floating nodes' Maxwell matrix Cf (3 x 3) and
+their couplings to the driven nets Cfd (3 x M),
 charge conservation from the sampling instant gives
 
     Vf(trial) = Vf(sample) + G (Vd(trial) - Vd(sample)),   G = Cf^-1 Cfd      (1)
@@ -16,16 +17,20 @@ is theirs, and the LSB side reaches TOP through Cb and LTOP's parasitics.
 A conversion (architecture 3), for an input VIN and the reference R0 = REFOUT
 at the sampling instant (c4, RST_TOP falls):
 
-    TOP(sample)  = R0 + Vped + vn_kTC                                         (2)
-        Vped: the top-plate reset pedestal (block run cdac_comp); vn_kTC the
-        sampled noise, variance kT [Cf^-1]_TOP,TOP at the corner's temperature
+    TOP(sample) = R0 + Vped + vn_kTC,  LTOP(sample) = TOPR(sample) = R0        (2)
+        Vped: the top-plate reset pedestal, TOP - TOPR (block run cdac_comp);
+        vn_kTC the sampled noise of TOP - TOPR, variance
+        kT ([Cf^-1]_TOP,TOP + [Cf^-1]_TOPR,TOPR - 2 [Cf^-1]_TOP,TOPR) at the
+        corner's temperature
     trial k (k = 0..9, bit 9 - k): plates of bits 1 at R_k, of bits 0 at VSS,
         pt at VSS, gate lines at their conversion levels (0 or VDD), and
     R_k = R0 + sum_{j<=k} Q_j h_{k-j}                                         (3)
         Q_j: the charge that REFOUT supplies to the plates and nets on it at
         trial j (from the same network); h_n: REFOUT's response to a charge
         drawn, n + 1/2 clocks later (block run refbuf_kick)
-    decision: cmp_k = [TOP_k - R_k - Vos + vn_k > 0]  -> bit dropped          (4)
+    decision: cmp_k = [TOP_k - TOPR_k - Vos + vn_k > 0]  -> bit dropped       (4)
+        (TOPR moves only by its couplings to driven nets, eq. (1); REFOUT's
+        residual R_k - R0 reaches the comparator through the plates on it)
         Vos: the comparator's offset at TOP (block run comp_offset), vn_k its
         input noise, an estimate from .noise (same run), independent a decision
     VIN seen by the plates at c4: the source through the tracking RC (R8),
@@ -51,7 +56,8 @@ K_BOLTZMANN = 1.380649e-23
 BITS = 10
 FULL = 1 << BITS
 
-FLOATING = ("TOP", "LTOP")
+FLOATING = ("TOP", "LTOP", "TOPR")
+TOP, LTOP, TOPR = range(3)
 PLATES = tuple(f"P{b}" for b in range(BITS)) + ("PT",)
 
 
@@ -130,13 +136,13 @@ def dac_branches(text, cell="tapir_cdac"):
 
 
 def top_loads(text, cell="tapir_top"):
-    """C elements on TOP in the level above the core (wire estimates, R16)."""
+    """C elements on TOP or TOPR in the level above the core (wire estimates, R16)."""
     out = []
     for line in subckt_lines(text, cell):
         tok = line.split()
         if tok[0][0].upper() == "C" and len(tok) >= 4:
             a, b = tok[1].upper(), tok[2].upper()
-            if "TOP" in (a, b):
+            if {"TOP", "TOPR"} & {a, b}:
                 out.append(Branch(a, b, spice_number(tok[3])))
     return out
 
@@ -166,7 +172,7 @@ class Mim:
 
 
 class Network:
-    """The capacitive network around TOP and LTOP: eq. (1)."""
+    """The capacitive network around TOP, LTOP and TOPR: eq. (1)."""
 
     def __init__(self, branches):
         nets = set()
@@ -187,8 +193,9 @@ class Network:
             cmat[j, i] += br.c
         self.cmat = cmat                       # symmetric couplings, zero diagonal
         self.ctot = cmat.sum(axis=1)           # each net's total capacitance
-        self.cf = np.diag(self.ctot[:2]) - cmat[:2, :2]   # Maxwell matrix of TOP, LTOP
-        self.cfd = cmat[:2, 2:]
+        nf = len(FLOATING)
+        self.cf = np.diag(self.ctot[:nf]) - cmat[:nf, :nf]   # Maxwell matrix, floating
+        self.cfd = cmat[:nf, nf:]
         self.g = np.linalg.solve(self.cf, self.cfd)       # eq. (1)
         self.col = {name: i for i, name in enumerate(self.driven)}
 
@@ -198,17 +205,19 @@ class Network:
         return self.col[name]
 
     def weight(self, net):
-        """TOP's change per volt on a driven net."""
-        return self.g[0, self.index(net)]
+        """TOP - TOPR's change per volt on a driven net (what the comparator sees)."""
+        i = self.index(net)
+        return self.g[TOP, i] - self.g[TOPR, i]
 
     def input_gain(self):
-        """TOP's change per volt on all plates together: the input's gain to TOP."""
+        """TOP - TOPR's change per volt on all plates together: the input's gain."""
         return sum(self.weight(p) for p in PLATES if p in self.col)
 
     def charges(self, vd, vf):
         """Charge on each driven net's capacitances (N x M)."""
-        cdd = self.cmat[2:, 2:]
-        return vd * self.ctot[2:] - vd @ cdd - vf @ self.cfd
+        nf = len(FLOATING)
+        cdd = self.cmat[nf:, nf:]
+        return vd * self.ctot[nf:] - vd @ cdd - vf @ self.cfd
 
 
 def plate_cap(net):
@@ -217,10 +226,15 @@ def plate_cap(net):
 
 
 def build_network(cells_text, top_text, mim, cmp_cin, rng=None):
-    """The DAC's network from the extracted core, TOP's wire loads and the
-    comparator's input capacitance; MIM units drawn with mismatch if rng is given."""
+    """The DAC's network from the extracted core, TOP's and TOPR's wire loads and
+    the comparator's input capacitance on each (INP on TOP, INN on TOPR); MIM units
+    drawn with mismatch if rng is given."""
     branches = []
-    for br in dac_branches(cells_text):
+    core = dac_branches(cells_text)
+    for f in FLOATING:
+        if not any(f in (br.a, br.b) for br in core):
+            raise ModelError(f"the DAC core has no node {f}")
+    for br in core:
         if br.mim:
             w, l = br.mim
             c = mim.cap(w, l)
@@ -232,6 +246,7 @@ def build_network(cells_text, top_text, mim, cmp_cin, rng=None):
     if not cmp_cin > 0:
         raise ModelError(f"comparator input capacitance {cmp_cin} not positive")
     branches.append(Branch("TOP", "VSS", cmp_cin))
+    branches.append(Branch("TOPR", "VSS", cmp_cin))
     return Network(branches)
 
 
@@ -282,8 +297,10 @@ class Channel:
         return plate_cap(self.net)
 
     def ktc_sigma(self):
-        """Sampled noise on TOP: kT [Cf^-1]_TOP,TOP at the corner's temperature."""
-        return math.sqrt(K_BOLTZMANN * (self.temp_c + 273.15) * np.linalg.inv(self.net.cf)[0, 0])
+        """Sampled noise of TOP - TOPR, eq. (2), at the corner's temperature."""
+        s = np.linalg.inv(self.net.cf)
+        var = s[TOP, TOP] + s[TOPR, TOPR] - 2 * s[TOP, TOPR]
+        return math.sqrt(K_BOLTZMANN * (self.temp_c + 273.15) * var)
 
     def input_noise(self):
         """Comparator noise and kT/C referred to the input (V rms), each."""
@@ -343,16 +360,16 @@ class Channel:
 
     def _sampled(self, vin, r0):
         """Driven and floating levels at the sampling instant, eq. (2) without noise."""
-        return self._levels(vin.size, vin, r0), np.stack([r0 + self.ped_v, r0], axis=1)
+        return self._levels(vin.size, vin, r0), np.stack([r0 + self.ped_v, r0, r0], axis=1)
 
     def trial_top(self, vin, r0, bits):
-        """TOP - VREFB (V) at a trial, noise off and REFOUT held at r0: eqs. (1), (2)."""
+        """TOP - TOPR (V) at a trial, noise off and REFOUT held at r0: eqs. (1), (2)."""
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
         r0 = np.broadcast_to(np.asarray(r0, dtype=float), vin.shape).astype(float)
         bits = np.atleast_2d(np.asarray(bits, dtype=float))
         vd0, vf0 = self._sampled(vin, r0)
         vf = vf0 + (self._levels(vin.size, vin, r0, bits) - vd0) @ self.net.g.T
-        return vf[:, 0] - r0
+        return vf[:, TOP] - vf[:, TOPR]
 
     def convert(self, vin, r0, vprev=None):
         """Codes for the inputs vin (V, at the sampling instants) against REFOUT r0."""
@@ -364,7 +381,7 @@ class Channel:
         net, h = self.net, self.h_v_per_c
         vd0, vf0 = self._sampled(vin, r0)
         if self.noise:
-            vf0[:, 0] += self.ktc_sigma() * self.rng.standard_normal(n)
+            vf0[:, TOP] += self.ktc_sigma() * self.rng.standard_normal(n)
         q_before = net.charges(vd0, vf0)
         bits = np.zeros((n, BITS))
         drawn = []
@@ -380,7 +397,7 @@ class Channel:
             vd = self._levels(n, vin, r, bits)
             vf = vf0 + (vd - vd0) @ net.g.T
             q_before = net.charges(vd, vf)
-            x = vf[:, 0] - r - self.offset_v
+            x = vf[:, TOP] - vf[:, TOPR] - self.offset_v
             if self.noise:
                 x = x + self.noise_v * self.rng.standard_normal(n)
             bits[x > 0, b] = 0                 # eq. (4): DAC above VIN, drop

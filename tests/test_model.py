@@ -11,10 +11,11 @@ TOP_TEXT = ".subckt tapir_top VDD VSS\n.ends\n"
 R = 0.9
 
 
-def ideal_cells(bit5_units=1.0):
+def ideal_cells(bit5_units=1.0, replica_units=32):
     """A 5 + 5 split DAC of ideal 4 x 4 um units, bridge 32/31 of a unit, no
-    parasitics: binary weights exactly. bit5_units scales bit 5's unit (on TOP)."""
-    lines = [".subckt tapir_cdac VIN VREFB TOP VDD VSS"]
+    parasitics: binary weights exactly. bit5_units scales bit 5's unit (on TOP).
+    TOPR, the comparator's other input, holds replica_units units to VSS."""
+    lines = [".subckt tapir_cdac VIN VREFB TOP TOPR VDD VSS"]
     k = 0
     for bit, n in ((9, 16), (8, 8), (7, 4), (6, 2)):
         for _ in range(n):
@@ -28,6 +29,8 @@ def ideal_cells(bit5_units=1.0):
             k += 1
     lines.append(f"X{k} ltop pt sky130_fd_pr__cap_mim_m3_1 l=4 w=4")
     lines.append(f"X{k + 1} ltop TOP sky130_fd_pr__cap_mim_m3_1 l=4 w={4 * 32 / 31!r}")
+    for i in range(replica_units):
+        lines.append(f"XR{i} TOPR VSS sky130_fd_pr__cap_mim_m3_1 l=4 w=4")
     return "\n".join(lines + [".ends"]) + "\n"
 
 
@@ -101,17 +104,35 @@ def test_sndr_falls_with_noise_as_the_powers_add():
     assert abs(got - expect) < 0.6
 
 
-def test_ktc_of_a_single_capacitor():
-    cells = (".subckt tapir_cdac VIN VREFB TOP VDD VSS\n"
+def test_ktc_of_two_single_capacitors():
+    """TOP and TOPR each sample kT/C; the comparator sees their difference."""
+    cells = (".subckt tapir_cdac VIN VREFB TOP TOPR VDD VSS\n"
              "X0 TOP p9 sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n"
-             "X1 ltop p4 sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n.ends\n")
+             "X1 ltop p4 sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n"
+             "X2 TOPR VSS sky130_fd_pr__cap_mim_m3_1 l=8 w=8\n.ends\n")
     ch = model.channel(params(cmp_cin_ff=968.0, temp_c=85.0), cells, TOP_TEXT, noise=False)
-    c = 1000e-15                                # 32 fF unit + 968 fF
-    assert ch.ktc_sigma() == pytest.approx(math.sqrt(model.K_BOLTZMANN * 358.15 / c), rel=1e-6)
+    c_top, c_topr = 1000e-15, 1096e-15          # 32 fF unit + 968 fF; 128 fF + 968 fF
+    expect = math.sqrt(model.K_BOLTZMANN * 358.15 * (1 / c_top + 1 / c_topr))
+    assert ch.ktc_sigma() == pytest.approx(expect, rel=1e-6)
+
+
+def test_a_core_without_topr_fails():
+    cells = ideal_cells(replica_units=0)
+    with pytest.raises(model.ModelError, match="TOPR"):
+        model.channel(params(), cells.replace("TOPR ", ""), TOP_TEXT)
+
+
+def test_a_coupling_from_top_to_topr_changes_no_code():
+    """A capacitor between TOP and TOPR scales TOP - TOPR alike for every trial: the
+    balance point, and so every code, stays where it was."""
+    v = (np.arange(1024) + 0.5) * R / 1024
+    cells = ideal_cells().replace(".ends", "C1 TOP TOPR 20f\n.ends")
+    ch = model.channel(params(), cells, TOP_TEXT, noise=False)
+    assert np.all(ch.convert(v, R) == ideal_codes(v))
 
 
 def test_offset_and_pedestal_move_codes_each_way():
-    """OUT = 1 (drop) when TOP - VREFB > Vos: an offset above zero keeps more bits,
+    """OUT = 1 (drop) when TOP - TOPR > Vos: an offset above zero keeps more bits,
     one below drops more; a pedestal lifts TOP and drops more."""
     v = (np.arange(1024) + 0.5) * R / 1024
     lsb_top = R / 1024 * model.channel(params(), ideal_cells(), TOP_TEXT).net.input_gain()
@@ -122,12 +143,14 @@ def test_offset_and_pedestal_move_codes_each_way():
         assert np.all(ch.convert(v, R)[1:-1] == ideal + shift), kw
 
 
-def test_reference_droop_at_decisions_lowers_codes():
+def test_reference_droop_at_decisions_raises_codes():
+    """REFOUT low at a decision lowers the plates on it, so TOP falls against TOPR
+    (held from the sampling instant) and more trials are kept."""
     v = (np.arange(2048) + 0.3) * R / 2048
     # -2e9 V/C: 0.36 pC drawn leaves 0.72 mV at the decision
     ch = model.channel(params(h_v_per_c=[-2e9]), ideal_cells(), TOP_TEXT, noise=False)
     got = ch.convert(v, R)
-    assert np.all(got <= ideal_codes(v)) and np.any(got < ideal_codes(v))
+    assert np.all(got >= ideal_codes(v)) and np.any(got > ideal_codes(v))
 
 
 @pytest.mark.parametrize("key", model.PARAMS)
