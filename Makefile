@@ -1,14 +1,51 @@
 # tapir-monitor build and checks. `make test` is what CI runs.
-PYTHON ?= python3
+# `make convert` and `make test` set themselves up from a fresh clone: the project's venv
+# (build/venv, from requirements.txt), the logic and the DAC core's layout. The machine
+# provides the EDA tools, signoff and the kit (README, Set-up); a missing one stops make.
 SIGNOFF ?= signoff
 
-.PHONY: all logic layout layout-plot ratio-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
+# the kit and the stock OpenROAD flow where the machine keeps them, unless set
+ifeq ($(PDK_ROOT),)
+PDK_ROOT := /opt/pdk
+endif
+ifeq ($(FLOW_HOME),)
+FLOW_HOME := /opt/orfs/flow
+endif
+export PDK_ROOT FLOW_HOME
+
+# The Python packages that tapir/, tests/ and the plot generators import, in a venv of
+# the project's own, made by the system's Python when it is missing and brought up to
+# date when requirements.txt is newer. Its bin comes first on PATH for every recipe, so
+# that python3 here, in benches/*.sh and in signoff's posts and command benches is the
+# venv's.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON = python3
+
+# the tools that a recipe runs and the machine provides: a missing one fails loudly
+define need
+@for tool in $(1); do command -v $$tool >/dev/null || { \
+  echo "make: $$tool is missing; the machine provides it (README, Set-up)" >&2; exit 1; }; done
+endef
+need_kit = @test -d "$(PDK_ROOT)/sky130A" || { \
+  echo "make: no sky130A kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+need_flow = @test -f "$(FLOW_HOME)/Makefile" || { \
+  echo "make: no stock OpenROAD flow under FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
+
+.PHONY: all venv logic layout layout-plot ratio-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
 
 all: logic layout
+
+venv: $(VENV)/installed
+$(VENV)/installed: requirements.txt
+	test -f $(VENV)/pyvenv.cfg || /usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # the SAR logic compiled by Icarus for ngspice's d_cosim (simulation="ivlng")
 logic: build/tapir_sar.vvp
 build/tapir_sar.vvp: rtl/tapir_sar.sv rtl/tapir_sar_cosim.sv
+	$(call need,iverilog)
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
@@ -20,12 +57,14 @@ logic-bench:
 # the logic through the kit's stock OpenROAD flow (flow/run.sh, build/flow/), timed at
 # the slow and fast corners with the 5 % derate (rows logic_setup_slack,
 # logic_hold_slack, logic_route); NUM_CORES from the environment, 2 by default
-flow:
+flow: venv
+	$(call need,yosys openroad)
+	$(need_flow)
 	bash benches/sar_flow.sh
 
 # the DAC core's layout, drawn by its gdstk script (never committed)
 layout: build/gds/tapir_cdac.gds
-build/gds/tapir_cdac.gds: layout/tapir_cdac.py
+build/gds/tapir_cdac.gds: layout/tapir_cdac.py | $(VENV)/installed
 	$(PYTHON) layout/tapir_cdac.py
 
 # doc/plots/cdac_layout.png from the GDS (the klayout module is in $(PYTHON_EXE))
@@ -34,22 +73,27 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_cdac.py
 
 # R15: one unit cut out of the array and extracted by Magic (runs/cdac_unit_extraction.md)
-cdac-unit-extraction: layout
+cdac-unit-extraction: layout venv
 	$(PYTHON) layout/unit_extract.py
 
 # gm/ID and delay tables of the kit's 1.8 V devices (build/tables/)
-tables:
+tables: venv
 	$(PYTHON) -m tapir.tables
 
 # the main job: the whole channel converting its eight inputs at tt, printing the codes
-convert: logic
+convert: logic layout venv
+	$(call need,$(SIGNOFF) ngspice magic netgen)
+	$(need_kit)
 	$(SIGNOFF) sim signoff/tapir.toml convert --corner tt
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # every check of every configuration, then the list of what is still open
-signoff: logic layout
+signoff: logic layout venv
+	$(call need,$(SIGNOFF) ngspice vvp magic netgen klayout yosys openroad)
+	$(need_kit)
+	$(need_flow)
 	set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$cfg; \
@@ -76,7 +120,7 @@ design-benches:
 # hold-node droop at ff, 85 C (R1), in runs/; the whole channel where cdac_comp
 # leaves a question (its pedestal at ff_low_hot and fs); summary in runs/crossings.md
 CROSSINGS = ss_hot ff_low_hot ff_cold sf fs ss_lowpass ff_highpass
-crossings: logic
+crossings: logic venv
 	benches/record.sh mux_ron $(CROSSINGS)
 	benches/record.sh refbuf_loop $(CROSSINGS)
 	benches/record.sh por $(CROSSINGS) -- --at tramp=10u,30m
@@ -98,20 +142,20 @@ por-mismatch:
 	sh benches/por_mismatch.sh
 
 # R11: the offset row's 30 samples at tt, ss_cold and ff_hot (runs/offset_corners.md)
-offset-corners: logic
+offset-corners: logic layout venv
 	bash benches/offset_corners.sh "$(NOTE)"
 
 # R5: conversions at a static 1.2, 1.4 and 1.55 V supply, then at 1.62 V (runs/brownout.md)
-brownout: logic
+brownout: logic venv
 	sh benches/brownout.sh $(BROWNOUT_CORNERS)
 
 # the model's long records: DNL, INL and SNDR over 30 mismatch seeds at tt, ss_cold
 # and ff_hot, parameters from block runs at each (runs/model_long.md)
-model-long: logic layout
+model-long: logic layout venv
 	sh benches/model_long.sh
 
 # the datasheet's model plots (transfer, DNL/INL, spectrum) from the model-long runs
-model-plots:
+model-plots: venv
 	$(PYTHON) -m tapir.model_plots
 
 # The ratiometric figure in fractional LSB (outside CI): the thermistor code's
@@ -120,7 +164,7 @@ model-plots:
 # benches/extracted.toml); about 16 core-minutes a corner, two runs at once.
 # Appends to runs/ratio_search.md; doc/plots/ratio_search.png from its results.
 RATIO_CORNERS ?= tt,ss_cold,ff_hot
-ratio-search: logic layout
+ratio-search: logic layout venv
 	rm -rf build/ratio_search
 	$(PYTHON) -m tapir.ratio_search --corners $(RATIO_CORNERS) --record runs/ratio_search.md
 	$(PYTHON) -m tapir.plots ratio --results build/ratio_search/results.json
@@ -132,11 +176,11 @@ ratio-search: logic layout
 # and ff_hot. The DAC core is its extraction (make layout), as signoff/tapir.toml has it.
 STARTUP_SIM = $(SIGNOFF) sim signoff/tapir.toml powerup --corner tt --at temp=-40,25,85 -j 1 --out build/plots/powerup_tt
 LOOP_SIM = $(SIGNOFF) sim signoff/tapir.toml refbuf_loop --corner tt,ss_cold,ff_hot -j 1 --out build/plots/refbuf_loop
-startup-plot: logic layout
+startup-plot: logic layout venv
 	rm -rf build/plots/powerup_tt
 	$(STARTUP_SIM)
 	$(PYTHON) -m tapir.plots startup --runs build/plots/powerup_tt/spec/powerup --made-by "$(STARTUP_SIM)" --out doc/plots/startup.png
-loop-plot: layout
+loop-plot: layout venv
 	rm -rf build/plots/refbuf_loop
 	$(LOOP_SIM)
 	$(PYTHON) -m tapir.plots loop --runs build/plots/refbuf_loop/spec/refbuf_loop --made-by "$(LOOP_SIM)" --out doc/plots/refbuf_loop.png
