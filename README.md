@@ -162,15 +162,16 @@ POR_N          the reset's output
 ## Set-up
 
 The machine provides ngspice 45 (with d_cosim), Icarus Verilog, Magic, netgen,
-KLayout's Python ($PYTHON_EXE, for `make layout-plot`), `signoff` and the SKY130
-kit under PDK_ROOT (/opt/pdk). The Python packages that tapir/, tests/ and the plot
-generators import are in requirements.txt (numpy, pytest, gdstk, matplotlib); in a
-venv of the project's own, as .ci/run does:
+KLayout (its Python, $PYTHON_EXE, for `make layout-plot`), `signoff`, the SKY130 kit
+under PDK_ROOT (/opt/pdk by default) and, for the logic's flow bench, the stock
+OpenROAD flow under FLOW_HOME (/opt/orfs/flow by default) with OpenROAD and Yosys;
+a missing one stops make with its name. From a fresh clone, nothing else comes first:
 
-    python3 -m venv build/ci-venv
-    build/ci-venv/bin/pip install -r requirements.txt
-    export PATH=$PWD/build/ci-venv/bin:$PATH PDK_ROOT=/opt/pdk
-    make layout logic
+    make convert
+    make test
+
+Each first makes what it needs: the Python venv build/venv from requirements.txt (again
+only when that is newer), the logic and the DAC core's layout.
 
 ## Commands
 
@@ -187,7 +188,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make layout` | build/gds/tapir_cdac.gds from layout/tapir_cdac.py (CI builds it; never committed) |
+| `make layout` | build/gds/tapir_cdac.gds from layout/tapir_cdac.py (`make convert` and `make test` build it; never committed) |
 | `make layout-plot` | doc/plots/cdac_layout.png from the GDS |
 | `make cdac-unit-extraction` | one unit cut out of the array and extracted by Magic (runs/cdac_unit_extraction.md, R15) |
 | `make tables` | gm/ID and delay tables in build/tables/ |
