@@ -21,14 +21,19 @@ RSEL2 0 sel2 10k
 RSEL1 0 sel1 10k
 RSEL0 0 sel0 10k
 * inputs: 10 kohm and 2 pF on each pin
-VS0 s0 0 0.018
-VS1 s1 0 0.144
-VS2 s2 0 0.270
-VS3 s3 0 0.396
-VS4 s4 0 0.522
-VS5 s5 0 0.648
-VS6 s6 0 0.774
-VS7 s7 0 0.882
+* small = 1 (outside CI, design review R20): eight small inputs whose LSB half runs
+* high, where LTOP rises above a 1.62 V supply: codes 21, 24, 26, 28, 30, 31 (LSB
+* half 21 to 31), 62 and 94 (near the top of the next two 32-code groups), each at
+* the middle of its code for 0.9 V
+.param small=0
+VS0 s0 0 {small ? 0.018896 : 0.018}
+VS1 s1 0 {small ? 0.021533 : 0.144}
+VS2 s2 0 {small ? 0.023291 : 0.270}
+VS3 s3 0 {small ? 0.025049 : 0.396}
+VS4 s4 0 {small ? 0.026807 : 0.522}
+VS5 s5 0 {small ? 0.027686 : 0.648}
+VS6 s6 0 {small ? 0.054932 : 0.774}
+VS7 s7 0 {small ? 0.083057 : 0.882}
 RS0 s0 in0 10k
 RS1 s1 in1 10k
 RS2 s2 in2 10k

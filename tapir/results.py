@@ -3,6 +3,8 @@
     python3 -m tapir.results [--values build/signoff/tapir/spec/values.csv]
                              [--run "signoff run signoff/tapir.toml, 2026-12-22"]
                              [--write README.md]
+    python3 -m tapir.results --own        the same for the project's own rows
+                                          (signoff/tapir.toml's [[spec]])
     python3 -m tapir.results --times      run times of the whole-circuit benches
 
 Reads every figure that the run judged (spec/values.csv: row, where, value, unit,
@@ -255,6 +257,8 @@ def main(argv=None):
     ap.add_argument("--write", help="file whose results section is replaced")
     ap.add_argument("--times", action="store_true",
                     help="print the whole-circuit benches' run times instead")
+    ap.add_argument("--own", nargs="?", const="signoff/tapir.toml",
+                    help="print the rows of the project's own from this configuration instead")
     args = ap.parse_args(argv)
     try:
         if args.times:
@@ -263,6 +267,11 @@ def main(argv=None):
         else:
             section = "results"
             specs = tomllib.loads(Path(args.limits).read_text())["spec"]
+            if args.own:
+                section = "own"
+                specs = tomllib.loads(Path(args.own).read_text()).get("spec", [])
+                if not specs:
+                    raise ResultsError(f"{args.own}: no rows of its own")
             values = label_sources(specs, read_values(args.values), Path(args.values).parent)
             text = table(specs, values, read_pending(args.pending), args.run)
         if args.write:

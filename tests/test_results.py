@@ -150,3 +150,13 @@ def test_dac_core_view_fails_without_runs_or_when_they_disagree(tmp_path):
     _cells(tmp_path / "convert" / "ss_cold", "* tapir_cdac\n.subckt tapir_cdac VIN\n.ends\n")
     with pytest.raises(results.ResultsError):
         results.dac_core_view(tmp_path, "convert")
+
+
+def test_own_rows_need_rows(tmp_path, capsys):
+    """--own reads the configuration's own [[spec]]; one without any fails."""
+    cfg = tmp_path / "cfg.toml"
+    cfg.write_text('include = "x.limits.toml"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\npedestal,tt,0.1,LSB,schematic\n")
+    assert results.main(["--own", str(cfg), "--values", str(values)]) == 1
+    assert "no rows of its own" in capsys.readouterr().err
