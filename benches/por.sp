@@ -3,7 +3,13 @@
 * 10 fF plus a kit inverter. Figures:
 *   release_v  supply voltage (at the block's VDD pin) where POR_N first rises through VDD/2
 *              after VDD has passed 0.3 V
-*   releases   number of rising crossings of POR_N through VDD/2 after VDD > 0.3 V (must be 1)
+*   releases   reset transitions after VDD has passed 0.3 V, POR_N read against VDD/2 at every
+*              sample: every rise, every fall after the first rise, plus 2 when POR_N ends the
+*              run low (must be 1). A fall before any rise is POR_N settling low from a level
+*              that leakage alone sets near 0.3 V (doc/failures.md, Benches) and is not
+*              counted. One release that holds reads 1; chatter 3 or more; a release that
+*              falls back low for good 4; no release 2; POR_N never low 0
+*   rises, falls, end_high  the parts of that count (end_high 1: POR_N above VDD/2 at the end)
 *   low_max_v  highest POR_N between VDD = 0.3 V and 1.1 V (stays low before release)
 *   idd_ua     supply current at the end of the run, VDD settled
 .param tramp=10u
@@ -28,8 +34,22 @@ let p1 = p[1,n-1]
 let p0 = p[0,n-2]
 let va = v(vdd)
 let v1 = va[1,n-1]
-let rises = (p1 gt p0) * (v1 gt 0.3)
-let releases = mean(rises) * length(rises)
+* The count reads the samples alone, no measure. Each measure below has a name of its own that
+* nothing sets before it: a failed one is undefined, and a line that uses it errs and voids the
+* run (a failed measure keeps an old value only where one exists).
+let win = v1 gt 0.3
+let up = (p1 gt p0) * win
+let dn = (p0 gt p1) * win
+let rises = floor(mean(up) * length(up) + 0.5)
+let falls = floor(mean(dn) * length(dn) + 0.5)
+let end_high = p[n-1]
+* level at the window's start: the crossings alternate, so it is the end's level undone
+let start_high = end_high - rises + falls
+let lead_fall = start_high * (falls gt 0)
+let releases = rises + falls - lead_fall + 2 * (1 - end_high)
+echo rises = $&rises
+echo falls = $&falls
+echo end_high = $&end_high
 echo releases = $&releases
 meas tran t03 when v(vdd)=0.3 rise=1
 meas tran trel when d=0 rise=1 from=$&t03

@@ -93,6 +93,16 @@ trials j = 4 to 3, which are LSB-side bits through the bridge: the same
 comparator read 0.148 before Cb was resized and 0.162 after. Not mended; the
 figure is an upper bound of Cp/Ca.
 
+**The reset count read 2 on a good reset at ff_low_hot.** Counting every crossing of
+POR_N through VDD/2 after VDD > 0.3 V (design review R21) read 2 at ff_low_hot, 85 C on
+the 10 us ramp, where the reset released once. Cause: at VDD = 0.3 V the output stage
+carries leakage alone and POR_N sat at 0.154 V, 0.503 of VDD; it fell through VDD/2 at
+VDD = 0.3075 V, then rose once at release (1.455 V); the old count, rises only, never saw
+the fall. Fix: a fall before the first rise is POR_N settling to reset, not a transition;
+every rise, every later fall and a low end still count (`signoff sim signoff/tapir.toml
+por --corner ff_low_hot --at tramp=10u,30m`, schematic, 2026-12-22, netlist of commit
+6d4ecdc: rises 1, falls 1, releases 1; POR_N and VDD written out from that run's deck).
+
 ## Reference buffer (tapir_refbuf)
 
 **Loop bench could not find the core.** signoff includes only the cells that a
