@@ -52,8 +52,13 @@ echo falls = $&falls
 echo end_high = $&end_high
 echo releases = $&releases
 meas tran t03 when v(vdd)=0.3 rise=1
-meas tran trel when d=0 rise=1 from=$&t03
-meas tran release_v find v(vdd) at=$&trel
+* release_v only when POR_N rose: with no rise, trel would fail and release_v rest on it
+if rises gt 0
+  meas tran trel when d=0 rise=1 from=$&t03
+  meas tran release_v find v(vdd) at=$&trel
+else
+  echo no release: release_v not measured
+end
 meas tran t11 when v(vdd)=1.1 rise=1
 meas tran low_max_v max v(porn) from=$&t03 to=$&t11
 let tr = v(ptr)
