@@ -166,6 +166,10 @@ against the 1:16 pair.
 twice: vref lagged while 0.1 uA charged about 180 fF of gates. Fix: a gate
 capacitor from VDD to vref.
 
+**Divider units of 1/4.** A 1/4 pfet_01v8_lvt unit (VT sigma 5.4 mV) put 5 mV of release
+sigma on the top unit alone. Fix: 2/8 units (16 um^2, 2.7 mV); L = 8 also keeps DIBL out of
+the ratio.
+
 **Late release at ss, -40 C on the 10 us ramp.** The divider units carry only nA,
 so the tap lagged by 80 mV and release came 150 mV late. Fix: an
 accumulation-mode pfet capacitor divider with the DC fraction.
@@ -199,6 +203,12 @@ Dropped for the open-loop bias above, which has no wrong stable state.
 **Bias nfet stack with its gate at VDD.** The trip fell 0.7 mV/K and fs at -40 C
 reached 1.552 V. Fix: the gate on the tap.
 
+**vref diode of 0.5/12.** The release spread from 1.46 V (fs, -40 C) to 1.27 V (sf,
+85 C). Cause: the nfet_01v8 VT corner (+-27 mV) is the main term of that spread, then the
+bias's nfet_01v8_lvt VT and the pfet_01v8_lvt's. Fix: 2 x 1/12 in series as one diode (the
+kit's nfet_01v8 bins stop at L = 20): 1.45 to 1.32 V; 2 x 1/16 put the trip at 1.48 V,
+3 x 1/12 at 1.55 V.
+
 **Tail biased before vref at turn-on.** With the bias on the tap and vref fed by
 two units, the comparator's tail came up first and POR_N rose falsely near
 0.93 V on the slow ramp (tt and fs, -40 C). Fix: vref gets four units, the whole
@@ -208,8 +218,9 @@ bias current.
 "Pclm not positive". Fix: W = 0.5 for the long nfets.
 
 **Tap stuck on a falling supply.** The bias gates on the tap spoiled the
-capacitive divider; at sf, -40 C POR_N never fell. Fix: a larger top capacitor
-and no bottom capacitor (the bias gates are the bottom).
+capacitive divider; at sf, -40 C POR_N never fell. The capacitor divider was then
+a 5.75/4 top with a 2/4 bottom. Fix: a larger top capacitor and no bottom capacitor (the
+bias gates are the bottom).
 
 **Late release on the 10 us ramp (1.45 to 1.62 V).** The tap lagged on the fast
 ramp, the standard-threshold bias turned on late, and a capacitor on the bias
@@ -219,8 +230,8 @@ into the bias node, its capacitor removed.
 **Response 0.23 to 0.25 us at 85 C.** The tail was too small. Fix: tail doubled.
 
 **Early release at ff_hot, 85 C.** vref lagged and the 10 us ramp released
-50 mV early (1.27 V). Fix: the vref push capacitor to W = 4.5, then back to
-3.75, since 4.5 slowed the response to 0.21 us.
+50 mV early (1.27 V). The vref push capacitor was W = 3. Fix: W = 4.5,
+then back to 3.75, since 4.5 slowed the response to 0.21 us.
 
 **Shorter tail devices.** L = 2 or 3 to speed the ss_cold, 85 C case made the
 tail beat vref, with releases on the 10 us ramp up to 106 mV early. Reverted.
@@ -258,7 +269,8 @@ nfet_01v8_lvt bias, moved the trip +-72 mV, the pfet_01v8_lvt corner +-30 mV, an
 the trip fell 73 mV from -40 to 85 C. Fix (fifth cut): a 1 : 64 input of four
 series 2/2 units, a wider vref diode (2 x 1/12 in series), 0.42/10 mirror units,
 a 2/4 load, 2/8 divider units: 14 to 15 mV sigma, fs, -40 C to sf, 85 C 1.45 to
-1.32 V (runs/por_trip_table.md, runs/por_mismatch.md).
+1.32 V (runs/por_trip_table.md, runs/por_mismatch.md); with 1 : 64 the trip falls 15 mV
+from -40 to 85 C at tt.
 
 **Larger load mirror, chatter on 20 to 26 us ramps.** Loads of 1/8 and 2/8
 (pfet_01v8_lvt) left dm behind the tail as the bias turned on: POR_N rose twice
@@ -269,12 +281,14 @@ POR_N rose at 0.63 to 0.86 V on slow ramps. Fix: the load stays lvt.
 
 **Longer bias mirror units, late release on 10 us.** Units of 0.5/16 or
 0.42/20 put twice the gate on pb and the bias turned on late: release 1.54 to
-1.57 V (tt, 25 C; ss and fs, -40 C). A pb capacitor to VSS did not speed the
-10 us release either. Fix: 0.42/10, the old units' gate area.
+1.57 V (tt, 25 C; ss and fs, -40 C); 0.42/16 gave 1.51 to 1.52 V at ss and fs, -40 C.
+A pb capacitor to VSS did not speed the 10 us release either. Fix: 0.42/10, the old units'
+gate area (0.42/20 would have halved the mirror's share of the release sigma again).
 
 **Input stack on the capacitive divider.** The 16 um2 input stack added to the
 divider's bottom, so tap lagged on fast ramps: 1.49 to 1.55 V on 10 to 26 us
-against 1.39 V slow. Fix: XCT W = 33 (44 released 70 to 90 mV early).
+against 1.39 V slow; at W = 9 tap ran at 0.55 to 0.58 of VDD on the 10 us ramp. Fix:
+XCT W = 33 (44 released 70 to 90 mV early).
 
 **Hysteresis below 60 mV.** With vref following tap less, one hysteresis unit
 gave 46 to 69 mV. Fix: two units.
@@ -282,13 +296,14 @@ gave 46 to 69 mV. Fix: two units.
 **False release at 0.54 to 0.74 V under mismatch, 10 us ramp.** Before the bias
 is up, co only leaks: it sat at 0.64 VDD with the larger load (1 sample of 30, tt,
 -40 C) and at 0.77 VDD, read low by the Schmitt stage (1 of 30, tt, 25 C). Fix: an
-accumulation-mode capacitor from VDD to co (XCO 1/2) and the Schmitt stage's
-nfets at W = 1.
+accumulation-mode capacitor from VDD to co (XCO 1/2; low_max_v 0.11 V for the first sample,
+and the 10 us release 10 to 22 mV later) and the Schmitt stage's nfets at W = 1.
 
 **Chatter at release, again.** With two hysteresis units, the 0.42/0.35 switch's
 step kicked tap 64 mV up and back while vref followed; POR_N fell 3 us after
 release and rose again (1 sample of 30, tt, 85 C, 30 ms). Fix: the switch at
-0.42/4, still a pfet gated by y.
+0.42/4, still a pfet gated by y; at L = 4 it also leaks less into h when off (fs, 85 C: slow
+release 1.40 V at L = 0.35, 1.47 V at 4).
 
 ## Drawn DAC core (layout/tapir_cdac.py)
 
