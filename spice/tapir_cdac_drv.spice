@@ -7,10 +7,8 @@
 + RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS
 * ---- input inverter pairs (R4) -----------------------------------------------
-* minimum inverters (table delay.csv: inv W = 0.42, tp 49 ps into 5 fF, 136 ps
-* into 20 fF); TRK's second inverter is W = 1 as it drives the NAND, the NOR and
-* the delay line; RST_TOP's pair is W = 1 (65 ps into 20 fF) as it drives two TGs
-* (RSTI/RSTB: top-plate reset on)
+* minimum inverters (delay.csv: 49 ps into 5 fF, 136 ps into 20 fF); W = 1 (65 ps into 20 fF) for
+* TRK's second, which drives the NAND, the NOR and the delay line, and RST_TOP's pair (two TGs)
 XITR1N TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XITR1P TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XITR2N TRKI TRKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,11 +59,8 @@ XIB92N BI9 BB9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XIB92P BI9 BB9 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- break-before-make timing ------------------------------------------------
-* INON = TRK and TRKD: the VIN switches turn on late and off at once;
-* CONV = not (TRK or TRKD): the plate drivers are enabled only once they are off.
-* TRKD: four inverters at L = 1 um delay TRK; the gap between the VIN switches
-* turning off and the plate drivers turning on is this delay (bench cdac_comp
-* prints it as bbm_gap_ns).
+* INON = TRK and TRKD: the VIN switches on late, off at once; CONV = not (TRK or TRKD): plate
+* drivers on only once they are off. TRKD: four L = 1 inverters; the gap is cdac_comp's bbm_gap_ns
 XID1N TD1 TRKI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XID1P TD1 TRKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XID2N TD2 TD1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,11 +88,9 @@ XICVN CONVB GONT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XICVP CONVB GONT VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- per-bit drivers: NOR3 pair and the RONB inverter -------------------------
-* RONk = NOR3(not Bk, not CONV, GONk), GONk = NOR3(Bk, not CONV, RONk): a plate's
-* VREFB TG and VSS nfet are never on together.
-* NOR3 pfets 1.5 um in series of three (~0.5 um effective against the 0.42 nfets);
-* the RONB inverter is W = 1/2 for bits with 4 um or more of pfet gate (9, 8, 4, 3),
-* minimum for the others
+* RONk = NOR3(not Bk, not CONV, GONk), GONk = NOR3(Bk, not CONV, RONk): a plate's VREFB TG and VSS
+* nfet are never on together. NOR3 pfets 1.5 um, three in series (~0.5 um against the 0.42 nfets);
+* the RONB inverter W = 1/2 for bits with 4 um or more of pfet gate (9, 8, 4, 3), minimum for others
 * bit 9
 XR9N1 RON9 BB9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR9N2 RON9 CONVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

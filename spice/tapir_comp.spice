@@ -7,66 +7,43 @@
 * A/sqrt(W*L), kit A: nfet_01v8_lvt 5.46, nfet_01v8 3.36, pfet_01v8_lvt 10.9 mV*um.
 
 * ---- bias: IB (10 uA from tapir_refbuf's IBC) into an NMOS diode; mirrors set both stages --
-* diode and stage-1 tail share L = 4 for matching and rout; 10 uA on W = 5 is
-* 2 uA/um: table nfet_01v8_lvt L = 4, 1.98 uA/um: gm/ID 7.5, VGS 0.68 V,
-* Vdsat 0.21 V, under the 0.31 V that the stage-1 pair leaves its tail at
-* ss, -40 C, 1.62 V (0.37 V at tt).
+* diode and stage-1 tail 5/4, L = 4 for matching and rout: 2 uA/um, gm/ID 7.5, Vdsat 0.21 V (table),
+* under the 0.31 V that the stage-1 pair leaves its tail at ss, -40 C, 1.62 V (0.37 V at tt)
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT1 TL1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 4 uA into the PMOS bias diode (2/5 of IB, same 2 uA/um)
 XMB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS diode 4 uA, stage-2 tail 2x (8 uA): 0.5 uA/um at L = 4: gm/ID 6.7,
-* |VGS| 0.75 V; lvt for headroom (R2). Half the density of a W = 4/8 pair, so the tail
-* stays in saturation (VDS - VDSAT 0.04 to 0.05 V over the corners) above the wider
-* stage-2 pair, whose lower VSG lifts TL2.
+* PMOS diode 4 uA, stage-2 tail 2x (8 uA): 0.5 uA/um at L = 4, |VGS| 0.75 V, lvt for headroom (R2);
+* at that density the tail stays in saturation (VDS - VDSAT 0.04 to 0.05 V over the corners)
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT2 TL2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- stage 1: NMOS lvt pair, PMOS lvt diode loads ---------------------------
-* pair W*L = 52 um^2 sets the comparator's offset. Its area is held there: its input
-* capacitance (3.3 fF/um^2 with Miller, ac at tt) adds to Cp on TOP, which must keep
-* Cp/Ca <= 0.2 with the wires (R6); every later stage is sized to add little to it.
-* 0.82 mV sigma of stage 1 alone (30 fixed-seed samples, DC trip of S1P = S1M, tt).
-* 5 uA each on W = 26 is 0.19 uA/um at L = 2: gm/ID 21.4, VGS 0.53 V (weak inversion,
-* least Cgs for its area); 20/3, 26/2.5 and 36/2 give the same 3.3 fF/um^2.
-* Inputs' common mode 0.86 to 0.95 V. INP up -> S1M down, S1P up.
+* pair 26/2, 52 um^2 (0.82 mV sigma, 30 samples, tt), held there: its 3.3 fF/um^2 adds to Cp on TOP,
+* Cp/Ca <= 0.2 (R6); gm/ID 21.4, weak inversion: least Cgs for its area. INP up: S1M down
 XM1 S1M INP TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM2 S1P INN TL1 VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* loads: W*L = 81 um^2 >= 50 and gm/ID <= 8 (R6); 5 uA on W/L = 1: gm/ID 4.9, |VGS|
-* 0.93 V. Stage-1 gain 21.4/4.9 ~ 4 (3.9 to 4.3 over the corners, ac); the loads'
-* mismatch is referred to the input times 4.9/21.4, so twice their area moves stage 1's
-* sigma by under 1 % (30 samples). Output common mode VDD - VSG, 0.57 V (ss, -40 C) to
-* 1.17 V (ff, 85 C): a PMOS stage 2 takes it.
+* loads 9/9: 81 um^2 >= 50, gm/ID 4.9 <= 8 (R6); gain ~4 (3.9 to 4.3), their mismatch x 4.9/21.4;
+* output common mode VDD - VSG, 0.57 V (ss, -40 C) to 1.17 V (ff, 85 C): a PMOS stage 2 takes it
 XMP1 S1M S1M VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMP2 S1P S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * ---- stage 2: PMOS lvt pair, NMOS diode loads with cross-coupled NMOS --------
-* pair W*L = 80 um^2: 1.7 mV sigma at pair level, divided by stage-1 gain ~4;
-* 3.6 uA each on W = 20 is 0.18 uA/um at L = 4: gm/ID ~12. Its gate capacitance
-* and the loads' 25 uS set stage 1's recovery from a large trial (tau ~ 12 ns):
-* 160 um^2 missed the 200 kS/s conversion (156 ns half clock) by 31 LSB at tt.
-* S1M down -> XMP4 conducts more -> S2P up: S2P rises when INP > INN.
+* pair 20/4, 80 um^2 (1.7 mV sigma / stage-1 gain ~4), gm/ID ~12; its gate and the loads' 25 uS set
+* stage 1's recovery from a large trial (tau ~12 ns) within 200 kS/s. S2P rises when INP > INN
 XMP3 S2M S1P TL2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP4 S2P S1M TL2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* loads: standard-Vt diodes at W/L = 1/3, W*L = 12 um^2 (3.36 mV*um: 1 mV a device,
-* referred to INP through gm_load/gm_pair2 and stage-1 gain; 3 um^2 loads added as much
-* as stage 1's loads), small beside the 200 fF hold caps on S2P/S2M; ~2.3 uA: gm/ID 8,
-* VGS 0.77 V, which sets the latch inputs' common mode. Preamp DC offset 0.93 mV sigma
-* against 0.82 mV for stage 1 alone (1.13 mV with 3 um^2 loads; 30 fixed-seed samples, tt).
-* The cross-coupled pair at half the diode's W cancels half its gm: stage-2 gain 3.4 to
-* 3.6 over the corners (ac; preamp 13.6 to 15.6, 14.7 at tt, against the 15 of R6), and
-* the load cannot latch (gm_x/gm_d = 0.5 < 1). At 0.55 (preamp 16.6 at tt) the slower
-* S2 nodes cost the 200 kS/s conversion 4 LSB at tt, against 1 LSB at 0.5.
+* loads: nfet_01v8 diodes 2/6, 12 um^2 (1 mV a device; preamp 0.93 mV sigma against 0.82 for stage 1
+* alone, tt), gm/ID 8, VGS 0.77 V: the latch inputs' common mode; small beside the 200 fF hold caps
 XMN3 S2M S2M VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 S2P S2P VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled at half the diode's W: cancels half its gm, stage-2 gain 3.4 to 3.6 (preamp 14.7 at
+* tt, 13.6 to 15.6, R6 asks 15) without latching (gm_x/gm_d = 0.5 < 1); 1 LSB at 200 kS/s, tt
 XMN5 S2M S2P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN6 S2P S2M VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch-input hold caps (kit MIM, 10 x 10 um, ~200 fF): the latch pair's Cgd
-* kicks S2P/S2M by ~0.1 V when CLK rises, and unequally (the winning side
-* falls first); 200 fF cuts the kick ~40x against the nodes' 5 fF of wire, and
-* with stage 2's ~100 kohm output (tau ~20 ns << 300 ns) it sets the preamp's
-* noise bandwidth (budget 85 uV at the converter's input, R6, R9).
+* latch-input hold caps (MIM 10 x 10 um, ~200 fF): cut the latch pair's unequal Cgd kick (~0.1 V on
+* 5 fF) ~40x; with stage 2's ~100 kohm (tau ~20 ns) they set the preamp's noise bandwidth (R6, R9)
 XC2M S2M VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC2P S2P VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
@@ -78,17 +55,12 @@ XCI2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XCI2P CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- StrongARM latch --------------------------------------------------------
-* input pair nfet lvt W*L = 4 um^2: 3.9 mV pair sigma, / preamp gain 15; twice the
-* area here and in the cross-coupled devices moves the comparator's sigma by under
-* 1 % (30 samples), so it stays small and fast. Inputs at 0.76 to 0.84 V: table
-* nfet_01v8_lvt L = 1, VGS 0.54 V at 1 uA/um, so the pair starts in moderate
-* inversion as the tail turns on.
-* S2P high (INP > INN) discharges XA first -> LA falls.
+* input pair nfet lvt 4/1: 3.9 mV sigma / preamp gain 15 (twice the area moves the total < 1 %),
+* small and fast; inputs 0.76 to 0.84 V start it in moderate inversion. S2P high: XA first, LA falls
 XML1 XA S2P TLL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 XB S2M TLL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* clocked tail: W/L = 2/0.3 limits the integration current, so the pair
-* integrates over ~1 ns before the cross-coupled pairs regenerate (less noise,
-* less dynamic offset); 300 ns are available.
+* clocked tail 2/0.3 limits the current: the pair integrates ~1 ns before the cross-coupled pairs
+* regenerate (less noise, less dynamic offset); 300 ns are available
 XMLT TLL CLKI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cross-coupled pairs
 XML3 LA LB XA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -102,9 +74,8 @@ XMR3 XA CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 XMR4 XB CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- isolation: two inverters on each latch output ---------------------------
-* Both are precharged to the same state, so the latch sees equal, state-free
-* loads; an SR latch on LA/LB loads them by its stored bit and the latch repeats
-* its last decision (hysteresis, doc/failures.md).
+* Both are precharged alike, so the latch sees equal, state-free loads; an SR latch on LA/LB would
+* load them by its stored bit (hysteresis, doc/failures.md)
 XIA1 LAB LA VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIA2 LAB LA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIB1 LBB LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

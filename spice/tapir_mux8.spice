@@ -24,8 +24,7 @@ XI2p en enb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 * TG nfet: lvt 10/0.35 carries the low end: 135 ohm at 0 V (table tg_lvt W = 10); off, the
 * gate's leakage is negligible against the 10 kohm sources
 XMn IN en OUT VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* TG pfet: lvt at 0.35 um (its shortest model bin) carries 0.6 to 0.95 V, where the nfet
-* has only 0.67 V of VGS at 1.62 V. Ron <= 2 kohm from 0 to 0.95 V at every corner, worst at
-* ss, -40 C, 1.62 V: 16 um gives 1.20 kohm at 0.9 V there (mux_ron), 10 um 1.74 kohm (R1)
+* TG pfet: lvt at 0.35 um (its shortest bin) carries 0.6 to 0.95 V, where the nfet has only 0.67 V
+* of VGS at 1.62 V; Ron <= 2 kohm at every corner: 1.20 kohm at 0.9 V, ss, -40 C, 1.62 V (mux_ron)
 XMp IN enb OUT VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends tapir_mux8_ch

@@ -75,7 +75,9 @@ restarted from stale values. Fix: the bounds are shell variables (`set`), which
 outlive the plots.
 
 **The comparator's second stage added as much offset as its first.** Its diode
-loads were 3 um^2. Fix: loads of 12 um^2 (2/6 and a 1/6 cross-coupled pair).
+loads were 3 um^2: preamp 1.13 mV sigma against 0.82 mV for stage 1 alone (30
+fixed-seed samples, tt). Fix: loads of 12 um^2 (2/6 and a 1/6 cross-coupled pair):
+0.93 mV.
 
 **A larger second-stage pair broke 200 kS/s.** At 160 um^2 its gate capacitance
 slowed the first stage's recovery past the 156 ns half clock: 31 LSB at tt. Fix:
@@ -130,14 +132,15 @@ Fix: a telescopic first stage with a wide-swing cascoded lvt mirror, the output
 device at L = 0.8, the tail at 30 uA: 84.1 to 98.8 dB (runs/refbuf_loop.txt).
 
 **PMOS cascode in triode at ff_hot.** The first cascoded cut (cascode L = 0.5)
-gave 77 to 80.8 dB. Fix: cascode W/L 160/1 and its gate bias retuned.
+gave 77 to 80.8 dB; the first stage alone held 52 dB at ff, 85 C. Fix: cascode W/L 160/1 and its gate bias retuned.
 
 **Cascode-bias current source out of saturation at 85 C, 1.62 V** (-0.023 V).
 Fix: the pfet bias legs at half density and the cascode-bias diode 1.5/8.
 
 **200 kS/s lost at ss_cold with the telescopic buffer.** The first telescopic
 cut took IBC, the comparator's 10 uA, as a 4x copy of the 2.5 uA PMOS bias diode.
-At ss, -40 C that copy came short, the comparator's preamp slowed and channel 6
+At ss, -40 C that copy came short (its VSD shrinks as the comparator's bias node
+rises), the comparator's preamp slowed and channel 6
 read 16 LSB off at 200 kS/s (speed_stretch; 100 kS/s still 1 LSB). A smaller Cc
 (9 pF) changed nothing. Fix: IBC from a leg of its own, a unit copy into a
 1.25 uA/um lvt diode and a 1:1 PMOS copy: 1 LSB at 200 kS/s, ss_cold
