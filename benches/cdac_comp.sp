@@ -2,13 +2,13 @@
 * The logic's outputs are PWL sources (0/vdd, 2 ns edges, 50 ohm) that apply the
 * ideal successive-approximation sequence of code = floor(1024*vin/0.9); at each
 * of the ten decisions the comparator's OUT is checked against the sign of
-* (trial DAC - VIN), computed from the measured VIN and VREFB.
+* (trial DAC - VIN), computed from the measured VIN and VREFB. The comparator
+* compares TOP with TOPR, the DAC's replica of TOP (reset alike, so the reset's
+* pedestal lands on both).
 * vin = 0.4003 V (code 455, 455.45 LSB) leaves every trial >= 0.45 LSB from
-* VIN, more than the reset pedestal (-0.18 to +0.08 LSB at the CI corners;
-* at the crossings up to +0.96 LSB, and the last decision goes wrong there:
-* runs/crossings.md) and kickback budgets; at vin = 0.4 V the last trial is 0.11 LSB away, and the pedestal
-* (+0.08 LSB at ff_hot) leaves ~11 uV at TOP, under the comparator's
-* noise: that case checks the pedestal, not the comparator's sign.
+* VIN, more than the reset pedestal (+-0.3 LSB budget, benches/pedestal.sp) and
+* kickback budgets; at vin = 0.4 V the last trial is 0.11 LSB away, under the
+* comparator's noise: that case checks the pedestal, not the comparator's sign.
 * Timing (architecture 3): fclk = 1.6 MHz, T = 625 ns, c0 at t0 = 100 ns.
 *   c0..c4 RST_TOP = 1; c0..c5 TRK = 1; at c5 TRK falls and B9 = 1;
 *   CMP_CLK high in the second half of c5..c14; decision j read just before
@@ -16,11 +16,11 @@
 * Prints: decisions_wrong (count), top_swing_v, cp_ca (Cp/Ca, from the
 * top-plate step between two trials near balance), tdec_ns (slowest latch decision
 * after CMP_CLK),
-* ped_lsb (top-plate reset pedestal, signed, in LSB at the input; ped_top_mv, the same
-* at TOP in mV),
+* ped_lsb (top-plate reset pedestal TOP - TOPR, signed, in LSB at the input; ped_top_mv,
+* the same at TOP in mV),
 * kick_lsb (largest TOP excursion while the latch decides, in LSB at the input),
 * dac_err_lsb (largest distance, over the trials within 8 LSB of VIN, of the
-* settled TOP - VREFB, referred to the input, from the ideal trial DAC - VIN:
+* settled TOP - TOPR, referred to the input, from the ideal trial DAC - VIN:
 * weights, bridge, pedestal and settling together; far from balance the
 * comparator's input capacitance is not constant, so those trials are left out),
 * ltop_max_v and ltop_min_v (the LSB side's top node over the conversion),
@@ -81,11 +81,11 @@ XDRV trk rst b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac_drv
-XDAC vin vrefb top inon inonb rsti rstb
+XDAC vin vrefb top topr inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
-XCMP top vrefb ck out ib vdd 0 tapir_comp
+XCMP top topr ck out ib vdd 0 tapir_comp
 * OUT's load: the logic's input stands in as a minimum kit inverter
 XLN outb out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -96,7 +96,7 @@ XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 * 100 ps step limit, in 45 s instead of 190 s at tt.
 .option trtol=1
 .tran 0.5n 9.7u
-.save v(top) v(vrefb) v(vin) v(out) v(ck) v(vdd) v(xcmp.la) v(xcmp.lb) v(xdac.ltop)
+.save v(top) v(topr) v(vrefb) v(vin) v(out) v(ck) v(vdd) v(xcmp.la) v(xcmp.lb) v(xdac.ltop)
 + v(inon) v(gont)
 
 .control
@@ -117,17 +117,17 @@ let t4 = t0 + 10*tper + tper/2 - 3e-9
 let t3 = t0 + 11*tper + tper/2 - 3e-9
 meas tran top4 find v(top) at=$&t4
 meas tran top3 find v(top) at=$&t3
-meas tran ref4 find v(vrefb) at=$&t4
-meas tran ref3 find v(vrefb) at=$&t3
+meas tran ref4 find v(topr) at=$&t4
+meas tran ref3 find v(topr) at=$&t3
 let d4 = floor(code/16) - 2*floor(code/32)
 let ddac = (16*d4 - 8)*lsb
 let dtop = (top3 - ref3) - (top4 - ref4)
 let cp_ca = ddac/dtop - 1
-* reset pedestal: TOP - VREFB after RST_TOP fell, before TRK falls, in LSB
+* reset pedestal: TOP - TOPR after RST_TOP fell, before TRK falls, in LSB
 * at the input (TOP's step is attenuated by Ca/(Ca+Cp))
 let tp = t0 + 5*tper - 20e-9
 meas tran topp find v(top) at=$&tp
-meas tran refp find v(vrefb) at=$&tp
+meas tran refp find v(topr) at=$&tp
 let ped_lsb = (topp - refp)*(1 + cp_ca)/lsb
 * the same at TOP, in mV (the behavioural model takes this)
 let ped_top_mv = 1000*(topp - refp)
@@ -147,7 +147,7 @@ meas tran ltop_max_v max v(xdac.ltop) from=$&tc5 to=$&tc15
 meas tran ltop_min_v min v(xdac.ltop) from=$&tc5 to=$&tc15
 * the ten decisions
 let lmin = 0.5*(v(xcmp.la) + v(xcmp.lb) - abs(v(xcmp.la) - v(xcmp.lb)))
-let dtop = v(top) - v(vrefb)
+let dtop = v(top) - v(topr)
 let j = 9
 let acc = 0
 let wrong = 0
@@ -202,7 +202,7 @@ while j >= 0
     end
   end
   let premv = 1000*pre
-  echo "decision $&j trial $&trial out $&got expected $&expect top_minus_vrefb_mv $&premv"
+  echo "decision $&j trial $&trial out $&got expected $&expect top_minus_topr_mv $&premv"
   let acc = acc + (floor(code/2^j) - 2*floor(code/2^(j+1)))*2^j
   let j = j - 1
 end

@@ -1,7 +1,7 @@
 tapir-monitor offset: converter offset from one mismatch sample, through the DAC
-* tapir_refbuf drives REFOUT (20 pF, the thermistor divider, the DAC and the
-* comparator's INN) from the bench's 0.9 V; tapir_cdac samples VIN (10 kohm,
-* 2 pF) and tries the MSB, so that TOP - VREFB = (VREFB/2 - VIN) Ca/(Ca + Cp);
+* tapir_refbuf drives REFOUT (20 pF, the thermistor divider and the DAC) from the
+* bench's 0.9 V; tapir_cdac samples VIN (10 kohm, 2 pF) and tries the MSB, so that
+* TOP - TOPR = (VREFB/2 - VIN) Ca/(Ca + Cp) (TOPR, the comparator's INN, is TOP's replica);
 * tapir_comp decides. A binary search on VIN (9 steps over +-16 mV, 62 uV a
 * step) finds the trip point, where the comparator's decision turns
 * (design-review R6: the trip point is taken through the DAC, so TOP's
@@ -30,11 +30,11 @@ XDRV trk rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac_drv
-XDAC vin refout top inon inonb rsti rstb
+XDAC vin refout top topr inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
-XCMP top refout cclk cout ibc vdd 0 tapir_comp
+XCMP top topr cclk cout ibc vdd 0 tapir_comp
 * the logic's input load on OUT
 CLOUT cout 0 5f
 
@@ -77,7 +77,7 @@ repeat 9
   meas tran vd find v(vdd) at=1.05u
   meas tran vb find v(refout) at=0.2u
   meas tran vr find v(vref) at=0.2u
-  * OUT = 1: TOP above VREFB, the MSB trial above VIN: the trip is above mid
+  * OUT = 1: TOP above TOPR, the MSB trial above VIN: the trip is above mid
   if vo > vd / 2
     set lo = "$&mid"
   else

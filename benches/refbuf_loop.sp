@@ -1,10 +1,11 @@
 * refbuf_loop: loop gain and phase margin of tapir_refbuf with its full load: the
 * 20 pF pin, the 10 k + NTC divider at the run's temperature, and the channel's
 * own next stage on REFOUT: the DAC (tapir_cdac_drv and the core tapir_cdac, its
-* VREFB on REFOUT) and the comparator (tapir_comp, INN on REFOUT, IB fed by the
-* buffer's IBC).
+* VREFB on REFOUT) and the comparator (tapir_comp, INN on the DAC's TOPR, IB fed by
+* the buffer's IBC).
 * DAC state: tracking with the top plates reset, TRK = 1 and RST_TOP = 1, every
-* bottom plate on VIN and TOP and LTOP on REFOUT. That state puts the most
+* bottom plate on VIN and TOP, LTOP and TOPR on REFOUT (TOPR's 32 units through its
+* reset TG; the figures below are from before TOPR). That state puts the most
 * capacitance on REFOUT: the whole array (about 2.2 pF) in series with VIN's
 * source (10 kohm, 2 pF on the pin), 2.35 pF at 100 kHz and 1.53 pF at 5 MHz at
 * tt, against 0.45 pF with every bit 1 after tracking (the plates on VREFB, TOP
@@ -54,13 +55,13 @@ XDRV trk rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac_drv
-XDAC vin refout top inon inonb rsti rstb
+XDAC vin refout top topr inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
-* the comparator: INP on TOP, INN on REFOUT, CLK low (the half clock in which the
+* the comparator: INP on TOP, INN on TOPR, CLK low (the half clock in which the
 * DAC settles and REFOUT recovers), bias from the buffer's IBC
-XCMP top refout cclk cout ibc vdd 0 tapir_comp
+XCMP top topr cclk cout ibc vdd 0 tapir_comp
 * the logic's input load on OUT
 CLOUT cout 0 5f
 * logic levels (bridge outputs, 0/vdd through 50 ohm): tracking, top plates reset
@@ -102,11 +103,11 @@ XDRV2 trk rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 inon2 inonb2 rsti2 rstb2
 + ron29 ron28 ron27 ron26 ron25 ron24 ron23 ron22 ron21 ron20
 + ronb29 ronb28 ronb27 ronb26 ronb25 ronb24 ronb23 ronb22 ronb21 ronb20
 + gon29 gon28 gon27 gon26 gon25 gon24 gon23 gon22 gon21 gon20 gont2 vdd2 0 tapir_cdac_drv
-XDAC2 vin2 out2 top2 inon2 inonb2 rsti2 rstb2
+XDAC2 vin2 out2 top2 topr2 inon2 inonb2 rsti2 rstb2
 + ron29 ron28 ron27 ron26 ron25 ron24 ron23 ron22 ron21 ron20
 + ronb29 ronb28 ronb27 ronb26 ronb25 ronb24 ronb23 ronb22 ronb21 ronb20
 + gon29 gon28 gon27 gon26 gon25 gon24 gon23 gon22 gon21 gon20 gont2 vdd2 0 tapir_cdac
-XCMP2 top2 out2 cclk cout2 ibc2 vdd2 0 tapir_comp
+XCMP2 top2 topr2 cclk cout2 ibc2 vdd2 0 tapir_comp
 CLOUT2 cout2 0 5f
 
 .save v(refout) v(fb) v(vref) v(in7) i(vinj) i(vir) v(out2) v(vref2) v(vref2_s) v(in72) i(vidd2)

@@ -2,8 +2,9 @@
 * it, tapir_cdac_drv drives its gate lines). Bottom-plate sampling on one array: 16-8-4-2-1 Cu
 * on TOP (B9..B5), 16-8-4-2-1 Cu and a terminating Cu on LTOP (B4..B0, T), a bridge Cb LTOP-TOP.
 * TOP - VREFB = (DAC - VIN) * Ca/(Ca + Cp), DAC = VREFB * code/1024, sampled as RSTI falls.
-* LTOP rises above VDD, to about VREFB + 0.85 V (see its reset).
-.subckt tapir_cdac VIN VREFB TOP INON INONB RSTI RSTB
+* LTOP rises above VDD, to about VREFB + 0.85 V (see its reset). TOPR, the comparator's other
+* input, is TOP's replica: reset alike, held by units to VSS (the reset's pedestal cancels).
+.subckt tapir_cdac VIN VREFB TOP TOPR INON INONB RSTI RSTB
 + RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
 + RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS
@@ -15,12 +16,17 @@
 * bench cdac_comp ped_lsb)
 XRTN TOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTP TOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* LTOP swings from about 0.03 V to about 1.75 V, above a 1.62 V VDD: the nfet (n+ in
-* the p-substrate) stays reverse-biased; the pfet (well on VDD) sees at most 0.13 V of
-* forward drain junction at -40 C (< 1e-17 A on 0.29 um^2) and VSG <= 0.13 V, far below
-* |Vth|. Minimum pfet for the smallest junction; no well is switched.
+* TOPR's reset: TOP's TG copied device for device, on the same gate lines and VREFB, so
+* that it leaves TOPR the pedestal that TOP's leaves TOP
+XRRN TOPR RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRRP TOPR RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* LTOP's reset. LTOP swings from about 0.03 V to 1.75 V, above a 1.62 V VDD. The lvt
+* nfet stays (n+ in the p-substrate, reverse-biased at any LTOP; off at RSTI = 0).
 XRLN LTOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRLP LTOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pfet (gate RSTB and well on VDD) sees VSG up to LTOP - VDD = 0.13 V there: standard
+* Vt (an lvt one carried 1.3 uA at ff, 85 C) and L = 0.5 keep it at 0.013 nA at 1.75 V
+* (runs/ltop_leak.txt); W = 1 with the nfet settles LTOP to VREFB at ss, 1.62 V, -40 C
+XRLP LTOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- bottom-plate switches, one group a bit ----------------------------------
 * INON/INONB put every bottom plate on VIN while tracking; then bit k's plates go to
@@ -163,6 +169,42 @@ XC1_01 LTOP P1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC1_02 LTOP P1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC0_01 LTOP P0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCT_01 LTOP PT sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+
+* TOPR's units, bottom plates on VSS: 32 Cu hold as much as TOP at the sampling instant
+* (31 Cu on TOP, about 1 Cu through Cb, TG and wire strays alike), so a charge that
+* lands alike on both gives the same step. Drawn on the dummy ring's sites.
+XCR_01 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_02 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_03 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_04 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_05 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_06 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_07 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_08 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_09 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_10 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_11 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_12 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_13 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_14 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_15 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_16 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_17 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_18 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_19 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_20 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_21 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_22 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_23 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_24 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_25 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_26 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_27 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_28 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_29 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_30 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_31 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCR_32 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * ---- bridge ---------------------------------------------------------------------
 * Cb + C_LT = (32 (Cu + s) + Cpl)/31, so that one LSB-side unit weighs 1/32 of an

@@ -8,7 +8,8 @@
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID POR_N
 
 * --- analog blocks ---
-* REFOUT is one node: the pin, the divider, the DAC's VREFB and the comparator's INN
+* REFOUT is one node: the pin, the divider and the DAC's VREFB (the comparator's INN is
+* TOPR, the DAC's replica of TOP, reset to REFOUT with TOP)
 XREF VREF REFOUT IBIAS IBC VDD VSS tapir_refbuf
 XPOR VDD VSS POR_N tapir_por
 XMUX IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VIN EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VDD VSS tapir_mux8
@@ -17,11 +18,11 @@ XDRV TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 INON INONB RSTI RSTB
 + RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
 + RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac_drv
-XDAC VIN REFOUT TOP INON INONB RSTI RSTB
+XDAC VIN REFOUT TOP TOPR INON INONB RSTI RSTB
 + RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
 + RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac
-XCMP TOP REFOUT CMP_CLK CMP IBC VDD VSS tapir_comp
+XCMP TOP TOPR CMP_CLK CMP IBC VDD VSS tapir_comp
 
 * --- logic boundary (R4) ---
 * one threshold (in_low = in_high), so no unknown enters the logic; 0.9 V reads
@@ -80,6 +81,8 @@ CWCMP CMP VSS 5f
 * TOP from the core's edge to tapir_comp's input, about 40 um of metal 4 over a
 * metal 3 VSS shield (about 0.2 fF/um)
 CWTOPC TOP VSS 8f
+* TOPR beside it, alike (the comparator's other input)
+CWTOPRC TOPR VSS 8f
 * gate lines from tapir_cdac_drv to the core's switch row, about 30 um of metal 2
 * each (about 0.1 fF/um with fringe)
 CWG0 INON VSS 3f

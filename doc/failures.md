@@ -63,6 +63,28 @@ from balance, inside the reset pedestal at ff_hot (+0.08 LSB), so the check
 against the ideal sign failed there. Fix: VIN = 0.4003 V, at least 0.45 LSB from
 every trial's balance.
 
+**LTOP's reset pfet conducted above VDD (R20).** LTOP reaches 1.75 V on a 1.62 V
+supply; the lvt pfet with gate and well on VDD then saw VSG = 0.13 V and carried
+0.13 to 1.3 uA at ff, 85 C, and cdac_comp at 24.17 mV made a wrong decision. Fix: a
+standard-Vt pfet at L = 0.5 in its place (0.013 nA at 1.75 V, ff, 1.62 V, 85 C).
+
+**A well that follows max(VDD, LTOP) leaked into LTOP.** Tried first: the pfet's
+well and off-gate on VH, made by two cross-coupled pfets (VDD to VH gated by LTOP,
+LTOP to VH gated by VDD) and an inverter from VH. The LTOP-to-VH pfet has at most
+0.13 V of VSG: a standard one (0.42/0.5) left VH 0.12 V under LTOP, an lvt one
+(0.42/1) made VH follow but carried 2.1 nA into LTOP at 0.03 V (VSG = 0, 1.59 V
+across it; 0.1 nA at L = 8), against 0.013 nA with the plain standard-Vt pfet, and
+VH's charge came from LTOP. Fix: the plain standard-Vt pfet (above).
+
+**Reset pedestal moved with corner and reference (R19).** The top-plate TG's charge
+landed on TOP alone, against REFOUT on the comparator's INN: +0.96 LSB at ff, 1.62 V,
+85 C, -0.5 LSB at ff, -40 C and sf, 0.2 LSB for 5 % of VREFB. Fix: INN on TOPR, a
+replica of TOP (its TG a copy of TOP's, 32 units to VSS from the dummy ring).
+Cost: TOPR floats, so the input pair carries about 8 % of TOP's step onto it; the
+differential attenuation that cdac_comp reads as cp_ca went from 0.14 to 0.21 to 0.24
+to 0.30, and the droop of TOP - TOPR with every bit 1 at ff, 1.62 V, 85 C from 0.45
+to 1.0 LSB.
+
 ## Benches
 
 **Offset search read a measure out of range.** The comparator's output was read
