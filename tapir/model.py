@@ -225,10 +225,11 @@ def plate_cap(net):
     return sum(net.cfd[:, net.index(q)].sum() for q in PLATES if q in net.col)
 
 
-def build_network(cells_text, top_text, mim, cmp_cin, rng=None):
+def build_network(cells_text, top_text, mim, cmp_cin, cmp_cx=0.0, rng=None):
     """The DAC's network from the extracted core, TOP's and TOPR's wire loads and
-    the comparator's input capacitance on each (INP on TOP, INN on TOPR); MIM units
-    drawn with mismatch if rng is given."""
+    the comparator's input capacitance on each (INP on TOP, INN on TOPR): cmp_cx of
+    it between the two inputs, the rest to VSS; MIM units drawn with mismatch if rng
+    is given."""
     branches = []
     core = dac_branches(cells_text)
     for f in FLOATING:
@@ -243,16 +244,18 @@ def build_network(cells_text, top_text, mim, cmp_cin, rng=None):
             br = Branch(br.a, br.b, c, br.mim)
         branches.append(br)
     branches += top_loads(top_text)
-    if not cmp_cin > 0:
-        raise ModelError(f"comparator input capacitance {cmp_cin} not positive")
-    branches.append(Branch("TOP", "VSS", cmp_cin))
-    branches.append(Branch("TOPR", "VSS", cmp_cin))
+    if not (cmp_cin > 0 and 0 <= cmp_cx < cmp_cin):
+        raise ModelError(f"comparator input capacitance {cmp_cin}, coupling {cmp_cx}: "
+                         "need 0 <= coupling < capacitance")
+    branches.append(Branch("TOP", "VSS", cmp_cin - cmp_cx))
+    branches.append(Branch("TOPR", "VSS", cmp_cin - cmp_cx))
+    branches.append(Branch("TOP", "TOPR", cmp_cx))
     return Network(branches)
 
 
 # --- the channel --------------------------------------------------------------------
 
-PARAMS = ("vdd", "temp_c", "fsample", "cu_ff", "c8_ff", "a_c", "cmp_cin_ff",
+PARAMS = ("vdd", "temp_c", "fsample", "cu_ff", "c8_ff", "a_c", "cmp_cin_ff", "cmp_cx_ff",
           "ped_v", "offset_v", "noise_v", "h_v_per_c", "ron_mux_ohm", "tau_plate_s",
           "rs_ohm", "cpin_f")
 
@@ -409,7 +412,8 @@ def channel(p, cells_text, top_text, mismatch_seed=None, noise=True, noise_seed=
     check_params(p)
     mim = Mim.from_runs(float(p["cu_ff"]), float(p["c8_ff"]), float(p["a_c"]))
     rng = None if mismatch_seed is None else np.random.default_rng(mismatch_seed)
-    net = build_network(cells_text, top_text, mim, float(p["cmp_cin_ff"]) * 1e-15, rng)
+    net = build_network(cells_text, top_text, mim, float(p["cmp_cin_ff"]) * 1e-15,
+                        float(p["cmp_cx_ff"]) * 1e-15, rng)
     ca = plate_cap(net)
     tau = (float(p["rs_ohm"]) * (float(p["cpin_f"]) + ca) + float(p["ron_mux_ohm"]) * ca
            + float(p["tau_plate_s"]))

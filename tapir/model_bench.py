@@ -73,7 +73,7 @@ def block_params(env, work):
         raise model.ModelError(f"the MIM law misses the bridge: {cb_model:.3f} fF against "
                                f"{mim['cb_ff']:.3f} fF simulated")
     comp = run("benches/comp_offset.sp", "comp_offset", ("cmp_offset_mv", "cmp_noise_est_uv"))
-    cin = run("benches/model/comp_cin.sp", "comp_cin", ("cmp_cin_ff",))
+    cin = run("benches/model/comp_cin.sp", "comp_cin", ("cmp_cin_ff", "cmp_cx_ff"))
     ped = run("benches/cdac_comp.sp", "cdac_comp", ("ped_top_mv", "cp_ca", "decisions_wrong"))
     kick = run("benches/model/refbuf_kick.sp", "refbuf_kick",
                tuple(f"h{k}_mv_pc" for k in range(11)), {"fsample": env["fsample"]})
@@ -82,7 +82,7 @@ def block_params(env, work):
     return {
         "vdd": env["vdd"], "temp_c": env["temp"], "fsample": env["fsample"],
         "cu_ff": mim["cu_ff"], "c8_ff": mim["c8_ff"], "a_c": a_c,
-        "cmp_cin_ff": cin["cmp_cin_ff"],
+        "cmp_cin_ff": cin["cmp_cin_ff"], "cmp_cx_ff": cin["cmp_cx_ff"],
         "ped_v": ped["ped_top_mv"] * 1e-3,
         "offset_v": comp["cmp_offset_mv"] * 1e-3,
         # comp_offset's .noise estimate is at INP = TOP (its name notwithstanding)
@@ -99,13 +99,13 @@ def block_params(env, work):
 
 def trial_residual_lsb(ch, work, vin=0.4003, r=0.9, window=8):
     """The largest distance, over the trials within `window` LSB of balance, between
-    TOP - VREFB in the cdac_comp block run (its 'decision' lines) and the model's
+    TOP - TOPR in the cdac_comp block run (its 'decision' lines) and the model's
     network for the same trials (noise off), referred to the input in LSB. It
     checks the network's weights against the transistors near balance."""
     log = (Path(work) / "cdac_comp" / "run.log").read_text()
     seen = {}
     for m in re.finditer(r"^decision (\d+) trial (\d+) out \d+ expected \d+ "
-                         r"top_minus_vrefb_mv (\S+)", log, re.M):
+                         r"top_minus_topr_mv (\S+)", log, re.M):
         seen[int(m.group(1))] = (int(m.group(2)), float(m.group(3)) * 1e-3)
     if sorted(seen) != list(range(model.BITS)):
         raise model.ModelError("cdac_comp's log lacks its ten decision lines")

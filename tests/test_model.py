@@ -37,7 +37,7 @@ def ideal_cells(bit5_units=1.0, replica_units=32):
 def params(**kw):
     # cu at 4 x 4 and 4 x that at 8 x 8: no edge growth, C proportional to area
     p = dict(vdd=1.8, temp_c=25.0, fsample=100e3, cu_ff=32.0, c8_ff=128.0, a_c=4.7e-3,
-             cmp_cin_ff=150.0, ped_v=0.0, offset_v=0.0, noise_v=0.0, h_v_per_c=[0.0],
+             cmp_cin_ff=150.0, cmp_cx_ff=0.0, ped_v=0.0, offset_v=0.0, noise_v=0.0, h_v_per_c=[0.0],
              ron_mux_ohm=1000.0, tau_plate_s=0.3e-9, rs_ohm=10e3, cpin_f=2e-12)
     p.update(kw)
     return p
@@ -230,3 +230,19 @@ def test_block_deck_composition(tmp_path):
     assert blocks.parse_figures("x = 1.5\ny = abc\n z = -2e-3 \n") == {"x": 1.5, "z": -2e-3}
     with pytest.raises(blocks.BlockError, match="no file"):
         blocks.run_text("t\n", "n", tmp_path, str(tmp_path / "nohdr"), str(tmp_path / "nonet"))
+
+
+def test_comparator_coupling_lowers_the_gain_but_moves_no_code():
+    """The part of the comparator's input capacitance between INP and INN moves TOPR
+    with TOP: less of a trial reaches the comparator, the balance stays put."""
+    v = (np.arange(1024) + 0.5) * R / 1024
+    plain = model.channel(params(), ideal_cells(), TOP_TEXT, noise=False)
+    coupled = model.channel(params(cmp_cx_ff=80.0), ideal_cells(), TOP_TEXT, noise=False)
+    assert coupled.net.input_gain() < 0.97 * plain.net.input_gain()
+    assert np.all(coupled.convert(v, R) == ideal_codes(v))
+
+
+@pytest.mark.parametrize("cx", [150.0, -1.0])
+def test_a_coupling_not_inside_the_input_capacitance_fails(cx):
+    with pytest.raises(model.ModelError):
+        model.channel(params(cmp_cx_ff=cx), ideal_cells(), TOP_TEXT)

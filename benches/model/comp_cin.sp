@@ -1,11 +1,15 @@
-* model/comp_cin: tapir_comp's input capacitance at INP, for the model's Cp on TOP.
+* model/comp_cin: tapir_comp's input capacitance at INP, for the model's Cp on TOP, and
+* the part of it that couples INP to INN (the pair's gates through its common source),
+* for the model's TOP-TOPR coupling: with INN on TOPR, a floating node, that part moves
+* TOPR with TOP.
 * CLK low (latch precharged, the preamp amplifying, as before each decision),
 * INN at 0.9 V, INP biased at 0.9 V with 1 V of AC at 1 MHz; the preamp's Miller
 * gain is in the reading. OUT loaded by a minimum inverter, as in the channel.
-* Prints cmp_cin_ff.
+* Prints cmp_cin_ff (INP's capacitance, INN held) and cmp_cx_ff (the current that INP's
+* AC drives into the held INN, as a capacitance).
 VDD vdd0 0 {vdd}
 RDD vdd0 vdd 1
-VREF inn 0 0.9
+VREF inn 0 dc 0.9 ac 0
 VX inp 0 dc 0.9 ac 1
 IIB vdd ib 10u
 RIB vdd ib 10Meg
@@ -16,6 +20,8 @@ XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 .control
 ac lin 1 1meg 1meg
 let cmp_cin_ff = abs(imag(i(vx)))/(2*pi*1e6)*1e15
+let cmp_cx_ff = abs(imag(i(vref)))/(2*pi*1e6)*1e15
 echo "cmp_cin_ff = $&cmp_cin_ff"
+echo "cmp_cx_ff = $&cmp_cx_ff"
 .endc
 .end
