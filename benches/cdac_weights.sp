@@ -3,7 +3,9 @@
 * its own drivers, tapir_cdac_drv, whose inputs come from logic-like sources (0/vdd,
 * 2 ns edges, 50 ohm). VIN is 0 V through 10 kohm, VREFB 0.9 V through 100 ohm with
 * 20 pF on the node.
-*   1.0 us  RST_TOP falls: TOP and LTOP float at VREFB, every plate on VIN = 0 V
+* Steps are read on TOP - TOPR, the comparator's input (TOPR, TOP's replica, takes the
+* couplings of its own wires to the lines and plates).
+*   1.0 us  RST_TOP falls: TOP, LTOP and TOPR float at VREFB, every plate on VIN = 0 V
 *   1.5 us  TRK falls: the VIN switches open and every bit's VSS switch closes with
 *           all bits at 0, so no plate moves; what TOP does is feedthrough from the
 *           gate lines (INON, INONB, RONk, RONBk, GONk, GONT) that switch after the
@@ -13,7 +15,7 @@
 * Prints, in LSB (the ten steps scaled to sum to 1023, so 1 LSB = 1/1023 of their sum):
 *   err_bK           bit K's weight less its binary value 2^K (signed)
 *   weight_err_lsb   the largest |err_bK|
-*   feedthrough_lsb  |TOP's move when TRK falls|, budget 0.3 LSB (R14)
+*   feedthrough_lsb  |TOP - TOPR's move when TRK falls|, budget 0.3 LSB (R14)
 *   step_sum_v       the ten TOP steps summed (VREFB*1023/1024 attenuated by Ca/(Ca+Cp))
 .include $ROOT/spice/tapir_cdac_drv.spice
 
@@ -61,28 +63,31 @@ XDAC vin vrefb top topr inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
-* TOP's load: the comparator's input stands in as its wire and gate, 30 fF to VSS
-* (the weights are ratios of TOP's steps, which a load on TOP scales alike)
+* TOP's and TOPR's loads: the comparator's inputs stand in as their wires and gates, 30 fF
+* to VSS each (the weights are ratios of the steps, which a load scales alike)
 CTOP top 0 30f
+CTOPR topr 0 30f
 
 * a settled TOP to 10 uV: reltol 1e-5 of 0.9 V; 0.05 LSB of the MSB step is 40 uV
 .options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
-.save v(top) v(vrefb)
+.save v(top) v(topr) v(vrefb)
 .tran 2n {tb0+10*tbs} 0 5n
 .control
 set num_threads=1
 run
-* feedthrough: TOP settled after RST_TOP falls, and after TRK falls
-meas tran vs find v(top) at=1.45u
-meas tran vf find v(top) at=2.45u
+* the comparator's input, TOP - TOPR (TOPR is TOP's replica, reset with it)
+let dtr = v(top) - v(topr)
+* feedthrough: TOP - TOPR settled after RST_TOP falls, and after TRK falls
+meas tran vs find dtr at=1.45u
+meas tran vf find dtr at=2.45u
 let ft = vf - vs
 let steps = vector(10)
 let k = 0
 while k < 10
   let ta = 2.5u + k*1u - 20n
   let tb = 2.5u + k*1u + 0.45u
-  meas tran va find v(top) at=$&ta
-  meas tran vb find v(top) at=$&tb
+  meas tran va find dtr at=$&ta
+  meas tran vb find dtr at=$&tb
   let steps[k] = vb - va
   let k = k + 1
 end

@@ -2,10 +2,12 @@
 
 Writes build/gds/tapir_cdac.gds, top cell tapir_cdac, against spice/tapir_cdac.spice.
 Plan (y grows upwards):
-  top edge   TOP's port (faces the comparator), the two top-plate reset TGs
-  array      11 columns x 10 rows of 4 x 4 um units: a dummy ring (both plates on VSS)
-             around the MSB sub-array (8 x 4, on TOP) and the LSB sub-array (8 x 4, on
-             LTOP); the middle column holds Cb between them
+  top edge   TOP's and TOPR's ports (face the comparator), the three top-plate reset TGs
+  array      13 columns x 12 rows of 4 x 4 um units: the MSB sub-array (8 x 4, on TOP) and
+             the LSB sub-array (8 x 4, on LTOP) in a ring of dummies (both plates on VSS),
+             which keeps every active unit's neighbours alike, in an outer ring that holds
+             TOPR's 32 units (bottom plates on VSS) and dummies; the middle column holds Cb
+             between the sub-arrays
   J band     metal 3 lines joining each bit's metal 2 tracks (under the columns)
   switches   nfet row, its gate lines, the VSS/VIN/VREFB/VDD rails, the pfet gate
              lines, the pfet row in one n-well; every gate line ends at the left edge
@@ -29,19 +31,20 @@ PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 # Cu and Cb are the kit's model at tt: C = camimc*(W+dw)(L+dw) + cpmimc*2*(W+L+2dw),
 # camimc = 2.0 fF/um2, cpmimc = 0.19 fF/um, dw = m3_dw = -0.025 um.
 # Extracted figures (fF), Magic, capacitance only: `signoff extract signoff/cdac.toml
-# tapir_cdac` on this layout (W = 4.105) and the one-unit cuts of layout/unit_extract.py,
-# 2026-12-22 on commit 426d97f (record: runs/cdac_unit_extraction.md). Magic's
-# metal-4-over-capm terms (the pad-only cut: 0.119 top to bottom plate and 0.068 to
-# substrate a pad) are taken out (R15):
-#   LTOP to VSS 11.940, VREFB 0.256, VDD 0.053, RSTI 0.059, RSTB 0.068: 12.376 wire,
-#   less 33 pads (32 units and Cb) x 0.068 to substrate;
-#   LTOP to the LSB plates 15.609 over 32 units, less 0.119 a unit: s = 0.369;
-#   TOP to LTOP 1.087, less Cb's own pad 0.119: C_LT = 0.968.
+# tapir_cdac` on this layout at W = 4.105 (at 4.100 they move by 0.001) and the one-unit
+# cuts of layout/unit_extract.py,
+# 2026-12-22 on the tree of commit faf9116 with this script (record:
+# runs/cdac_unit_extraction.md). Magic's metal-4-over-capm terms (the pad-only cut: 0.119
+# top to bottom plate and 0.068 to substrate a pad) are taken out (R15):
+#   LTOP to VSS 12.403, VREFB 0.242, VDD 0.054, RSTI 0.059, RSTB 0.077, TOPR 0.053:
+#   12.887 wire, less 33 pads (32 units and Cb) x 0.068 to substrate;
+#   LTOP to the LSB plates 15.610 over 32 units, less 0.119 a unit: s = 0.369;
+#   TOP to LTOP 1.163, less Cb's own pad 0.119: C_LT = 1.044.
 # The reset TG on LTOP (off, LTOP at 0.9 V, tt, ngspice .ac on the kit's models with
-# the extracted ad/pd) adds 1.10 fF.
+# the extracted ad/pd: lvt nfet 1/0.35, standard pfet 1/0.5) adds 1.15 fF.
 CA, CP, DW = 2.0, 0.19, -0.025
-CP_LTOP = 12.376 - 33 * 0.068 + 1.10
-S_UNIT, C_LT = 15.609 / 32 - 0.119, 1.087 - 0.119
+CP_LTOP = 12.887 - 33 * 0.068 + 1.15
+S_UNIT, C_LT = 15.610 / 32 - 0.119, 1.163 - 0.119
 
 
 def cmim(w, l=4.0):
@@ -150,10 +153,10 @@ def tap(x, y, kind, ty):
 # ---- array geometry ----------------------------------------------------------------------
 # capm to capm 2.0 um in x, 1.9 um in y: Magic's capm.11 wants 1.34 um from a capm to
 # any other metal 3, and each plate carries a 0.3 um strip under its capm for via2.
-PX, PY, X0, Y0 = 6.0, 5.9, 2.0, 40.0
-NCOL, NROW = 11, 10
-MSB_COLS, MID, LSB_COLS = [1, 2, 3, 4], 5, [6, 7, 8, 9]
-CB_ROW = 4
+PX, PY, X0, Y0 = 6.0, 5.9, 2.0, 48.0
+NCOL, NROW = 13, 12
+MSB_COLS, MID, LSB_COLS = [2, 3, 4, 5], 6, [7, 8, 9, 10]
+CB_ROW = 5
 
 
 def cx(c):
@@ -197,21 +200,43 @@ for c in range(NCOL):
         site[(c, r)] = "D"
 for i, c in enumerate(MSB_COLS):
     for a in range(8):
-        site[(c, a + 1)] = bit_at(a, i, MSB_BITS, CENTRE_MSB)
+        site[(c, a + 2)] = bit_at(a, i, MSB_BITS, CENTRE_MSB)
 for i, c in enumerate(LSB_COLS):
     for a in range(8):
-        site[(c, a + 1)] = bit_at(a, i, LSB_BITS, CENTRE_LSB)
+        site[(c, a + 2)] = bit_at(a, i, LSB_BITS, CENTRE_LSB)
 site[(MID, CB_ROW)] = "CB"
+# Two rings round the sub-arrays. The inner ring and the middle column are dummies, so
+# every active unit has dummies for neighbours and TOP's and LTOP's lines pass only
+# dummies. TOPR's 32 units are in the outer ring (both outer columns and eight of the top
+# row), a unit away from any bit plate or top-plate line and from the row gaps where the
+# bit tracks show: on the inner ring Magic gave TOPR 0.68 fF to the bit plates, 1.4 fF to
+# TOP and 0.85 fF to LTOP; on the bottom row 0.31 fF to the bit tracks.
+TOPR_SITES = [(0, r) for r in range(NROW)] + [(NCOL - 1, r) for r in range(NROW)] + \
+    [(c, NROW - 1) for c in (1, 2, 3, 4, 8, 9, 10, 11)]
+for cr in TOPR_SITES:
+    site[cr] = "R"
 
 
 def unit(c, r, net):
     """One 4 x 4 um unit: capm on a metal 3 plate, via2 from the plate's strip to its
     bit's metal 2 track. Active: two via3 on the capm under a metal 4 pad, strapped left
     to the TOP/LTOP line in the gap (R15: no metal 4 over capm beyond the pad).
-    Dummy: capm shorted to its plate, plate on the VSS track."""
+    Dummy: capm shorted to its plate, plate on the VSS track. TOPR's ("R"): plate on the
+    VSS track, the pad strapped to TOPR's line beside it (right in the last column)."""
     x, y = cx(c), cy(r)
     rect(CAPM, x, y, x + 4, y + 4)
     rect(M3, x - 0.14, y - 0.44, x + 4.14, y + 4.14)
+    if net == "R":
+        via2(track_x(c, "VSS"), y - 0.25, pad=False)
+        if c == NCOL - 1:
+            for yy in (y + 1.8, y + 2.2):
+                box(VIA3, x + 3.75, yy, 0.1, 0.1)
+            rect(M4, x + 3.585, y + 1.635, x + 5.2, y + 2.365)
+        else:
+            for yy in (y + 1.8, y + 2.2):
+                box(VIA3, x + 0.25, yy, 0.1, 0.1)
+            rect(M4, x - 1.2, y + 1.635, x + 0.415, y + 2.365)
+        return
     if net == "D":
         via2(track_x(c, "VSS"), y - 0.25, pad=False)
         for yy in (y + 0.25, y - 0.25):
@@ -241,14 +266,38 @@ for (c, r), net in site.items():
     bridge(c, r) if net == "CB" else unit(c, r, net)
 
 # TOP and LTOP: metal 4 lines in the column gaps, a collector in the row gap under the
-# top dummy row (only VSS tracks pass under it), a riser each beside the middle column.
-YC = cy(NROW - 2) + 4.8
-for cols, last in ((MSB_COLS, MID), (LSB_COLS, NCOL - 1)):
+# inner ring's top row (only VSS tracks pass under it), a riser each beside the middle
+# column.
+YC = cy(NROW - 3) + 4.8
+for cols, last in ((MSB_COLS, MID), (LSB_COLS, LSB_COLS[-1] + 1)):
     xs = [cx(c) - 1.0 for c in cols + [last]]
     for xl in xs:
-        rect(M4, xl - 0.2, cy(1), xl + 0.2, YC)
+        rect(M4, xl - 0.2, cy(2), xl + 0.2, YC)
     rect(M4, xs[0] - 0.2, YC - 0.2, xs[-1] + 0.2, YC + 0.2)
 XT, XL = cx(MID) - 1.0, cx(MID + 1) - 1.0
+
+# TOPR: metal 4 round the outside of the array: a line in the gap left of column 0 and
+# one right of the last column, joined under the bottom row, and lines over the top row
+# from each to its four units' pads (risen in the column gaps), the left one on to
+# TOPR's riser beside TOP's. The bit tracks cross under the bottom line in metal 2: a
+# metal 3 VSS shield lies between, the J band's VSS line widened up to the bottom row's
+# plates (drawn down to it), so that no track shows, and the line is 8 um (Magic's side
+# halo) from the J band's bit lines: 1.6 um from them it read 0.29 fF to the bit plates.
+XR = cx(MID - 1) - 1.0                                 # TOPR's riser, one column left of TOP's
+XRL, XRR = cx(0) - 1.0, cx(NCOL - 1) + 5.0             # left and right lines
+YSH0, YSH1 = 30.4 + 0.7 * 11 + 0.05 - 0.165, Y0 - 1.34  # shield: the J band's VSS line, capm.11
+YRB, YRT = YSH1 - 0.66, cy(NROW - 1) + 4.9            # bottom and top lines (centres)
+rect(M3, XRL - 0.5, YSH0, cx(NCOL) + 0.5 + 0.165, YSH1)
+for c in range(NCOL):
+    via2(track_x(c, "VSS"), YRB, pad=False)
+    rect(M3, cx(c) - 0.14, YSH1 - 0.1, cx(c) + 4.14, cy(0) - 0.44)
+rect(M4, XRL - 0.2, YRB - 0.2, XRR + 0.2, YRB + 0.2)
+rect(M4, XRL - 0.2, YRB - 0.2, XRL + 0.2, YRT + 0.2)
+rect(M4, XRR - 0.2, YRB - 0.2, XRR + 0.2, YRT + 0.2)
+rect(M4, XRL - 0.2, YRT - 0.2, XR + 0.2, YRT + 0.2)
+rect(M4, cx(MID + 2) - 1.2, YRT - 0.2, XRR + 0.2, YRT + 0.2)
+for c in (1, 2, 3, 4, 8, 9, 10, 11):
+    rect(M4, cx(c) - 1.2, cy(NROW - 1) + 1.635, cx(c) - 0.8, YRT + 0.2)
 
 # ---- switch rows -----------------------------------------------------------------------
 # Below the array, behind the bottom dummy row and the J band: every gate line that
@@ -267,7 +316,12 @@ YLINE.update({n: 14.4 + 0.4 * i for i, n in enumerate(NGATE)})
 Y_NR, Y_P = 24.4, 29.4                                 # nfet diff bottom, nfet drain lines
 JNETS = ["T", 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, "VSS"]
 YJ = {n: 30.4 + 0.7 * i for i, n in enumerate(JNETS)}
-RISER = {"VSS": 66.5 + X0, "VREFB": 67.3 + X0, "VDD": 68.1 + X0, "RSTI": 68.9 + X0, "RSTB": 69.7 + X0}
+YJ["VSS"] += 0.05                                      # 0.42 um from B9's: it is the shield's edge
+# the risers of the supplies and of RSTI/RSTB at the right edge; RSTI/RSTB 8 um (Magic's side
+# halo) from TOPR's right line, which read 0.05 fF to them at 3.7 um (against TOP's to them:
+# the difference is a pedestal)
+RISER = {n: cx(NCOL) + 0.5 + 0.8 * i for i, n in enumerate(("VSS", "VREFB", "VDD"))}
+RISER.update({"RSTI": cx(NCOL) + 8.2, "RSTB": cx(NCOL) + 9.0})
 XEND = {n: X0 for n in YLINE}                          # right end each bottom line needs
 
 
@@ -327,7 +381,7 @@ rect(NWELL, X0 - 0.4, Y_PR - 0.4, XROW, Y_PR + 4.4)
 rtop = {}                                              # (col, net) -> highest row
 for (c, r), net in site.items():
     if net != "CB":
-        n = "VSS" if net == "D" else net
+        n = "VSS" if net in ("D", "R") else net
         rtop[(c, n)] = max(r, rtop.get((c, n), 0))
 for (c, n), r in rtop.items():
     tx = track_x(c, n)
@@ -338,36 +392,51 @@ jspan["VSS"].append(RISER["VSS"])
 for n, xs in jspan.items():
     rect(M3, min(xs) - 0.165, YJ[n] - 0.165, max(xs) + 0.165, YJ[n] + 0.165)
 
-# ---- top-plate reset TGs, beside TOP's riser --------------------------------------------
+# ---- top-plate reset TGs, beside TOP's and TOPR's risers --------------------------------
 # Above the top dummy row, at the comparator's edge. Their supplies and RSTI/RSTB come up
-# the right edge in metal 3 and in from the right, so they never cross TOP's riser.
+# the right edge in metal 3 and in from the right, crossing TOP's and TOPR's risers alike.
+# TOPR's TG is TOP's drawn again one column to the left: the same devices, offsets and
+# lines, so that its pedestal is TOP's.
 Y_TD, Y_TR = cy(NROW - 1) + 5.9, cy(NROW - 1) + 6.7    # drain lines, diff bottom
 TOPL = {"VREFB": Y_TR + 3.2, "RSTI": Y_TR + 3.7, "RSTB": Y_TR + 4.2, "VSS": Y_TR + 4.7, "VDD": Y_TR + 5.2}
-x = XT + 0.6
-tap(x, Y_TR, "p", TOPL["VSS"]); x0 = x
-x = x + 0.91
-# TOP: nfet 1/0.35 and pfet 2/0.35; LTOP: pfet 1/0.35 and nfet 1/0.35, drains down
-x1, _ = mos(x, Y_TR, 1, 0.35, 1, "n", True, -1, Y_TD, TOPL["VREFB"], TOPL["RSTI"])
-x = x1 + 0.8
-x1, dtp = mos(x, Y_TR, 2, 0.35, 1, "p", True, -1, Y_TD, TOPL["VREFB"], TOPL["RSTB"]); xp0 = x
-tap(x1 + 0.5, Y_TR, "n", TOPL["VDD"])
+
+
+def top_tg(xr):
+    """p-tap, nfet 1/0.35 and pfet 2/0.35 (lvt, drains down to the node's line at Y_TD, which
+    runs left to the riser at xr), n-tap. Returns (pfet's left edge, right edge, drain)."""
+    x = xr + 0.6
+    tap(x, Y_TR, "p", TOPL["VSS"])
+    x1, _ = mos(x + 0.91, Y_TR, 1, 0.35, 1, "n", True, -1, Y_TD, TOPL["VREFB"], TOPL["RSTI"])
+    xp0 = x1 + 0.8
+    x1, dtp = mos(xp0, Y_TR, 2, 0.35, 1, "p", True, -1, Y_TD, TOPL["VREFB"], TOPL["RSTB"])
+    tap(x1 + 0.5, Y_TR, "n", TOPL["VDD"])
+    rect(M2, xr - 0.185, Y_TD - 0.13, dtp + 0.16, Y_TD + 0.13)
+    via2(xr, Y_TD); via3(xr, Y_TD)
+    return xp0, x1, dtp
+
+
+xp0, x1, _ = top_tg(XR)                                # TOPR
+rect(NWELL, xp0 - 0.4, Y_TR - 0.4, x1 + 1.31, Y_TR + 2.4)
+xp0, x1, dtp = top_tg(XT)                              # TOP
+# LTOP: pfet 1/0.5 (standard Vt: LTOP rises above VDD, R20) and nfet 1/0.35 (lvt)
 x = x1 + 1.41
-x1, _ = mos(x, Y_TR, 1, 0.35, 1, "p", True, -1, Y_TD, TOPL["VREFB"], TOPL["RSTB"])
+x1, _ = mos(x, Y_TR, 1, 0.5, 1, "p", False, -1, Y_TD, TOPL["VREFB"], TOPL["RSTB"])
 rect(NWELL, xp0 - 0.4, Y_TR - 0.4, x1 + 0.4, Y_TR + 2.4)
 x = x1 + 0.8
 x1, dln = mos(x, Y_TR, 1, 0.35, 1, "n", True, -1, Y_TD, TOPL["VREFB"], TOPL["RSTI"])
 tap(x1 + 0.5, Y_TR, "p", TOPL["VSS"])
-rect(M2, XT - 0.185, Y_TD - 0.13, dtp + 0.16, Y_TD + 0.13)            # TOP
 rect(M2, XL - 0.185, Y_TD - 0.13, dln + 0.16, Y_TD + 0.13)            # LTOP
 assert dtp + 0.16 + 0.3 < XL - 0.185
+via2(XL, Y_TD); via3(XL, Y_TD)
 for xr in (XT, XL):
-    via2(xr, Y_TD); via3(xr, Y_TD)
     rect(M4, xr - 0.2, YC, xr + 0.2, Y_TD + 0.25)
+rect(M4, XR - 0.2, YRT - 0.2, XR + 0.2, Y_TD + 0.25)
 YTOP = TOPL["VDD"] + 0.6
-rect(M4, XT - 0.2, Y_TD, XT + 0.2, YTOP)
-port(M4, "TOP", XT, YTOP - 0.2)
+for xr, name in ((XT, "TOP"), (XR, "TOPR")):
+    rect(M4, xr - 0.2, Y_TD, xr + 0.2, YTOP)
+    port(M4, name, xr, YTOP - 0.2)
 for n, yl in TOPL.items():
-    rect(M2, x0 + 0.2 - 0.16, yl - 0.13, RISER[n] + 0.185, yl + 0.13)
+    rect(M2, XR - 0.6, yl - 0.13, RISER[n] + 0.185, yl + 0.13)
     via2(RISER[n], yl)
 
 # ---- bottom lines, risers, ports ----------------------------------------------------------
@@ -383,7 +452,8 @@ for n, yl in YLINE.items():
 os.makedirs("build/gds", exist_ok=True)
 lib.write_gds("build/gds/tapir_cdac.gds")
 (bx0, by0), (bx1, by1) = top.bounding_box()
-nact = sum(1 for v in site.values() if v not in ("D", "CB"))
+nact = sum(1 for v in site.values() if v not in ("D", "CB", "R"))
 ndum = sum(1 for v in site.values() if v == "D")
-print("tapir_cdac: %d active units, %d dummies, Cb W = %.3f um (Cu %.2f fF, Cp,LTOP %.2f fF, "
-      "Cb %.2f fF), core %.1f x %.1f um" % (nact, ndum, W_CB, CU, CP_LTOP, CB, bx1 - bx0, by1 - by0))
+nrep = sum(1 for v in site.values() if v == "R")
+print("tapir_cdac: %d active units, %d on TOPR, %d dummies, Cb W = %.3f um (Cu %.2f fF, Cp,LTOP %.2f fF, "
+      "Cb %.2f fF), core %.1f x %.1f um" % (nact, nrep, ndum, W_CB, CU, CP_LTOP, CB, bx1 - bx0, by1 - by0))

@@ -1,6 +1,6 @@
 """One DAC unit cut from build/gds/tapir_cdac.gds, extracted alone by Magic (R15).
 
-Two cuts of the same unit (column 2, row 3: a B9 unit inside the MSB sub-array):
+Two cuts of the same unit (column 3, row 4: a B7 unit inside the MSB sub-array):
   array   capm, metal 3 plate, via3, the metal 4 pad, its strap and 4.6 um of the line
   pad     the same without strap and line: only the metal 4 that lies over the capm,
           so every stray term of this cut is Magic's metal-4-over-capm term
@@ -12,7 +12,7 @@ import re
 import subprocess
 import gdstk
 
-X, Y = 2.0 + 6.0 * 2, 40.0 + 5.9 * 3               # capm lower-left in tapir_cdac
+X, Y = 2.0 + 6.0 * 3, 48.0 + 5.9 * 4               # capm lower-left in tapir_cdac
 KEEP = {(89, 44), (70, 20), (70, 44), (71, 20)}      # capm, met3, via3, met4
 RC = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
 WORK = "build/unit_extract"

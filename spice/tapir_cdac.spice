@@ -171,8 +171,8 @@ XC0_01 LTOP P0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCT_01 LTOP PT sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * TOPR's units, bottom plates on VSS: 32 Cu hold as much as TOP at the sampling instant
-* (31 Cu on TOP, about 1 Cu through Cb, TG and wire strays alike), so a charge that
-* lands alike on both gives the same step. Drawn on the dummy ring's sites.
+* (31 Cu on TOP, about 1 Cu through Cb, TG and strays alike; within 1 % extracted), so a
+* charge that lands alike on both gives the same step. Drawn in a ring round the dummies.
 XCR_01 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCR_02 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCR_03 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -209,9 +209,9 @@ XCR_32 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * ---- bridge ---------------------------------------------------------------------
 * Cb + C_LT = (32 (Cu + s) + Cpl)/31, so that one LSB-side unit weighs 1/32 of an
 * MSB-side unit: s is a unit's own top-to-bottom stray (0.37 fF), C_LT the LTOP-TOP
-* wire beside Cb (0.97 fF), Cpl LTOP's own parasitic (11.2 fF with its reset TG),
+* wire beside Cb (1.04 fF), Cpl LTOP's own parasitic (11.8 fF with its reset TG),
 * Magic's metal-4-over-capm terms left out (R15; runs/cdac_unit_extraction.md):
-* Cb = 35.5 fF. Only W is stretched, so the ratio holds over the passive corners.
+* Cb = 35.46 fF. Only W is stretched, so the ratio holds over the passive corners.
 * Its metal3 plate is on TOP (there it only attenuates), its top plate on LTOP.
-XCB LTOP TOP sky130_fd_pr__cap_mim_m3_1 W=4.105 L=4
+XCB LTOP TOP sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4
 .ends tapir_cdac
