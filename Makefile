@@ -163,7 +163,7 @@ model-plots: venv
 # 0.855, 0.9 and 0.945 V, on the extracted DAC core (benches/ratio_search.sp in
 # benches/extracted.toml); about 16 core-minutes a corner, two runs at once.
 # Appends to runs/ratio_search.md; doc/plots/ratio_search.png from its results.
-RATIO_CORNERS ?= tt,ss_cold,ff_hot
+RATIO_CORNERS ?= tt,ss_cold,ff_hot,ff_low_hot
 ratio-search: logic layout venv
 	rm -rf build/ratio_search
 	$(PYTHON) -m tapir.ratio_search --corners $(RATIO_CORNERS) --record runs/ratio_search.md

@@ -2,7 +2,9 @@ Design review of tapir-monitor
 ==============================
 
 One line a finding of the design review (R1 to R9 on the plan, R10 to R13 on the
-first landing, R14 to R16 on the drawn core, the model and the logic's flow): the case that fails, its severity,
+first landing, R14 to R16 on the drawn core, the model and the logic's flow, R17 to
+R21 on the signed-off channel, R22 to R26 on the plan's section 10, which are open
+until that work is built): the case that fails, its severity,
 the fix or the reason for none, and the test or run that covers it. "Full run" is
 ``make test`` (``signoff run`` on every configuration in signoff/) on the commit
 that the README's results table names; runs/ holds the records of make targets
@@ -146,3 +148,78 @@ they say "extracted".
      - low
      - estimated wire loads in spice/tapir_top.spice
      - cdac_comp cp_ca (runs/cdac_comp.txt)
+   * - R17
+     - The main job fails from a fresh clone: no layout, no gdstk outside CI's venv
+     - medium
+     - ``make convert`` and ``make test`` make the project's venv (build/venv, from
+       requirements.txt), the logic and the layout themselves; .ci/run checks the
+       machine's tools and calls ``make test``; the README's set-up is the two
+       commands
+     - runs/fresh_clone.md (both commands from a fresh clone, empty HOME, no venv
+       on PATH); .ci/run (full run)
+   * - R18
+     - With mismatch the whole channel reads up to 4 LSB off
+     - medium
+     - open: the trim mode of the plan's section 10.1 (comparator offset and buffer
+       offset trimmed by static codes, the trim search over 30 samples); the offset
+       row itself (+-8 LSB at 3 sigma) is met
+     - open (section 10.1)
+   * - R19
+     - The top-plate reset's pedestal moves about 1.3 LSB over the corners and 0.2
+       LSB for each 5 % of VREFB
+     - high
+     - TOPR, a replica of TOP on the comparator's other input: TOP's reset TG
+       copied on the same gate lines and 32 units to VSS in the array's outer ring,
+       so the reset's charge lands alike on both (spice/tapir_cdac.spice,
+       layout/tapir_cdac.py); the model compares TOP with TOPR
+     - rows pedestal (+-0.3 LSB) and pedestal_vref (0.05 LSB for 5 %) of
+       signoff/tapir.toml at the four corners (full run; bench pedestal, extracted
+       core); runs/pedestal.txt (the four corners and the crossings);
+       runs/ratio_search.md (``make ratio-search``, four corners)
+   * - R20
+     - LTOP rises above VDD and its reset pfet conducts at 1.62 V, 85 C
+     - high
+     - LTOP's reset pfet standard Vt at L = 0.5 (gate and n-well on VDD): 0.013 nA
+       off LTOP at 1.75 V, ff, 1.62 V, 85 C against 0.5 nA, LTOP still reset to
+       VREFB at ss, 1.62 V, -40 C; ff_low_hot is the fourth locked corner
+     - row small_input_decisions of signoff/tapir.toml (seven small inputs, four
+       corners, extracted core; full run); runs/ltop_leak.txt, runs/small_inputs.txt;
+       the whole channel on small inputs at ff_low_hot, runs/small_inputs_channel.md
+   * - R21
+     - The reset bench counts rising edges only
+     - medium
+     - benches/por.sp counts every rise and every fall after the first rise, and 2
+       more when POR_N ends low; a fall before any rise (POR_N leaving a level that
+       leakage sets near VDD = 0.3 V) is bounded by the row startup_held_low
+       (POR_N at most 0.25 V up to VDD = 1.1 V) of signoff/tapir.toml
+     - fault por_tail_width (a release that falls back low for good: 4, where the
+       old count read 1), caught by startup_once (full run)
+   * - R22
+     - A bias-scaled trim drifts with temperature
+     - medium
+     - open: the trim of the plan's section 10.1 (a flat trim voltage through an
+       auxiliary pair, nothing on TOP)
+     - open (section 10.1)
+   * - R23
+     - The trim budgets sum past the row
+     - medium
+     - open: steps of 0.1 mV at VIN (TC6..TC0), the nearer of the last two codes,
+       the budget split of section 10.1
+     - open (section 10.1)
+   * - R24
+     - Five gain-trim bits can't give +-2 mV in 0.1 mV steps
+     - low
+     - open: TG5..TG0 (section 10.1)
+     - open (section 10.1)
+   * - R25
+     - Enable gating gives no break-before-make, and a DC crosstalk row can't fail
+     - medium
+     - open: the sixteen-channel variant of section 10.2 (address at c5 while the
+       enable is low; overlap and crosstalk rows at the stated source impedance)
+     - open (section 10.2)
+   * - R26
+     - Drawing tapir_refbuf would hide its loop bench's break point
+     - medium
+     - open: the drawn buffer of section 10.3 (tapir_refbuf_core drawn and listed,
+       FB a port)
+     - open (section 10.3)

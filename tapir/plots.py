@@ -4,7 +4,7 @@ the run that its make target makes.
     python3 -m tapir.plots [convert] [--spec build/signoff/tapir/spec] [--out doc/plots]
     python3 -m tapir.plots startup --runs DIR --made-by CMD [--out doc/plots/startup.png]
     python3 -m tapir.plots loop    --runs DIR --made-by CMD [--out doc/plots/refbuf_loop.png]
-    python3 -m tapir.plots ratio   --results FILE [--out doc/plots/ratio_search.png]
+    python3 -m tapir.plots ratio   --results FILE[,FILE] [--out doc/plots/ratio_search.png]
 
 convert_tt.png: the eight conversions of the convert bench at tt: REFOUT over the
 run (the DAC's trials kick it and it settles within each half clock), and each
@@ -220,9 +220,15 @@ def loop_plot(runs, out_path, made_by):
 
 
 def ratio_plot(results_path, out_path):
-    """x(VREF) - x(0.9 V) at each corner, with the search's +-1/64 LSB resolution."""
+    """x(VREF) - x(0.9 V) at each corner, with the search's +-1/64 LSB resolution.
+    results_path: one results.json, or several with commas between them (searches of
+    other corners run side by side), whose corners are plotted together."""
     plt = _pyplot()
-    res = json.loads(Path(results_path).read_text())
+    parts = [json.loads(Path(f).read_text()) for f in results_path.split(",")]
+    res = dict(parts[0], corners=[c for r in parts for c in r["corners"]])
+    if len({r["commit"] for r in parts}) != 1:
+        raise PlotError(f"{results_path}: the searches ran on different commits")
+    res["command"] = "; ".join(r["command"] for r in parts)
     fig, ax = plt.subplots(figsize=SIZE)
     width = 0.0045
     for n, c in enumerate(res["corners"]):
@@ -269,7 +275,8 @@ def main(argv=None):
         sp.add_argument("--made-by", required=True, help="the command that made the runs")
         sp.add_argument("--out", default=default)
     rp = sub.add_parser("ratio")
-    rp.add_argument("--results", default="build/ratio_search/results.json")
+    rp.add_argument("--results", default="build/ratio_search/results.json",
+                    help="results.json of tapir.ratio_search; several with commas between them")
     rp.add_argument("--out", default="doc/plots/ratio_search.png")
     args = ap.parse_args(argv)
     try:

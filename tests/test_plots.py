@@ -33,3 +33,21 @@ def test_ratio_plot_of_known_results(tmp_path):
     out = tmp_path / "ratio.png"
     assert plots.main(["ratio", "--results", str(path), "--out", str(out)]) == 0
     assert out.stat().st_size > 1000
+
+
+def test_ratio_plot_joins_searches_of_one_commit_only(tmp_path):
+    def rows(xs):
+        return {f"{v:g}": {"vref": v, "x": x, "shift": x - xs[1], "code_at_zero": 512}
+                for v, x in zip((0.855, 0.9, 0.945), xs)}
+    paths = []
+    for name, corner, commit in (("a", "tt", "abc1234"), ("b", "ff_hot", "abc1234"), ("c", "ss_cold", "def5678")):
+        res = {"date": "2026-12-22 00:00 UTC", "commit": commit,
+               "command": f"python3 -m tapir.ratio_search --corners {corner}",
+               "corners": [{"corner": corner, "k": 512, "rows": rows((512.36, 512.14, 511.95)),
+                            "shift_lsb": 0.22, "worst_vref": 0.855}]}
+        paths.append(tmp_path / f"{name}.json")
+        paths[-1].write_text(json.dumps(res))
+    out = tmp_path / "ratio.png"
+    assert plots.main(["ratio", "--results", f"{paths[0]},{paths[1]}", "--out", str(out)]) == 0
+    assert out.stat().st_size > 1000
+    assert plots.main(["ratio", "--results", f"{paths[0]},{paths[2]}", "--out", str(out)]) == 1

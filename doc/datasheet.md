@@ -14,8 +14,10 @@ on 1.8 V devices (supply 1.62 to 1.98 V, -40 to 85 C). An 8-to-1 multiplexer of 
 transmission gates feeds a bottom-plate, 5 + 5 split-capacitor DAC of cap_mim_m3_1
 units, a two-stage preamplifier and a StrongARM latch; a two-stage Miller buffer
 drives one reference node, REFOUT, which biases the off-chip thermistor divider and
-is the DAC's reference and the comparator's common mode, so an error of the
-reference cancels in the thermistor's code. A MOS-only, temperature-compensated
+is the DAC's reference, so an error of the reference cancels in the thermistor's
+code. The comparator weighs the DAC's top plate, TOP, against TOPR, a replica of TOP
+in the same array: both are reset to REFOUT by like switches and released at the
+same instant, so the reset's charge lands alike on both and cancels. A MOS-only, temperature-compensated
 power-on reset starts the SAR logic, which is synthesisable SystemVerilog
 (co-simulated in ngspice through d_cosim). Supply current at tt, 1.8 V, 25 C:
 278.6 uA with the thermistor divider's 45 uA and the 10 uA bias input (row power,
@@ -30,7 +32,8 @@ commit 51039d5); the logic's power (21.5 uW, an estimate of the flow) is not in 
                └──────┬───────┘ IBC 10 uA    │ VREFB = VCM
  IN0..IN7 ──►┌────────────┐ VIN ┌────────────┴─────┐ TOP ┌────────────┐ CMP
              │ tapir_mux8 │────►│ tapir_cdac       │────►│ tapir_comp │─────┐
-             └─────▲──────┘     │ 5+5 split array  │     │ preamp +   │     │
+             └─────▲──────┘     │ 5+5 split array, │TOPR │ preamp +   │     │
+                   │            │ TOP's replica    │────►│            │     │
                    │ EN[7:0]    └──▲───────────────┘     │ StrongARM  │     │
                    │      TRK RST_TOP B[9:0]             └─────▲──────┘     │
                ┌───┴───────────────┴───────────────────────────┴ CMP_CLK ─┐ │
@@ -56,7 +59,7 @@ whole-circuit benches give them (benches/channel.inc and the decks).
 | IN0..IN7 | input | 0 to REFOUT | a source through 10 kohm with 2 pF on the pin; IN7 is the thermistor divider's middle node (through 1 ohm) in ratiometric and ratio_search |
 | REFOUT | output | VREF (buffered), the DAC's reference | 20 pF to VSS, 10 kohm to the NTC (10 kohm at 25 C, B = 3435) to VSS: 45 uA at 25 C, 3.5 uA at -40 C, 79 uA at 85 C |
 | D9..D0, VALID | output | the logic's result and its strobe; VALID is high for the clock after each result | bridged to 0 / VDD in simulation, 10 fF each |
-| POR_N | output | low from the first 0.3 V of supply until the release, between 1.2 and 1.55 V | brought out for the benches, unloaded there; inside, the logic's input bridge (one threshold, 0.9 V) |
+| POR_N | output | below VDD/2 from 0.31 V of supply until the release, between 1.2 and 1.55 V | brought out for the benches, unloaded there; inside, the logic's input bridge (one threshold, 0.9 V) |
 
 The channel of a result is the one whose enable was high at its sampling instant
 (the logic keeps the channel number inside, see doc/failures.md).
@@ -68,8 +71,8 @@ One conversion takes 16 clocks (fclk = 16 x fs; 625 ns a clock at 1.6 MHz):
 | clock | action |
 |---|---|
 | c0 | EN[channel] rises (all enables were low since c5 of the conversion before: break before make); TRK = 1, RST_TOP = 1 |
-| c0 to c3 | tracking, 2.5 us: the bottom plates follow VIN through the multiplexer and the switches; TOP is held at REFOUT |
-| c4 | RST_TOP falls: the sampling instant |
+| c0 to c3 | tracking, 2.5 us: the bottom plates follow VIN through the multiplexer and the switches; TOP, the LSB side's top LTOP and TOPR are held at REFOUT |
+| c4 | RST_TOP falls: the sampling instant; TOP and TOPR float with the same reset pedestal |
 | c5 | TRK falls, every enable low; B9 = 1 (the MSB trial) |
 | c5 to c14 | each rising edge keeps or drops the last trial by the comparator and sets the next; the DAC and REFOUT settle in the first half clock, CMP_CLK is high in the second half and the latch decides |
 | c15 | the last decision; DATA and VALID are updated |
