@@ -165,10 +165,12 @@ ff_hot, in the CI run of commit 51039d5.
 ![DAC core](plots/cdac_layout.png)
 
 doc/plots/cdac_layout.png (`make layout-plot` from build/gds/tapir_cdac.gds, which
-layout/tapir_cdac.py draws; drawn layout, commit f0e2183, 2026-12-22): the DAC core,
+layout/tapir_cdac.py draws; drawn layout, commit 52d141f, 2026-12-22): the DAC core,
 63 active cap_mim_m3_1 units in two common-centroid sub-arrays inside a ring of
-dummies, the bridge between them and the switch rows along the edge; 71.9 um x
-105.8 um. KLayout and Magic DRC clean, netgen LVS match (signoff/cdac.toml; README).
+dummies, the bridge between them, an outer ring with TOPR's 32 units and more dummies,
+the top-plate, TOPR and LTOP reset switches at the top edge beside the TOP and TOPR
+ports, and the switch rows along the bottom edge; 89.2 um x 125.6 um (13 x 12 unit
+sites). KLayout and Magic DRC clean, netgen LVS match (signoff/cdac.toml; README).
 The other blocks are not drawn.
 
 ## Rows

@@ -383,4 +383,15 @@ between them at this code is below what either resolves: 1 LSB, inside the row
 0.16 to 0.25 LSB lower for each 5 % rise of the reference. Cause: the top-plate reset
 pedestal follows VREFB (cdac_comp at tt: -0.27, -0.05, +0.14 LSB at 0.855, 0.9,
 0.945 V), and a pedestal above zero lowers the code. The row (whole codes, 1 LSB) is
-met; the model takes the pedestal at 0.9 V only. Not mended.
+met; the model takes the pedestal at 0.9 V only. Not mended. (Mended since in the circuit: the
+comparator's other input is TOPR, TOP's replica, and the pedestal lands on both; R19.)
+
+**The model's trials missed cdac_comp's by 0.55 LSB once INN was on TOPR.** With the
+comparator's input capacitance on TOP and TOPR each to VSS, model_sndr at tt
+(schematic core) printed cp_ca 0.161 and trial_resid_lsb 0.547 against cdac_comp's
+cp_ca 0.261; the codes still agreed (model_agree 0 LSB). Cause: part of the input
+capacitance couples INP to INN through the pair's common source; with INN on a
+floating node that part carries TOP's steps onto TOPR and shrinks the difference that
+the comparator sees. Fix: comp_cin also reads that coupling (cmp_cx_ff, the current
+that INP's AC drives into the held INN) and the model puts it between TOP and TOPR:
+cp_ca 0.257, trial_resid_lsb 0.015 at tt.
