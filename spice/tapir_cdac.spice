@@ -3,7 +3,7 @@
 * on TOP (B9..B5), 16-8-4-2-1 Cu and a terminating Cu on LTOP (B4..B0, T), a bridge Cb LTOP-TOP.
 * TOP - VREFB = (DAC - VIN) * Ca/(Ca + Cp), DAC = VREFB * code/1024, sampled as RSTI falls.
 * LTOP rises above VDD, to about VREFB + 0.85 V (see its reset). TOPR, the comparator's other
-* input, is TOP's replica: reset alike, held by units to VSS (the reset's pedestal cancels).
+* input, is TOP's replica: reset alike, held by units to VSS (the reset's pedestal lands on both).
 .subckt tapir_cdac VIN VREFB TOP TOPR INON INONB RSTI RSTB
 + RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
 + RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
@@ -13,7 +13,7 @@
 * 1/0.35 nfet + 2/0.35 pfet: ~3 kohm at 0.9 V (table delay.csv tg_lvt: W = 1,
 * 4.74 kohm; W = 2, 2.24 kohm at 0.9 V, tt) into ~1.3 pF: ~4 ns against 2.5 us;
 * small so that the charge injected when RSTI falls stays under 1 fC (pedestal,
-* bench cdac_comp ped_lsb)
+* benches/pedestal.sp)
 XRTN TOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTP TOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * TOPR's reset: TOP's TG copied device for device, on the same gate lines and VREFB, so
@@ -23,9 +23,8 @@ XRRP TOPR RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 
 * LTOP's reset. LTOP swings from about 0.03 V to 1.75 V, above a 1.62 V VDD. The lvt
 * nfet stays (n+ in the p-substrate, reverse-biased at any LTOP; off at RSTI = 0).
 XRLN LTOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The pfet (gate RSTB and well on VDD) sees VSG up to LTOP - VDD = 0.13 V there: standard
-* Vt (an lvt one carried 1.3 uA at ff, 85 C) and L = 0.5 keep it at 0.013 nA at 1.75 V
-* (runs/ltop_leak.txt); W = 1 with the nfet settles LTOP to VREFB at ss, 1.62 V, -40 C
+* pfet: VSG up to LTOP - VDD = 0.13 V; standard Vt, L = 0.5: 0.013 nA at 1.75 V, ff, 85 C (lvt
+* 1.3 uA; runs/ltop_leak.txt); W = 1 with the nfet settles LTOP at ss, 1.62 V, -40 C
 XRLP LTOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- bottom-plate switches, one group a bit ----------------------------------
@@ -170,9 +169,8 @@ XC1_02 LTOP P1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC0_01 LTOP P0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCT_01 LTOP PT sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* TOPR's units, bottom plates on VSS: 32 Cu hold as much as TOP at the sampling instant
-* (31 Cu on TOP, about 1 Cu through Cb, TG and strays alike; within 1 % extracted), so a
-* charge that lands alike on both gives the same step. Drawn in a ring round the dummies.
+* TOPR's units (plates on VSS, in a ring round the dummies): 32 Cu match TOP's 31 Cu + Cb's
+* ~1 Cu at the sampling instant (within 1 % extracted), so a like charge gives a like step
 XCR_01 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCR_02 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCR_03 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
