@@ -79,11 +79,22 @@ VH's charge came from LTOP. Fix: the plain standard-Vt pfet (above).
 **Reset pedestal moved with corner and reference (R19).** The top-plate TG's charge
 landed on TOP alone, against REFOUT on the comparator's INN: +0.96 LSB at ff, 1.62 V,
 85 C, -0.5 LSB at ff, -40 C and sf, 0.2 LSB for 5 % of VREFB. Fix: INN on TOPR, a
-replica of TOP (its TG a copy of TOP's, 32 units to VSS from the dummy ring).
+replica of TOP (its TG a copy of TOP's, 32 units to VSS; their place: below).
 Cost: TOPR floats, so the input pair carries about 8 % of TOP's step onto it; the
-differential attenuation that cdac_comp reads as cp_ca went from 0.14 to 0.21 to 0.24
-to 0.30, and the droop of TOP - TOPR with every bit 1 at ff, 1.62 V, 85 C from 0.45
-to 1.0 LSB.
+differential attenuation that cdac_comp reads as cp_ca went from 0.14..0.21 to
+0.24..0.30 (schematic, CI corners and ff, 1.62 V, 85 C); and TOPR follows the
+comparator's slow settling after a large step (+1.4 mV over 7 us after a 0.41 V step
+of TOP at ff_hot, TOP itself steady), so cdac_droop with every bit 1 reads 1.90 LSB at
+ff_hot (was 0.009) and 1.01 at ff, 1.62 V, 85 C (was 0.45). Not mended (tapir_comp);
+near balance cdac_comp's dac_err_lsb stays at 0.26 LSB or less.
+
+**TOPR on the dummy ring coupled to the bit plates.** TOPR's 32 units drawn on the
+ring round the sub-arrays read (Magic) 0.68 fF to the bit plates, 1.37 fF to TOP and
+0.85 fF to LTOP, whose lines and plates are the ring's neighbours; a TOPR line under
+the array 1.6 um from the J band's B9 line, over a VSS shield, still 0.29 fF (Magic's
+side halo is 8 um). Fix: a second ring; TOPR's units in the outer one (outer columns,
+eight of the top row), its bottom line 8 um from the J band over the widened VSS line
+joined to the bottom row's plates: 0.014 fF to the bit plates, 0.05 fF to LTOP.
 
 ## Benches
 

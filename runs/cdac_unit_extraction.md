@@ -121,3 +121,37 @@ is more than 20 um from TOP. RSTI and RSTB, which switch at the sampling instant
 Row bit_weight ≤ 0.5 LSB, feedthrough target ≤ 0.3 LSB. TOP's 0.168 fF to P4 adds
 about 0.15 LSB to B4 before the bench's normalisation (0.168 fF against 35.1 fF for
 32 LSB): on TOP a coupling weighs 32 times what it would on LTOP.
+
+## 2026-12-22, commit f7de6e6: TOPR, the outer ring, LTOP's standard-Vt pfet
+
+Layout with TOPR (32 units in an outer ring, TOP's TG drawn again for it) and LTOP's
+reset pfet at standard Vt, 1/0.5 (design review R19, R20); core 89.2 x 125.6 um.
+`signoff run signoff/cdac.toml -j 4`: DRC (KLayout, Magic) clean, LVS "155 devices and
+41 ports match", SIGNOFF PASS. `signoff extract signoff/cdac.toml tapir_cdac` (at Cb
+W = 4.105, then 4.100: the figures below move by 0.001 fF at most between the two).
+`python3 layout/unit_extract.py` on the same B7 unit at its new site (column 3, row 4):
+0.294 / 0.404 / 0.969 fF as cut in the array, 0.119 / 0.068 / 0.949 fF pad only, as above.
+
+| | VSS | VREFB | VDD | RSTI | RSTB | other |
+|---|---|---|---|---|---|---|
+| TOP | 14.386 | 0.457 | 0.289 | 0.091 | 0.132 | LTOP 1.163, TOPR 0.163, P4 0.168; P9..P5 as before |
+| LTOP | 12.404 | 0.242 | 0.054 | 0.059 | 0.077 | TOPR 0.053; P4..P0, PT 15.610 |
+| TOPR | 42.550 | 0.611 | 0.319 | 0.097 | 0.122 | TOP 0.163, LTOP 0.053, P9..P0 and PT 0.014 together |
+
+Reset TG on LTOP (lvt nfet 1/0.35, standard pfet 1/0.5; the .ac deck above with the
+pfet line `XRLP ltop rstb vrefb vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ...`): 1.15 fF.
+
+Cb (layout/tapir_cdac.py's header): Cp,LTOP = 12.887 - 33 x 0.068 + 1.15 = 11.79;
+s = 15.610/32 - 0.119 = 0.369; C_LT = 1.163 - 0.119 = 1.044;
+Cb = (32 x 34.99 + 11.79)/31 - 1.044 = 35.46 fF, drawn W = 4.100 um (was 4.105).
+
+R14 on TOPR: no capacitor to INON, INONB, RONk, RONBk, GONk or GONT; 0.014 fF to the
+bit plates (x 0.9 V: 0.013 fC) and 0.053 fF to LTOP (x 0.85 V: 0.045 fC), against 0.25 fC.
+On the way there (same commands, earlier drafts of the layout): TOPR's units on the
+inner ring read 0.68 fF to the bit plates, 1.37 fF to TOP and 0.85 fF to LTOP; a TOPR
+line 1.6 um above the J band's B9 line, over a VSS shield, 0.29 fF to the bit plates;
+RSTI/RSTB risers 3.7 um from TOPR's right line, 0.05 fF more to each than TOP has.
+
+cdac_weights on this extraction (`signoff run signoff/cdac.toml -j 4`; steps now read
+on TOP - TOPR): bit_weight 0.141 (ss_cold) to 0.206 LSB (ff_low_hot), feedthrough
+0.0007 to 0.012 LSB.
