@@ -94,3 +94,43 @@ starts two clocks later, as it does after the reset synchroniser's two clocks. t
 
 Ten conversions read in each run, one settled conversion a level; the same codes and
 the same x. The deck needs no change for the synchroniser.
+
+## 2026-12-22 22:54 UTC, commit 1a67b16, extracted DAC core
+
+    python3 -m tapir.ratio_search --corners tt,ss_cold -j 2 --out build/rs_a --record build/rs_a.md
+
+| corner | VREF (V) | REFOUT (V) | code at zero offset | transition k | VOFF* (LSB) | x | x_ideal | shift x - x(0.9 V) | points on the wrong side | wall time coarse, fine (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.855 | 0.85501 | 512 | 512 | -0.1406 | 512.1406 | 512.0195 | -0.0000 | 0 | 152, 157 |
+| tt | 0.900 | 0.90001 | 512 | 512 | -0.1406 | 512.1406 | 512.0188 | +0.0000 | 0 | 148, 146 |
+| tt | 0.945 | 0.94501 | 512 | 512 | -0.1406 | 512.1406 | 512.0182 | +0.0000 | 0 | 142, 154 |
+| ss_cold | 0.855 | 0.85500 | 984 | 984 | -0.3906 | 984.3906 | 984.3516 | +0.0312 | 0 | 177, 170 |
+| ss_cold | 0.900 | 0.90000 | 984 | 984 | -0.3594 | 984.3594 | 984.3519 | +0.0000 | 0 | 166, 155 |
+| ss_cold | 0.945 | 0.94500 | 984 | 984 | -0.3594 | 984.3594 | 984.3483 | +0.0000 | 0 | 156, 142 |
+
+| corner | largest shift (fractional LSB) | at VREF (V) |
+|---|---|---|
+| tt | 0.0000 | 0.945 |
+| ss_cold | 0.0312 | 0.855 |
+
+Wall time of the whole search: 20.2 min, at most 2 runs at once (one ngspice thread a run).
+
+## 2026-12-22 22:54 UTC, commit 1a67b16, extracted DAC core
+
+    python3 -m tapir.ratio_search --corners ff_hot,ff_low_hot -j 2 --out build/rs_b --record build/rs_b.md
+
+| corner | VREF (V) | REFOUT (V) | code at zero offset | transition k | VOFF* (LSB) | x | x_ideal | shift x - x(0.9 V) | points on the wrong side | wall time coarse, fine (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 0.855 | 0.85504 | 130 | 130 | -0.1094 | 130.1094 | 129.9076 | +0.0312 | 0 | 170, 171 |
+| ff_hot | 0.900 | 0.90004 | 130 | 130 | -0.0781 | 130.0781 | 129.9053 | +0.0000 | 0 | 156, 166 |
+| ff_hot | 0.945 | 0.94504 | 130 | 130 | -0.0781 | 130.0781 | 129.9033 | +0.0000 | 0 | 151, 146 |
+| ff_low_hot | 0.855 | 0.85501 | 129 | 130 | +0.0781 | 129.9219 | 129.8554 | -0.0312 | 0 | 152, 153 |
+| ff_low_hot | 0.900 | 0.90001 | 129 | 130 | +0.0469 | 129.9531 | 129.8538 | +0.0000 | 0 | 156, 159 |
+| ff_low_hot | 0.945 | 0.94501 | 129 | 130 | +0.0469 | 129.9531 | 129.8523 | -0.0000 | 0 | 166, 142 |
+
+| corner | largest shift (fractional LSB) | at VREF (V) |
+|---|---|---|
+| ff_hot | 0.0312 | 0.855 |
+| ff_low_hot | 0.0312 | 0.855 |
+
+Wall time of the whole search: 20.5 min, at most 2 runs at once (one ngspice thread a run).
