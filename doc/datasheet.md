@@ -113,36 +113,31 @@ the undisturbed thermistor voltage's fractional code as the converter reads it
 (runs/ratio_search.md gives the method and every figure).
 
 x at each bench reference, each within 1/64 LSB (the fine pass's 1/32 LSB step),
-schematic blocks with the extracted DAC core, `make ratio-search` (python3 -m
-tapir.ratio_search --corners tt,ss_cold,ff_hot), 2026-12-22, commit 40965f7, logic
-without the synchroniser:
+schematic blocks with the extracted DAC core (TOPR on the comparator's other input),
+`python3 -m tapir.ratio_search --corners tt,ss_cold` and `--corners ff_hot,ff_low_hot`
+side by side, 2026-12-22, commit 1a67b16 (the record, runs/ratio_search.md, also holds
+the earlier search on the design before TOPR):
 
 | corner | thermistor code at 0.9 V | x at 0.855 V | x at 0.9 V | x at 0.945 V | largest \|x - x(0.9 V)\| (LSB) |
 |---|---|---|---|---|---|
-| tt (25 C) | 512 | 512.359 | 512.141 | 511.953 | 0.219 (at 0.855 V) |
-| ss_cold (-40 C) | 984 | 984.641 | 984.484 | 984.328 | 0.156 (at 0.945 V) |
-| ff_hot (85 C) | 129 | 130.141 | 129.891 | 129.672 | 0.250 (at 0.855 V) |
+| tt (25 C) | 512 | 512.141 | 512.141 | 512.141 | 0.000 |
+| ss_cold (-40 C) | 984 | 984.391 | 984.359 | 984.359 | 0.031 (at 0.855 V) |
+| ff_hot (85 C) | 130 | 130.109 | 130.078 | 130.078 | 0.031 (at 0.855 V) |
+| ff_low_hot (85 C) | 129 | 129.922 | 129.953 | 129.953 | 0.031 (at 0.855 V) |
 
-The ratiometric figure in fractional LSB: **0.25 LSB** (ff_hot, -5 %). x falls as the
-reference rises, by 0.16 to 0.25 LSB for each 5 % step at every corner, while the
-thermistor's own fractional code, 1024 v(ntc)/REFOUT, stays within 0.007 LSB: about
-0.4 % of a change of the reference appears at the converter's transition as an
-offset at its input. The cause is the top-plate reset's pedestal, which follows
-VREFB: the cdac_comp block bench at tt (schematic blocks, extracted DAC core, its
-input scaled with the reference; run by hand through tapir.blocks on 2026-12-22,
-commit f025985) reads it as -0.27, -0.05 and +0.14 LSB at a reference of 0.855, 0.9 and
-0.945 V, and a pedestal above zero lowers the code: 0.22 and 0.19 LSB of change against
-the search's 0.22 and 0.19 at tt. The comparator's offset stays at -1.2 uV at all
-three (comp_offset). The model takes the pedestal at 0.9 V only. At ff_hot the thermistor sits
-0.11 LSB below the transition to code 130, so the -5 % step moves the whole code from
-129 to 130, which is the row's 1 LSB.
+The ratiometric figure in fractional LSB: **0.031 LSB**, one step of the fine pass, at
+each corner but tt (0). Before TOPR it was 0.16 to 0.25 LSB for each 5 % step, the
+top-plate reset's pedestal following VREFB (0.2 LSB for 5 %), which now lands alike on
+TOP and on TOPR, the comparator's other input: the pedestal bench reads 0.010 to
+0.017 LSB of change for 5 % of the reference at the four corners (runs/pedestal.txt,
+extracted core). The thermistor's own fractional code, 1024 v(ntc)/REFOUT, stays within
+0.005 LSB over the three references.
 
 ![ratiometric search](plots/ratio_search.png)
 
-doc/plots/ratio_search.png (`make ratio-search`: `python3 -m tapir.ratio_search
---corners tt,ss_cold,ff_hot`, 2026-12-22, commit 40965f7; schematic blocks, extracted
-DAC core; logic without the synchroniser): x(VREF) - x(0.9 V) at each corner, with
-the search's resolution.
+doc/plots/ratio_search.png (`make ratio-search`, here its two halves side by side as
+above, 2026-12-22, commit 1a67b16; schematic blocks, extracted DAC core):
+x(VREF) - x(0.9 V) at each corner, with the search's resolution.
 
 ## Reference buffer
 
