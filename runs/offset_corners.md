@@ -93,3 +93,19 @@ offset (REFOUT - VREF) sigma 0.52 / 0.53 / 0.51 mV (0.61 mV). Between the two se
 only IBC's bias leg changed, and with it the comparator's bias current from sample to
 sample (the earlier leg copied 4x from a 2 um2 nfet and a 2.5 uA diode); no run here
 isolates that term. Largest 3-sigma bound 4.24 LSB (ss_cold), target 6.4: met.
+
+## 2026-12-22, commit 4557562: the comparator's INN on TOPR (design review R19), tt only
+
+The offset row at tt after INN moved from REFOUT to TOPR (extracted core with TOPR;
+the other blocks unchanged), same seeds:
+
+    signoff sim signoff/tapir.toml offset --corner tt --samples 30 -j 4 --out build/signoff/rec.offset.tt
+
+| corner | mean (LSB) | sigma (LSB) | mean - 3 sigma | mean + 3 sigma | 3-sigma bound | offset bench netlists |
+|---|---|---|---|---|---|---|
+| tt | +0.06 | 1.76 | -5.21 | +5.33 | 5.33 | Schematic of tapir_refbuf, tapir_cdac_drv, tapir_comp |
+
+Comparator offset referred to VIN, sigma 1.44 mV (was 1.21 mV): TOPR floats, and the
+input pair carries part of TOP's step onto it, so TOP - TOPR is attenuated more (cdac_comp's
+cp_ca 0.26 against 0.16 at tt). Buffer sigma 0.53 mV. Bound 5.33 LSB against the 6.4 target:
+met at tt; ss_cold and ff_hot not rerun.
