@@ -107,14 +107,17 @@ clean:
 	rm -rf build
 
 # design benches at the three corners of the specification, recorded in runs/
-# (R1: switch on-resistance; R2: the buffer's VDS - VDSAT margins at 1.62 V)
+# (R1: switch on-resistance; R2: the buffer's VDS - VDSAT margins at 1.62 V; R19: the
+# top-plate reset's pedestal; R20: LTOP's reset leakage above VDD)
 design-benches:
 	benches/record.sh mux_ron ss_cold tt ff_hot
 	benches/record.sh refbuf_margin ss_cold tt_low -- --at temp=-40,85
 	benches/record.sh refbuf_step tt ss_cold ff_hot
 	benches/record.sh por_trip tt ss_cold ff_hot -- --at temp=-40,85
-	benches/record.sh cdac_comp tt ss_cold ff_hot
+	benches/record.sh cdac_comp tt ss_cold ff_hot ff_low_hot
 	benches/record.sh cdac_ron ss_cold tt ff_hot
+	benches/record.sh pedestal tt ss_cold ff_hot ff_low_hot
+	benches/record.sh ltop_leak ff_low_hot ss_cold
 
 # each block's shortest bench at the crossings outside CI (architecture 6), and the
 # hold-node droop at ff, 85 C (R1), in runs/; the whole channel where cdac_comp
@@ -125,6 +128,8 @@ crossings: logic venv
 	benches/record.sh refbuf_loop $(CROSSINGS)
 	benches/record.sh por $(CROSSINGS) -- --at tramp=10u,30m
 	benches/record.sh cdac_comp $(CROSSINGS)
+	benches/record.sh pedestal $(CROSSINGS)
+	benches/record.sh small_inputs $(CROSSINGS)
 	benches/record.sh cdac_droop ff_hot ff_low_hot ff_highpass -- --at bits=0,1
 	benches/record.sh convert ff_low_hot fs
 

@@ -58,17 +58,22 @@ they say "extracted".
      - Offset and noise budgets left out the pair's sqrt(2), the latch and the
        TOP attenuation
      - high
-     - larger pairs, preamp gain, Cp/Ca <= 0.2, offset through the DAC
-     - row offset (full run); runs/offset_corners.md; comparator noise estimate
-       in runs/comp_noise.txt; model_sndr's cmp_noise_est_uv, referred through
-       the extracted network's (Ca + Cp)/Ca (58.8 to 79.5 uV, full run)
+     - larger pairs, preamp gain, Cp/Ca <= 0.2, offset through the DAC. Since
+       TOPR (R19) the input pair couples TOP to the floating TOPR and the
+       comparator sees Cp/Ca 0.25 to 0.31: the budget and the 4.5 LSB offset
+       target are missed (signoff/pending, cdac_cp_ca); the offset row is met
+     - row offset (full run: 5.33 LSB at tt, commit a650bae); runs/offset_corners.md;
+       comparator noise estimate in runs/comp_noise.txt; model_sndr's
+       cmp_noise_est_uv, referred through the extracted network's (Ca + Cp)/Ca
+       (63.3 to 87.2 uV at the four corners, full run of commit a650bae)
    * - R7
      - CI could not run the rows in 30 minutes
      - medium
-     - HOLD mode, short power-up, short offset search: CI 9 min 16 s with the
-       model's and the logic's benches (commit 51039d5); the 2 minutes per
-       100 us of transient is missed by convert (2.20) and the 200 kS/s bench
-       (2.76), listed in signoff/pending (sim_speed)
+     - HOLD mode, short power-up, short offset search: CI 13 min 29 s at the four
+       locked corners with the model's and the logic's benches (commit a650bae;
+       9 min 16 s at three corners, commit 51039d5); the 2 minutes per 100 us of
+       transient is missed by the 200 kS/s bench (3.11; convert 1.91), listed in
+       signoff/pending (sim_speed)
      - CI time and per-bench times in the README
    * - R8
      - The model cannot agree within 1 LSB without the transistors' terms
@@ -87,7 +92,10 @@ they say "extracted".
      - second stage gm2 >= 1.8 mS; comparator noise <= 85 uV
      - row speed_stretch (full run); runs/refbuf_step.txt; row
        dynamic_range_stretch (full run; model SNDR 59.9 / 60.2 / 59.5 dB at tt /
-       ss_cold / ff_hot, worst of 10 mismatch seeds, commit f2b692d)
+       ss_cold / ff_hot, worst of 10 mismatch seeds, commit f2b692d; with TOPR
+       (R19) 59.23 / 59.55 / 58.77 / 58.79 dB at tt / ss_cold / ff_hot /
+       ff_low_hot, commit a650bae: missed at the two hot corners, signoff/pending,
+       sndr_stretch)
    * - R10
      - The reset's release under mismatch at fs, -40 C and sf, 85 C
      - high
@@ -106,7 +114,8 @@ they say "extracted".
        margin 67 to 78 deg, refbuf_loop); comparator's second stage with larger
        pair and loads; the comparator's bias from a leg of its own: 3-sigma bound
        4.19 / 4.24 / 4.13 LSB at tt / ss_cold / ff_hot (target 6.4); noise
-       estimate 60.8 to 79.6 uV (target 85)
+       estimate 60.8 to 79.6 uV (target 85). With TOPR (R19): 5.33 LSB at tt
+       (row offset, commit a650bae; ss_cold and ff_hot not rerun)
      - runs/offset_corners.md (``make offset-corners``), runs/refbuf_loop.txt,
        runs/comp_noise.txt
    * - R12

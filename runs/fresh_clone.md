@@ -21,3 +21,16 @@ pytest or matplotlib):
   layout done 13 s after the start, then `signoff run signoff/cdac.toml` started (its
   DRC, LVS and extraction passed); stopped there, 22 s in. The whole `make test` is
   what .ci/run calls (below and in the README's CI figures).
+
+## 2026-12-22 23:44 UTC, commit bba79d7 (with TOPR and the new LTOP reset)
+
+- `make convert` (clone in /tmp, the environment above): built the logic, the venv
+  (gdstk 1.0.2, matplotlib 3.11.2, numpy 2.5.5, pytest 9.2.0) and the layout (13 x 12
+  units, Cb W = 4.100 um), then `signoff sim signoff/tapir.toml convert --corner tt` on
+  the extracted DAC core. Codes at tt: 20, 164, 307, 450, 594, 737, 880, 1003 against
+  ideal 20, 163, 307, 450, 593, 737, 880, 1003 (err_lsb 1, idd_ua 278.63); at 200 kS/s
+  every code ideal (err_lsb 0). Exit 0, 129 s.
+- `make test`: .ci/run from a fresh clone of commit a650bae (another folder, ../shared
+  beside it, empty HOME, PATH /usr/local/bin:/usr/bin:/bin) made the venv, the logic
+  and the layout and ran pytest (104 passed) and `signoff run` on both configurations:
+  SIGNOFF PASS on each, 809 s (README, Speed).
