@@ -10,10 +10,8 @@
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS
 
 * ---- top-plate reset: lvt TGs to VREFB while RSTI/RSTB are on ----------------
-* 1/0.35 nfet + 2/0.35 pfet: ~3 kohm at 0.9 V (table delay.csv tg_lvt: W = 1,
-* 4.74 kohm; W = 2, 2.24 kohm at 0.9 V, tt) into ~1.3 pF: ~4 ns against 2.5 us;
-* small so that the charge injected when RSTI falls stays under 1 fC (pedestal,
-* benches/pedestal.sp)
+* 1/0.35 nfet + 2/0.35 pfet: about 3 kohm at 0.9 V into 1.3 pF, 4 ns against 2.5 us; small,
+* so that the charge injected as RSTI falls stays under 1 fC (benches/pedestal.sp)
 XRTN TOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTP TOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * TOPR's reset: TOP's TG copied device for device, on the same gate lines and VREFB, so
@@ -28,12 +26,9 @@ XRLN LTOP RSTI VREFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 
 XRLP LTOP RSTB VREFB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- bottom-plate switches, one group a bit ----------------------------------
-* INON/INONB put every bottom plate on VIN while tracking; then bit k's plates go to
-* VREFB (RONk/RONBk) or VSS (GONk), and T's to VSS (GONT).
-* Every switch that meets VIN or VREFB is an lvt TG at L = 0.35 (R1); plate to VSS
-* is a standard nfet at L = 0.15. Widths scale with the bit's capacitance (0.5 um
-* a unit), so every plate settles with the same RC: 16 Cu on 8/0.35 um is
-* 0.55 pF * 0.5 kohm ~ 0.3 ns at tt, 1.2 ns at R1's worst (runs/cdac_ron.txt).
+* Tracking: every plate on VIN (INON/INONB); then bit k's on VREFB (RONk/RONBk) or VSS (GONk).
+* lvt TGs at L = 0.35 where VIN or VREFB meet a plate (R1), a standard nfet to VSS; 0.5 um
+* a unit, so every plate settles alike: 0.3 ns at tt, 1.2 ns at R1's worst (runs/cdac_ron.txt)
 * B9: 16 Cu on TOP; 8.0 um switches
 XTI9N P9 INON VIN VSS sky130_fd_pr__nfet_01v8_lvt W=8.0 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTI9P P9 INONB VIN VDD sky130_fd_pr__pfet_01v8_lvt W=8.0 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -100,11 +95,8 @@ XTITP PT INONB VIN VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.14
 XTGT PT GONT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- unit capacitors ----------------------------------------------------------
-* Cu = cap_mim_m3_1 4 x 4 um (about 34 fF; 29 to 40 fF over the passive corners), one
-* instance a unit so that each draws its own mismatch (kit 0.47 %*um/sqrt(area), 0.11 %
-* a unit). Top plate (capm, first terminal) on TOP or LTOP, metal3 bottom plate on the
-* switched node, so the larger bottom-plate parasitic loads a driven node, not TOP.
-* The layout rings the array with dummy units, both plates on VSS (LVS drops them).
+* Cu = cap_mim_m3_1 4 x 4 um (about 34 fF), one instance a unit so that each draws its own
+* mismatch; capm on TOP or LTOP, the metal3 plate (larger parasitic) on the driven node.
 XC9_01 TOP P9 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC9_02 TOP P9 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC9_03 TOP P9 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -205,11 +197,8 @@ XCR_31 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCR_32 TOPR VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * ---- bridge ---------------------------------------------------------------------
-* Cb + C_LT = (32 (Cu + s) + Cpl)/31, so that one LSB-side unit weighs 1/32 of an
-* MSB-side unit: s is a unit's own top-to-bottom stray (0.37 fF), C_LT the LTOP-TOP
-* wire beside Cb (1.04 fF), Cpl LTOP's own parasitic (11.8 fF with its reset TG),
-* Magic's metal-4-over-capm terms left out (R15; runs/cdac_unit_extraction.md):
-* Cb = 35.46 fF. Only W is stretched, so the ratio holds over the passive corners.
-* Its metal3 plate is on TOP (there it only attenuates), its top plate on LTOP.
+* Cb + C_LT = (32 (Cu + s) + Cpl)/31: one LSB-side unit weighs 1/32 of an MSB-side one;
+* 35.46 fF from the extraction less Magic's metal-4-over-capm terms (R15; the layout
+* script's header); only W stretched. Metal3 plate on TOP, capm on LTOP.
 XCB LTOP TOP sky130_fd_pr__cap_mim_m3_1 W=4.1 L=4
 .ends tapir_cdac
