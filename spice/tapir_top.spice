@@ -6,23 +6,9 @@
 .subckt tapir_top VDD VSS VREF IBIAS CLK HOLD SEL2 SEL1 SEL0
 + IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID POR_N
-
-* --- analog blocks ---
-* REFOUT is one node: the pin, the divider and the DAC's VREFB (the comparator's INN is
-* TOPR, the DAC's replica of TOP, reset to REFOUT with TOP)
-XREF VREF REFOUT IBIAS IBC VDD VSS tapir_refbuf
-XPOR VDD VSS POR_N tapir_por
-XMUX IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VIN EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VDD VSS tapir_mux8
-* the DAC: drivers (schematic) and the drawn core, wired by the gate lines
-XDRV TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 INON INONB RSTI RSTB
-+ RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
-+ RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
-+ GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac_drv
-XDAC VIN REFOUT TOP TOPR INON INONB RSTI RSTB
-+ RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
-+ RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
-+ GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac
-XCMP TOP TOPR CMP_CLK CMP IBC VDD VSS tapir_comp
+* the analog core, then the logic and its bridges
+XCORE VDD VSS VREF IBIAS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
++ EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK CMP POR_N tapir_core
 
 * --- logic boundary (R4) ---
 * one threshold (in_low = in_high), so no unknown enters the logic; 0.9 V reads
@@ -48,6 +34,31 @@ AOUT [den7 den6 den5 den4 den3 den2 den1 den0 dtrk drst_top
 * channel is the EN line high at its sampling instant
 ARES [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid]
 +    [D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID] tapir_d2a
+
+.ends tapir_top
+
+* tapir_core: the five transistor-level blocks of the channel and the wires between them;
+* the logic's lines are its ports. tapir_top places it beside the logic; the trim search
+* drives the same lines from sources, so that a mismatch sample (a seed) draws the same
+* devices in the same order in both.
+.subckt tapir_core VDD VSS VREF IBIAS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
++ EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK CMP POR_N
+* --- analog blocks ---
+* REFOUT is one node: the pin, the divider and the DAC's VREFB (the comparator's INN is
+* TOPR, the DAC's replica of TOP, reset to REFOUT with TOP)
+XREF VREF REFOUT IBIAS IBC VDD VSS tapir_refbuf
+XPOR VDD VSS POR_N tapir_por
+XMUX IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VIN EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VDD VSS tapir_mux8
+* the DAC: drivers (schematic) and the drawn core, wired by the gate lines
+XDRV TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 INON INONB RSTI RSTB
++ RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
++ RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
++ GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac_drv
+XDAC VIN REFOUT TOP TOPR INON INONB RSTI RSTB
++ RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
++ RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
++ GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac
+XCMP TOP TOPR CMP_CLK CMP IBC VDD VSS tapir_comp
 
 * wire estimates: the logic's outputs run about 100 um to their blocks
 CWEN0 EN0 VSS 5f
@@ -120,4 +131,4 @@ CWG31 GON2 VSS 3f
 CWG32 GON1 VSS 3f
 CWG33 GON0 VSS 3f
 CWG34 GONT VSS 3f
-.ends tapir_top
+.ends tapir_core

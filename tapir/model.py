@@ -135,8 +135,8 @@ def dac_branches(text, cell="tapir_cdac"):
     return out
 
 
-def top_loads(text, cell="tapir_top"):
-    """C elements on TOP or TOPR in the level above the core (wire estimates, R16)."""
+def top_loads(text, cell="tapir_core"):
+    """C elements on TOP or TOPR in tapir_core, the level above the DAC core (wire estimates, R16)."""
     out = []
     for line in subckt_lines(text, cell):
         tok = line.split()

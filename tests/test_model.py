@@ -7,7 +7,7 @@ import pytest
 
 from tapir import blocks, model
 
-TOP_TEXT = ".subckt tapir_top VDD VSS\n.ends\n"
+TOP_TEXT = ".subckt tapir_core VDD VSS\n.ends\n"
 R = 0.9
 
 
