@@ -5,6 +5,7 @@ the run that its make target makes.
     python3 -m tapir.plots startup --runs DIR --made-by CMD [--out doc/plots/startup.png]
     python3 -m tapir.plots loop    --runs DIR --made-by CMD [--out doc/plots/refbuf_loop.png]
     python3 -m tapir.plots ratio   --results FILE[,FILE] [--out doc/plots/ratio_search.png]
+    python3 -m tapir.plots trim    --records FILE[,FILE] [--out doc/plots/trim_spread.png]
 
 convert_tt.png: the eight conversions of the convert bench at tt: REFOUT over the
 run (the DAC's trials kick it and it settles within each half clock), and each
@@ -19,6 +20,9 @@ phase) from bench refbuf_loop's refbuf_loop_ac.raw at each corner in DIR, with t
 unity-gain frequency and phase margin, checked against the pm_deg that the run printed.
 ratio_search.png (make ratio-search): the thermistor input's fractional code x at
 each bench reference, less x at 0.9 V, per corner, from tapir.ratio_search's results.
+trim_spread.png (make trim-record): the whole channel's errors against the external
+reference in each mismatch sample, untrimmed and trimmed, from tapir.trim_record's JSON
+records (one a corner).
 Each figure carries a footer naming the run (command, date, commit) and the netlists
 (schematic, and the DAC core's view read from the run). Generated files: their make
 targets write them; rerun those to renew them. Needs matplotlib.
@@ -258,6 +262,43 @@ def ratio_plot(results_path, out_path):
     plt.close(fig)
 
 
+def trim_plot(records, out_path):
+    """Each sample's eight errors (code - floor(1024 VIN / VREF)), untrimmed and trimmed,
+    one panel a corner, from tapir.trim_record's JSON records."""
+    plt = _pyplot()
+    recs = [json.loads(Path(f).read_text()) for f in records.split(",")]
+    fig, axes = plt.subplots(1, len(recs), figsize=SIZE, sharey=True, squeeze=False)
+    lim = 1
+    for ax, rec in zip(axes[0], recs):
+        samples = rec["samples"]
+        if not samples:
+            raise PlotError(f"{rec.get('corner')}: no samples")
+        for n, (key, colour, dx) in enumerate((("untrimmed", "tab:red", -0.15),
+                                               ("trimmed", "tab:blue", 0.15))):
+            xs, ys = [], []
+            for i, s in enumerate(samples):
+                errs = list(s[key]["errors"].values())
+                xs += [i + 1 + dx] * len(errs)
+                ys += errs
+            lim = max(lim, max(abs(y) for y in ys))
+            worst = max(s[key]["worst_lsb"] for s in samples)
+            ax.plot(xs, ys, "o", ms=2.2, color=colour, alpha=0.6,
+                    label=f"{key}: sigma {np.std(ys):.2f} LSB, worst {worst} LSB")
+        ax.axhline(0, color="0.5", lw=0.6)
+        ax.set_title(f"{rec['corner']}: {len(samples)} samples, eight inputs each", fontsize=8)
+        ax.set_xlabel("mismatch sample (seed)", fontsize=8)
+        ax.legend(fontsize=6, loc="upper left", frameon=False)
+        ax.tick_params(labelsize=7)
+    axes[0][0].set_ylabel("code - floor(1024 VIN / VREF) (LSB)", fontsize=8)
+    axes[0][0].set_ylim(-lim - 1, lim + 1.5)
+    made = "; ".join(r["command"] for r in recs)
+    _footer(fig, "make trim-record: " + made, datetime.now(timezone.utc).strftime("%Y-%m-%d"),
+            _commit(), "whole channel: schematic blocks, extracted DAC core")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    fig.savefig(out_path, dpi=DPI)
+    plt.close(fig)
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0].startswith("-"):
@@ -278,6 +319,10 @@ def main(argv=None):
     rp.add_argument("--results", default="build/ratio_search/results.json",
                     help="results.json of tapir.ratio_search; several with commas between them")
     rp.add_argument("--out", default="doc/plots/ratio_search.png")
+    tp = sub.add_parser("trim")
+    tp.add_argument("--records", default="runs/trim_channel_tt.json,runs/trim_channel_ff_hot.json",
+                    help="tapir.trim_record's JSON records, with commas between them")
+    tp.add_argument("--out", default="doc/plots/trim_spread.png")
     args = ap.parse_args(argv)
     try:
         if args.plot == "convert":
@@ -292,6 +337,8 @@ def main(argv=None):
             startup_plot(args.runs, args.out, args.made_by)
         elif args.plot == "loop":
             loop_plot(args.runs, args.out, args.made_by)
+        elif args.plot == "trim":
+            trim_plot(args.records, args.out)
         else:
             ratio_plot(args.results, args.out)
     except (RawError, measure.MeasureError, results.ResultsError, PlotError, OSError,
