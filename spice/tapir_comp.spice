@@ -161,10 +161,11 @@ XTRK2P TRKI TRKB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 * like MIM units; two instances drawn side by side (they match); capm on INN, metal3 on the plate
 XCTF INN PF sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCTC INN PC sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* plate capacitance to VSS, ~100 fF each: cuts the ladder's kT/C on a plate from 340 to 170 uV
-* (at INN x Ct/C_TOPR); the plate still settles in ~10 ns (Rth <= 60 kohm); not matched, any C
-XCPF PF VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=6
-XCPC PC VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=6
+* plate capacitance to VSS, ~200 fF each (10 x 10 um): the ladder's and switches' noise on a
+* plate is ~kT/C, and reaches INN x Ct/C(INN) = 0.026; 100 fF gave 8.6 uV sampled at INN at tt
+* (comp_noise), near the 10 uV target; the plates still settle in 150 ns; not matched
+XCPF PF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCPC PC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * plate switches: V1 while TRK is high, the tree's selected tap after it falls; nfet only (every
 * tap <= 0.35 V at REF = 0.945 V: VGS >= 1.27 V at 1.62 V). The brief overlap on TRK's edge
