@@ -42,7 +42,15 @@ XDAC vin vrefb top topr inon inonb rsti rstb
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
 * the comparator's inputs on TOP and TOPR (clock held low: gate and junction leakage)
-XCMP top topr ck out ib vdd 0 tapir_comp
+XCMP top topr ck out ib vrefb trk trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 tapir_comp
+* trim code 64 (no trim, tapir_comp's TC6..TC0): TC6 through 10 kohm to VDD, the others to VSS
+RTRIM6 trim6 vdd 10k
+RTRIM5 trim5 0 10k
+RTRIM4 trim4 0 10k
+RTRIM3 trim3 0 10k
+RTRIM2 trim2 0 10k
+RTRIM1 trim1 0 10k
+RTRIM0 trim0 0 10k
 
 .options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
 .save v(top) v(topr) v(vrefb) v(vin) v(pb)

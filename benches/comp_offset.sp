@@ -23,7 +23,19 @@ IIB vdd ib 10u
 RIB vdd ib 10Meg
 VCK ck0 0 pwl(0 0 100n 0 102n {vdd})
 RCK ck0 ck 50
-XCMP inp inn ck out ib vdd 0 tapir_comp
+* the trim's ladder on its own 0.9 V (REFOUT in the channel), so that its 3.8 uA does not
+* pass the INN source's 100 ohm; TRK low (the plates on their taps: V1 at code 64)
+VRF ref 0 0.9
+RTRKL trk 0 10k
+XCMP inp inn ck out ib ref trk trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 tapir_comp
+* trim code 64 (no trim, tapir_comp's TC6..TC0): TC6 through 10 kohm to VDD, the others to VSS
+RTRIM6 trim6 vdd 10k
+RTRIM5 trim5 0 10k
+RTRIM4 trim4 0 10k
+RTRIM3 trim3 0 10k
+RTRIM2 trim2 0 10k
+RTRIM1 trim1 0 10k
+RTRIM0 trim0 0 10k
 XLN outb out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

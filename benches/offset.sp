@@ -34,7 +34,15 @@ XDAC vin refout top topr inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
-XCMP top topr cclk cout ibc vdd 0 tapir_comp
+XCMP top topr cclk cout ibc refout trk trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 tapir_comp
+* trim code 64 (no trim, tapir_comp's TC6..TC0): TC6 through 10 kohm to VDD, the others to VSS
+RTRIM6 trim6 vdd 10k
+RTRIM5 trim5 0 10k
+RTRIM4 trim4 0 10k
+RTRIM3 trim3 0 10k
+RTRIM2 trim2 0 10k
+RTRIM1 trim1 0 10k
+RTRIM0 trim0 0 10k
 * the logic's input load on OUT
 CLOUT cout 0 5f
 

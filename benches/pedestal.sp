@@ -57,7 +57,15 @@ XDAC vin vrefb top topr inon inonb rsti rstb
 + ron9 ron8 ron7 ron6 ron5 ron4 ron3 ron2 ron1 ron0
 + ronb9 ronb8 ronb7 ronb6 ronb5 ronb4 ronb3 ronb2 ronb1 ronb0
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
-XCMP top topr ck out ib vdd 0 tapir_comp
+XCMP top topr ck out ib vrefb trk trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 tapir_comp
+* trim code 64 (no trim, tapir_comp's TC6..TC0): TC6 through 10 kohm to VDD, the others to VSS
+RTRIM6 trim6 vdd 10k
+RTRIM5 trim5 0 10k
+RTRIM4 trim4 0 10k
+RTRIM3 trim3 0 10k
+RTRIM2 trim2 0 10k
+RTRIM1 trim1 0 10k
+RTRIM0 trim0 0 10k
 * OUT's load: the logic's input stands in as a minimum kit inverter
 XLN outb out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP outb out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

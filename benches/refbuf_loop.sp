@@ -61,7 +61,15 @@ XDAC vin refout top topr inon inonb rsti rstb
 + gon9 gon8 gon7 gon6 gon5 gon4 gon3 gon2 gon1 gon0 gont vdd 0 tapir_cdac
 * the comparator: INP on TOP, INN on TOPR, CLK low (the half clock in which the
 * DAC settles and REFOUT recovers), bias from the buffer's IBC
-XCMP top topr cclk cout ibc vdd 0 tapir_comp
+XCMP top topr cclk cout ibc refout trk trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 tapir_comp
+* trim code 64 (no trim, tapir_comp's TC6..TC0): TC6 through 10 kohm to VDD, the others to VSS
+RTRIM6 trim6 vdd 10k
+RTRIM5 trim5 0 10k
+RTRIM4 trim4 0 10k
+RTRIM3 trim3 0 10k
+RTRIM2 trim2 0 10k
+RTRIM1 trim1 0 10k
+RTRIM0 trim0 0 10k
 * the logic's input load on OUT
 CLOUT cout 0 5f
 * logic levels (bridge outputs, 0/vdd through 50 ohm): tracking, top plates reset
@@ -107,7 +115,15 @@ XDAC2 vin2 out2 top2 topr2 inon2 inonb2 rsti2 rstb2
 + ron29 ron28 ron27 ron26 ron25 ron24 ron23 ron22 ron21 ron20
 + ronb29 ronb28 ronb27 ronb26 ronb25 ronb24 ronb23 ronb22 ronb21 ronb20
 + gon29 gon28 gon27 gon26 gon25 gon24 gon23 gon22 gon21 gon20 gont2 vdd2 0 tapir_cdac
-XCMP2 top2 topr2 cclk cout2 ibc2 vdd2 0 tapir_comp
+XCMP2 top2 topr2 cclk cout2 ibc2 out2 trk trim62 trim52 trim42 trim32 trim22 trim12 trim02 vdd2 0 tapir_comp
+* trim code 64 (no trim, tapir_comp's TC6..TC0): TC6 through 10 kohm to VDD, the others to VSS
+RTRIM62 trim62 vdd2 10k
+RTRIM52 trim52 0 10k
+RTRIM42 trim42 0 10k
+RTRIM32 trim32 0 10k
+RTRIM22 trim22 0 10k
+RTRIM12 trim12 0 10k
+RTRIM02 trim02 0 10k
 CLOUT2 cout2 0 5f
 
 .save v(refout) v(fb) v(vref) v(in7) i(vinj) i(vir) v(out2) v(vref2) v(vref2_s) v(in72) i(vidd2)

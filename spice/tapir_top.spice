@@ -5,10 +5,13 @@
 *   .model tapir_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tapir_sar.vvp"]
 .subckt tapir_top VDD VSS VREF IBIAS CLK HOLD SEL2 SEL1 SEL0
 + IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
-+ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID POR_N
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID POR_N TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0
+* TRIMC6..TRIMC0: the comparator's offset trim, static levels from the chip's trim register
+* (outside this IP); 64 is no trim
 * the analog core, then the logic and its bridges
 XCORE VDD VSS VREF IBIAS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
-+ EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK CMP POR_N tapir_core
++ EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK CMP POR_N
++ TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0 tapir_core
 
 * --- logic boundary (R4) ---
 * one threshold (in_low = in_high), so no unknown enters the logic; 0.9 V reads
@@ -43,6 +46,7 @@ ARES [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid]
 * devices in the same order in both.
 .subckt tapir_core VDD VSS VREF IBIAS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
 + EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK CMP POR_N
++ TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0
 * --- analog blocks ---
 * REFOUT is one node: the pin, the divider and the DAC's VREFB (the comparator's INN is
 * TOPR, the DAC's replica of TOP, reset to REFOUT with TOP)
@@ -58,7 +62,9 @@ XDAC VIN REFOUT TOP TOPR INON INONB RSTI RSTB
 + RON9 RON8 RON7 RON6 RON5 RON4 RON3 RON2 RON1 RON0
 + RONB9 RONB8 RONB7 RONB6 RONB5 RONB4 RONB3 RONB2 RONB1 RONB0
 + GON9 GON8 GON7 GON6 GON5 GON4 GON3 GON2 GON1 GON0 GONT VDD VSS tapir_cdac
-XCMP TOP TOPR CMP_CLK CMP IBC VDD VSS tapir_comp
+* the comparator: its offset trim's ladder on REFOUT, its step timed by TRK, its code TRIMC
+XCMP TOP TOPR CMP_CLK CMP IBC REFOUT TRK TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0
++ VDD VSS tapir_comp
 
 * wire estimates: the logic's outputs run about 100 um to their blocks
 CWEN0 EN0 VSS 5f

@@ -96,6 +96,15 @@ side halo is 8 um). Fix: a second ring; TOPR's units in the outer one (outer col
 eight of the top row), its bottom line 8 um from the J band over the widened VSS line
 joined to the bottom row's plates: 0.014 fF to the bit plates, 0.05 fF to LTOP.
 
+**The offset trim moved the trip point the wrong way.** The first cut stepped the trim
+plates up with the code ((c - 64) u): comp_trim at tt (`--at full=0`, schematic,
+2026-12-23) found code 0 and code 127 on the edges of their search windows, and a probe of
+TOP and TOPR at code 0 read TOPR 4.8 mV lower and TOP - TOPR 4.5 mV higher, i.e. the trip
+point 5.5 mV up. Cause: OUT = 1 when TOP > TOPR and TOP falls as VIN rises, so raising
+TOPR lowers the VIN at which the decision turns. Fix: the plates step by -(c - 64) u (the
+fine taps below V1, the coarse taps from V1 + 64 u down to VSS); the higher code now
+moves the trip point up.
+
 ## Benches
 
 **Offset search read a measure out of range.** The comparator's output was read
@@ -137,6 +146,21 @@ the fall. Fix: a fall before the first rise is POR_N settling to reset, not a tr
 every rise, every later fall and a low end still count (`signoff sim signoff/tapir.toml
 por --corner ff_low_hot --at tramp=10u,30m`, schematic, 2026-12-22, netlist of commit
 6d4ecdc: rises 1, falls 1, releases 1; POR_N and VDD written out from that run's deck).
+
+**A repeat count set in the search loop was read as 1.** comp_trim sets each code's
+number of halvings in a shell variable and `repeat $n` read it as undefined: ngspice
+takes a repeat's count once, when it reads the block. Fix: a `while` on a shell counter.
+
+**Bounds read after a transient came back empty.** comp_trim runs an operating point
+first; `let` vectors made after it belong to that plot, and `set lo = "$&mid"` after
+the next transient found no `mid`, so the bound went empty. Fix: each vector that a
+later analysis needs is copied to a shell variable before that analysis runs.
+
+**The trim's noise estimate cannot cut the trim capacitors out.** .noise of the floating
+INN with the two Ct and again with them set to 1e-21 F read 26.4 and 26.8 uV: without
+Ct, INN is lighter and the comparator's own noise on it larger, so the difference is not
+the trim's. Fix: each plate's noise and their difference's give the sum's variance,
+referred to INN by Ct/C(INN) from an AC run of the same node (benches/comp_noise.sp).
 
 ## Reference buffer (tapir_refbuf)
 
