@@ -225,11 +225,12 @@ def plate_cap(net):
     return sum(net.cfd[:, net.index(q)].sum() for q in PLATES if q in net.col)
 
 
-def build_network(cells_text, top_text, mim, cmp_cin, cmp_cx=0.0, rng=None):
+def build_network(cells_text, top_text, mim, cmp_cin, cmp_cx=0.0, rng=None, cmp_cinn=None):
     """The DAC's network from the extracted core, TOP's and TOPR's wire loads and
-    the comparator's input capacitance on each (INP on TOP, INN on TOPR): cmp_cx of
-    it between the two inputs, the rest to VSS; MIM units drawn with mismatch if rng
-    is given."""
+    the comparator's input capacitance on each (cmp_cin at INP on TOP, cmp_cinn at
+    INN on TOPR, which holds the offset trim's capacitors; cmp_cinn = cmp_cin if not
+    given): cmp_cx of each between the two inputs, the rest to VSS; MIM units drawn
+    with mismatch if rng is given."""
     branches = []
     core = dac_branches(cells_text)
     for f in FLOATING:
@@ -244,11 +245,12 @@ def build_network(cells_text, top_text, mim, cmp_cin, cmp_cx=0.0, rng=None):
             br = Branch(br.a, br.b, c, br.mim)
         branches.append(br)
     branches += top_loads(top_text)
-    if not (cmp_cin > 0 and 0 <= cmp_cx < cmp_cin):
-        raise ModelError(f"comparator input capacitance {cmp_cin}, coupling {cmp_cx}: "
-                         "need 0 <= coupling < capacitance")
+    cmp_cinn = cmp_cin if cmp_cinn is None else cmp_cinn
+    if not (cmp_cin > 0 and 0 <= cmp_cx < min(cmp_cin, cmp_cinn)):
+        raise ModelError(f"comparator input capacitance {cmp_cin} (INP), {cmp_cinn} (INN), "
+                         f"coupling {cmp_cx}: need 0 <= coupling < each capacitance")
     branches.append(Branch("TOP", "VSS", cmp_cin - cmp_cx))
-    branches.append(Branch("TOPR", "VSS", cmp_cin - cmp_cx))
+    branches.append(Branch("TOPR", "VSS", cmp_cinn - cmp_cx))
     branches.append(Branch("TOP", "TOPR", cmp_cx))
     return Network(branches)
 
@@ -256,6 +258,7 @@ def build_network(cells_text, top_text, mim, cmp_cin, cmp_cx=0.0, rng=None):
 # --- the channel --------------------------------------------------------------------
 
 PARAMS = ("vdd", "temp_c", "fsample", "cu_ff", "c8_ff", "a_c", "cmp_cin_ff", "cmp_cx_ff",
+          "cmp_cinn_ff",
           "ped_v", "offset_v", "noise_v", "h_v_per_c", "ron_mux_ohm", "tau_plate_s",
           "rs_ohm", "cpin_f")
 
@@ -268,7 +271,7 @@ def check_params(p):
         vals = np.atleast_1d(np.asarray(p[k], dtype=float))
         if vals.size == 0 or not np.all(np.isfinite(vals)):
             raise ModelError(f"parameter {k} is not a finite number: {p[k]!r}")
-    for k in ("vdd", "fsample", "cu_ff", "c8_ff", "a_c", "cmp_cin_ff", "rs_ohm", "cpin_f"):
+    for k in ("vdd", "fsample", "cu_ff", "c8_ff", "a_c", "cmp_cin_ff", "cmp_cinn_ff", "rs_ohm", "cpin_f"):
         if not float(p[k]) > 0:
             raise ModelError(f"parameter {k} = {p[k]} must be positive")
     if float(p["noise_v"]) < 0 or float(p["ron_mux_ohm"]) < 0 or float(p["tau_plate_s"]) < 0:
@@ -413,7 +416,7 @@ def channel(p, cells_text, top_text, mismatch_seed=None, noise=True, noise_seed=
     mim = Mim.from_runs(float(p["cu_ff"]), float(p["c8_ff"]), float(p["a_c"]))
     rng = None if mismatch_seed is None else np.random.default_rng(mismatch_seed)
     net = build_network(cells_text, top_text, mim, float(p["cmp_cin_ff"]) * 1e-15,
-                        float(p["cmp_cx_ff"]) * 1e-15, rng)
+                        float(p["cmp_cx_ff"]) * 1e-15, rng, float(p["cmp_cinn_ff"]) * 1e-15)
     ca = plate_cap(net)
     tau = (float(p["rs_ohm"]) * (float(p["cpin_f"]) + ca) + float(p["ron_mux_ohm"]) * ca
            + float(p["tau_plate_s"]))

@@ -73,7 +73,7 @@ def block_params(env, work):
         raise model.ModelError(f"the MIM law misses the bridge: {cb_model:.3f} fF against "
                                f"{mim['cb_ff']:.3f} fF simulated")
     comp = run("benches/comp_offset.sp", "comp_offset", ("cmp_offset_mv", "cmp_noise_est_uv"))
-    cin = run("benches/model/comp_cin.sp", "comp_cin", ("cmp_cin_ff", "cmp_cx_ff"))
+    cin = run("benches/model/comp_cin.sp", "comp_cin", ("cmp_cin_ff", "cmp_cx_ff", "cmp_cinn_ff"))
     ped = run("benches/cdac_comp.sp", "cdac_comp", ("ped_top_mv", "cp_ca", "decisions_wrong"))
     kick = run("benches/model/refbuf_kick.sp", "refbuf_kick",
                tuple(f"h{k}_mv_pc" for k in range(11)), {"fsample": env["fsample"]})
@@ -83,6 +83,7 @@ def block_params(env, work):
         "vdd": env["vdd"], "temp_c": env["temp"], "fsample": env["fsample"],
         "cu_ff": mim["cu_ff"], "c8_ff": mim["c8_ff"], "a_c": a_c,
         "cmp_cin_ff": cin["cmp_cin_ff"], "cmp_cx_ff": cin["cmp_cx_ff"],
+        "cmp_cinn_ff": cin["cmp_cinn_ff"],
         "ped_v": ped["ped_top_mv"] * 1e-3,
         "offset_v": comp["cmp_offset_mv"] * 1e-3,
         # comp_offset's .noise estimate is at INP = TOP (its name notwithstanding)

@@ -37,7 +37,7 @@ def ideal_cells(bit5_units=1.0, replica_units=32):
 def params(**kw):
     # cu at 4 x 4 and 4 x that at 8 x 8: no edge growth, C proportional to area
     p = dict(vdd=1.8, temp_c=25.0, fsample=100e3, cu_ff=32.0, c8_ff=128.0, a_c=4.7e-3,
-             cmp_cin_ff=150.0, cmp_cx_ff=0.0, ped_v=0.0, offset_v=0.0, noise_v=0.0, h_v_per_c=[0.0],
+             cmp_cin_ff=150.0, cmp_cx_ff=0.0, cmp_cinn_ff=150.0, ped_v=0.0, offset_v=0.0, noise_v=0.0, h_v_per_c=[0.0],
              ron_mux_ohm=1000.0, tau_plate_s=0.3e-9, rs_ohm=10e3, cpin_f=2e-12)
     p.update(kw)
     return p
@@ -110,8 +110,10 @@ def test_ktc_of_two_single_capacitors():
              "X0 TOP p9 sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n"
              "X1 ltop p4 sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n"
              "X2 TOPR VSS sky130_fd_pr__cap_mim_m3_1 l=8 w=8\n.ends\n")
-    ch = model.channel(params(cmp_cin_ff=968.0, temp_c=85.0), cells, TOP_TEXT, noise=False)
-    c_top, c_topr = 1000e-15, 1096e-15          # 32 fF unit + 968 fF; 128 fF + 968 fF
+    ch = model.channel(params(cmp_cin_ff=968.0, cmp_cinn_ff=1068.0, temp_c=85.0), cells,
+                       TOP_TEXT, noise=False)
+    # 32 fF unit + 968 fF; 128 fF + INN's 1068 fF (the offset trim's capacitors on INN)
+    c_top, c_topr = 1000e-15, 1196e-15
     expect = math.sqrt(model.K_BOLTZMANN * 358.15 * (1 / c_top + 1 / c_topr))
     assert ch.ktc_sigma() == pytest.approx(expect, rel=1e-6)
 
