@@ -2,7 +2,7 @@
 * VDS - VDSAT of each transistor (magnitudes), with VREF at its +5% step, 0.945 V,
 * full load (20 pF, divider with the NTC at the run's temperature, DAC stand-in,
 * comparator bias diode). Run at 1.62 V, ss and tt, -40 and 85 C.
-* Also prints the block's supply current and the output's DC error.
+* Also prints the block's supply current and the output's DC error. The gain trim at code 32.
 
 * --- bench sources (architecture section 5) ---
 VDD vdd_s 0 {vdd}
@@ -16,7 +16,14 @@ RREF vref_s vref 100
 IB vdd ibias 10u
 RIB vdd ibias 10meg
 
-XDUT vref out ibias ibc vddb 0 tapir_refbuf
+* gain trim at code 32 (100000, no trim): TG5 to VDD, TG4..TG0 to VSS, each through 10 kohm
+RTG5 tg5 vddb 10k
+RTG4 tg4 0 10k
+RTG3 tg3 0 10k
+RTG2 tg2 0 10k
+RTG1 tg1 0 10k
+RTG0 tg0 0 10k
+XDUT vref out ibias ibc tg5 tg4 tg3 tg2 tg1 tg0 vddb 0 tapir_refbuf
 
 * --- loads ---
 XLC ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,6 +64,41 @@ let margin_mt3 = abs(@m.xdut.xcore.xmt3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.
 echo "margin_mt3 = $&margin_mt3"
 if margin_mt3 < mmin
   let mmin = margin_mt3
+end
+let margin_mt4 = abs(@m.xdut.xcore.xmt4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt4.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mt4 = $&margin_mt4"
+if margin_mt4 < mmin
+  let mmin = margin_mt4
+end
+let margin_mt5 = abs(@m.xdut.xcore.xmt5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt5.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mt5 = $&margin_mt5"
+if margin_mt5 < mmin
+  let mmin = margin_mt5
+end
+let margin_mt6 = abs(@m.xdut.xcore.xmt6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt6.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mt6 = $&margin_mt6"
+if margin_mt6 < mmin
+  let mmin = margin_mt6
+end
+let margin_mt7 = abs(@m.xdut.xcore.xmt7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt7.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mt7 = $&margin_mt7"
+if margin_mt7 < mmin
+  let mmin = margin_mt7
+end
+let margin_mt8 = abs(@m.xdut.xcore.xmt8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt8.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mt8 = $&margin_mt8"
+if margin_mt8 < mmin
+  let mmin = margin_mt8
+end
+let margin_mt9 = abs(@m.xdut.xcore.xmt9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt9.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mt9 = $&margin_mt9"
+if margin_mt9 < mmin
+  let mmin = margin_mt9
+end
+let margin_mta = abs(@m.xdut.xcore.xmta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmta.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mta = $&margin_mta"
+if margin_mta < mmin
+  let mmin = margin_mta
 end
 let margin_m7 = abs(@m.xdut.xcore.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm7.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m7 = $&margin_m7"
@@ -107,6 +149,16 @@ let margin_m2 = abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@
 echo "margin_m2 = $&margin_m2"
 if margin_m2 < mmin
   let mmin = margin_m2
+end
+let margin_a1 = abs(@m.xdut.xcore.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "margin_a1 = $&margin_a1"
+if margin_a1 < mmin
+  let mmin = margin_a1
+end
+let margin_a2 = abs(@m.xdut.xcore.xa2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo "margin_a2 = $&margin_a2"
+if margin_a2 < mmin
+  let mmin = margin_a2
 end
 let margin_m1c = abs(@m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "margin_m1c = $&margin_m1c"

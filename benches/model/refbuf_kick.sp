@@ -14,7 +14,14 @@ VREF vref_s 0 0.9
 RREF vref_s vref 100
 IB vdd ibias 10u
 RIB vdd ibias 10meg
-XDUT vref out ibias ibc vdd 0 tapir_refbuf
+* gain trim at code 32 (100000, no trim): TG5 to VDD, TG4..TG0 to VSS, each through 10 kohm
+RTG5 tg5 vdd 10k
+RTG4 tg4 0 10k
+RTG3 tg3 0 10k
+RTG2 tg2 0 10k
+RTG1 tg1 0 10k
+RTG0 tg0 0 10k
+XDUT vref out ibias ibc tg5 tg4 tg3 tg2 tg1 tg0 vdd 0 tapir_refbuf
 XLC ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CPIN out 0 20p
 RTOP out in7 10k

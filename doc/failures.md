@@ -430,3 +430,20 @@ floating node that part carries TOP's steps onto TOPR and shrinks the difference
 the comparator sees. Fix: comp_cin also reads that coupling (cmp_cx_ff, the current
 that INP's AC drives into the held INN) and the model puts it between TOP and TOPR:
 cp_ca 0.257, trial_resid_lsb 0.015 at tt.
+
+**The gain trim's step moved 8 % over temperature.** The first trim pair's tail was a lone
+nfet W 1.6, L 2 beside the input pair's tail of three W 4 units (same L, same gate): the pair
+currents' ratio went 0.124, 0.130, 0.134 at -40, 25, 85 C (tt), and with it the trim's ends,
+-2.47, -2.57, -2.65 mV at code 0. Cause: the narrow device's threshold and mobility move
+otherwise than the wide units'. A W 4, L 6 device (-7.5 %) and three W 4, L 2 units in series
+(-3.9 %) moved the other way. Fix: the input pair's tail as nine W 1.5 units and the trim
+pair's as a tenth alike: ratio 0.1195 to 0.1199 over -40..85 C, the trim's ends within
+0.017 mV of 25 C, 1.8 V at each corner (`signoff sim benches/design.toml refbuf_trim`).
+
+**The gain trim's switches added 9.5 % to REFOUT's noise at ss_cold.** Minimum standard-Vt TGs
+in the tap trees measured 2.5 Mohm at ss, -40 C, 1.62 V (0.88 V passed); their noise on the
+trim pair's gates, kT/C of the gates' 0.15 pF, was uncorrelated between the two trees even
+with both gates on one tap: 18 uV of REFOUT's 52 (.noise, 10 Hz to 1 GHz; 47 uV untrimmed).
+Fix: lvt TGs (27 kohm there; their off gates sit 0.7 V beyond the taps, so no leakage) and a
+1.25 pF MIM across the two gates, which bounds the noise between them to kT/C of 1.25 pF and
+makes FB's swing reach both gates alike: 48.3 uV at ss_cold (+2.6 %).
