@@ -3,7 +3,7 @@
 * thermistor divider at the run's temperature, the DAC stand-in and the comparator's bias diode
 * as refbuf_step; the DAC's trial charge does not bear on DC). TG levels from sources through
 * 10 kohm, as the decks tie them. Prints, per code, dv_mv_CODE = REFOUT - VREF in mV; then
-* off32_mv (code 32, no trim), trim_lo_mv and trim_hi_mv (codes 0 and 63 less code 32: the trim's
+* off32_mv (code 32, no trim), range_lo_mv and range_hi_mv (codes 0 and 63 less code 32: the trim's
 * own contribution, whose move over temperature and supply is the drift), step_min_mv and
 * step_max_mv over the 63 steps, step_mean_mv, idd_ua, iladder_ua, and an estimate of REFOUT's
 * noise from .noise (10 Hz to 1 GHz, rms) at codes 32, 0 and 63: noise32_uv, noise0_uv, noise63_uv.
@@ -47,7 +47,7 @@ XCD2 out 0 sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5
 * the ladder's element alone at its share of the drop (0.9 V / 22): its resistance at this corner
 * and temperature; the 22 elements from T56 to VSS carry the ladder's whole current
 VRE re 0 0.041
-XRE re 0 0 sky130_fd_pr__res_high_po_0p35 L=8.25
+XRE re 0 0 sky130_fd_pr__res_high_po_0p35 L=9.5
 
 
 
@@ -115,15 +115,15 @@ while code < 64
   let code = code + 1
 end
 let off32_mv = $dv32
-let trim_lo_mv = $dv0 - $dv32
-let trim_hi_mv = $dv63 - $dv32
+let range_lo_mv = $dv0 - $dv32
+let range_hi_mv = $dv63 - $dv32
 let step_min_mv = $smin
 let step_max_mv = $smax
 let step_mean_mv = $ssum/63
 let idd_ua = $iddv
 echo "off32_mv = $&off32_mv"
-echo "trim_lo_mv = $&trim_lo_mv"
-echo "trim_hi_mv = $&trim_hi_mv"
+echo "range_lo_mv = $&range_lo_mv"
+echo "range_hi_mv = $&range_hi_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "step_mean_mv = $&step_mean_mv"

@@ -91,93 +91,94 @@ XA2 D2 GP TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=9.1 L=4 ad=2.639 as=2.639 pd=1
 * -40..85 C, doc/failures.md); its noise is common to the pair
 XMTA TAILA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ladder from FB (so refbuf_loop's break at FB holds the aux path too): 79 like elements, each
-* res_high_po_0p35 L = 8.25 (9.8 kohm): FB..T56 a chain of 56 across one element XRS, then 22
-* to VSS. u = FB / (56 + 22 x 57) = 0.687 mV; 4.0 to 4.7 uA at 0.9 V. Every element alike, so
+* res_high_po_0p35 L = 9.5 (11.2 kohm): FB..T56 a chain of 56 across one element XRS, then 22
+* to VSS. u = FB / (56 + 22 x 57) = 0.687 mV; 3.7 uA at tt, 4.6 at most (ff, res low, -40 C,
+* VREF 0.945 V; L 8.25 gave 5.2), under the 5 uA the ladder may take. Every element alike, so
 * ends and body share each ratio at every temperature; the chain's elements set the fine steps
-XRS FB T56 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT0 FB T1 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT1 T1 T2 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT2 T2 T3 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT3 T3 T4 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT4 T4 T5 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT5 T5 T6 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT6 T6 T7 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT7 T7 T8 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT8 T8 T9 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT9 T9 T10 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT10 T10 T11 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT11 T11 T12 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT12 T12 T13 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT13 T13 T14 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT14 T14 T15 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT15 T15 T16 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT16 T16 T17 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT17 T17 T18 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT18 T18 T19 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT19 T19 T20 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT20 T20 T21 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT21 T21 T22 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT22 T22 T23 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT23 T23 T24 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT24 T24 T25 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT25 T25 T26 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT26 T26 T27 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT27 T27 T28 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT28 T28 T29 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT29 T29 T30 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT30 T30 T31 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT31 T31 T32 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT32 T32 T33 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT33 T33 T34 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT34 T34 T35 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT35 T35 T36 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT36 T36 T37 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT37 T37 T38 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT38 T38 T39 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT39 T39 T40 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT40 T40 T41 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT41 T41 T42 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT42 T42 T43 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT43 T43 T44 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT44 T44 T45 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT45 T45 T46 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT46 T46 T47 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT47 T47 T48 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT48 T48 T49 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT49 T49 T50 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT50 T50 T51 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT51 T51 T52 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT52 T52 T53 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT53 T53 T54 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT54 T54 T55 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRT55 T55 T56 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB0 T56 B1 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB1 B1 B2 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB2 B2 B3 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB3 B3 B4 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB4 B4 B5 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB5 B5 B6 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB6 B6 B7 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB7 B7 B8 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB8 B8 B9 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB9 B9 B10 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB10 B10 B11 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB11 B11 B12 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB12 B12 B13 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB13 B13 B14 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB14 B14 B15 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB15 B15 B16 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB16 B16 B17 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB17 B17 B18 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB18 B18 B19 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB19 B19 B20 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB20 B20 B21 VSS sky130_fd_pr__res_high_po_0p35 L=8.25
-XRB21 B21 VSS VSS sky130_fd_pr__res_high_po_0p35 L=8.25
+XRS FB T56 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT0 FB T1 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT1 T1 T2 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT2 T2 T3 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT3 T3 T4 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT4 T4 T5 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT5 T5 T6 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT6 T6 T7 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT7 T7 T8 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT8 T8 T9 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT9 T9 T10 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT10 T10 T11 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT11 T11 T12 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT12 T12 T13 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT13 T13 T14 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT14 T14 T15 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT15 T15 T16 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT16 T16 T17 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT17 T17 T18 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT18 T18 T19 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT19 T19 T20 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT20 T20 T21 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT21 T21 T22 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT22 T22 T23 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT23 T23 T24 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT24 T24 T25 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT25 T25 T26 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT26 T26 T27 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT27 T27 T28 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT28 T28 T29 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT29 T29 T30 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT30 T30 T31 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT31 T31 T32 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT32 T32 T33 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT33 T33 T34 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT34 T34 T35 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT35 T35 T36 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT36 T36 T37 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT37 T37 T38 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT38 T38 T39 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT39 T39 T40 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT40 T40 T41 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT41 T41 T42 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT42 T42 T43 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT43 T43 T44 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT44 T44 T45 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT45 T45 T46 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT46 T46 T47 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT47 T47 T48 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT48 T48 T49 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT49 T49 T50 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT50 T50 T51 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT51 T51 T52 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT52 T52 T53 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT53 T53 T54 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT54 T54 T55 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRT55 T55 T56 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB0 T56 B1 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB1 B1 B2 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB2 B2 B3 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB3 B3 B4 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB4 B4 B5 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB5 B5 B6 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB6 B6 B7 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB7 B7 B8 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB8 B8 B9 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB9 B9 B10 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB10 B10 B11 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB11 B11 B12 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB12 B12 B13 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB13 B13 B14 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB14 B14 B15 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB15 B15 B16 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB16 B16 B17 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB17 B17 B18 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB18 B18 B19 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB19 B19 B20 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB20 B20 B21 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRB21 B21 VSS VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 * tap trees of 2:1 TGs, no decoder: GP from T(32 - p), p = TG2..TG0; GN from T(8 m), m = TG5..TG3;
 * code 32 (m 4, p 0) puts both gates on T32. lvt TGs (n 1/0.15, p 1/0.35): 27 kohm at ss, -40 C,
 * 1.62 V (a minimum standard-Vt TG: 2.5 Mohm, whose noise on the gates added 18 uV at REFOUT);
 * off, their gates are 0.7 V or more beyond the taps: no leakage to speak of. CD across the
-* gates, 1.25 pF against their 0.15 pF: the two trees' and the taps' noise between the gates is
+* gates, 1.25 pF against their 0.3 pF at most: the two trees' and the taps' noise between the gates is
 * kT/CD (57 uV, 7 uV at REFOUT), and FB's swing reaches both gates alike at any code
 XCD GP GN sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 * TG5..TG0 enter through a pair of minimum inverters each (R4): TGkB = not TGk, TGkI = TGk

@@ -447,3 +447,10 @@ with both gates on one tap: 18 uV of REFOUT's 52 (.noise, 10 Hz to 1 GHz; 47 uV 
 Fix: lvt TGs (27 kohm there; their off gates sit 0.7 V beyond the taps, so no leakage) and a
 1.25 pF MIM across the two gates, which bounds the noise between them to kT/C of 1.25 pF and
 makes FB's swing reach both gates alike: 48.3 uV at ss_cold (+2.6 %).
+
+**The gain trim's ladder drew 5.2 uA.** With elements of L 8.25 (9.8 kohm, 22 under the tapped
+chain) the ladder carried 4.3 uA at tt but 5.21 uA at ff, res low, -40 C with VREF at its +5 %
+step (0.945 V), over the 5 uA it may take (`signoff sim benches/design.toml refbuf_trim
+--corner ff_cold --at vref_v=0.945`). Cause: the body's temperature coefficient and the low
+res corner together take 17 % off the ladder's resistance. Fix: L 9.5 (11.2 kohm), step
+unchanged as it is a ratio: 4.59 uA there, 3.76 uA at tt.
