@@ -178,7 +178,7 @@ XRB21 B21 VSS VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 * code 32 (m 4, p 0) puts both gates on T32. lvt TGs (n 1/0.15, p 1/0.35): 27 kohm at ss, -40 C,
 * 1.62 V (a minimum standard-Vt TG: 2.5 Mohm, whose noise on the gates added 18 uV at REFOUT);
 * off, their gates are 0.7 V or more beyond the taps: no leakage to speak of. CD across the
-* gates, 1.25 pF against their 0.3 pF at most: the two trees' and the taps' noise between the gates is
+* gates, 1.25 pF against their 0.3 pF at most: the trees' and taps' noise between the gates is
 * kT/CD (57 uV, 7 uV at REFOUT), and FB's swing reaches both gates alike at any code
 XCD GP GN sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 * TG5..TG0 enter through a pair of minimum inverters each (R4): TGkB = not TGk, TGkI = TGk
