@@ -22,27 +22,43 @@ CPIN refout 0 20p
 RPU refout ntc 10k
 RNTC ntc 0 r={10k*exp(3435*(1/(temper+273.15)-1/298.15))}
 
-* the comparator's offset trim: code trimc (64: no trim) as static levels through 10 kohm
+* the trims as static levels through 10 kohm, each bit a copy of VDD or 0 (as the ties of
+* HOLD and SEL): trimc, the comparator's offset trim (64: no trim), and trimg, the
+* reference buffer's gain trim (32: no trim)
 .param trimc=64
-VTRIMC6 trimc6s 0 {vdd*(floor(trimc/64) - 2*floor(trimc/128))}
+.param trimg=32
+ETRIMC6 trimc6s 0 vdd 0 {floor(trimc/64) - 2*floor(trimc/128)}
 RTRIMC6 trimc6s trimc6 10k
-VTRIMC5 trimc5s 0 {vdd*(floor(trimc/32) - 2*floor(trimc/64))}
+ETRIMC5 trimc5s 0 vdd 0 {floor(trimc/32) - 2*floor(trimc/64)}
 RTRIMC5 trimc5s trimc5 10k
-VTRIMC4 trimc4s 0 {vdd*(floor(trimc/16) - 2*floor(trimc/32))}
+ETRIMC4 trimc4s 0 vdd 0 {floor(trimc/16) - 2*floor(trimc/32)}
 RTRIMC4 trimc4s trimc4 10k
-VTRIMC3 trimc3s 0 {vdd*(floor(trimc/8) - 2*floor(trimc/16))}
+ETRIMC3 trimc3s 0 vdd 0 {floor(trimc/8) - 2*floor(trimc/16)}
 RTRIMC3 trimc3s trimc3 10k
-VTRIMC2 trimc2s 0 {vdd*(floor(trimc/4) - 2*floor(trimc/8))}
+ETRIMC2 trimc2s 0 vdd 0 {floor(trimc/4) - 2*floor(trimc/8)}
 RTRIMC2 trimc2s trimc2 10k
-VTRIMC1 trimc1s 0 {vdd*(floor(trimc/2) - 2*floor(trimc/4))}
+ETRIMC1 trimc1s 0 vdd 0 {floor(trimc/2) - 2*floor(trimc/4)}
 RTRIMC1 trimc1s trimc1 10k
-VTRIMC0 trimc0s 0 {vdd*(trimc - 2*floor(trimc/2))}
+ETRIMC0 trimc0s 0 vdd 0 {floor(trimc/1) - 2*floor(trimc/2)}
 RTRIMC0 trimc0s trimc0 10k
+ETRIMG5 trimg5s 0 vdd 0 {floor(trimg/32) - 2*floor(trimg/64)}
+RTRIMG5 trimg5s trimg5 10k
+ETRIMG4 trimg4s 0 vdd 0 {floor(trimg/16) - 2*floor(trimg/32)}
+RTRIMG4 trimg4s trimg4 10k
+ETRIMG3 trimg3s 0 vdd 0 {floor(trimg/8) - 2*floor(trimg/16)}
+RTRIMG3 trimg3s trimg3 10k
+ETRIMG2 trimg2s 0 vdd 0 {floor(trimg/4) - 2*floor(trimg/8)}
+RTRIMG2 trimg2s trimg2 10k
+ETRIMG1 trimg1s 0 vdd 0 {floor(trimg/2) - 2*floor(trimg/4)}
+RTRIMG1 trimg1s trimg1 10k
+ETRIMG0 trimg0s 0 vdd 0 {floor(trimg/1) - 2*floor(trimg/2)}
+RTRIMG0 trimg0s trimg0 10k
 
 XTOP vdd 0 vref ibias clk hold sel2 sel1 sel0
 + in0 in1 in2 in3 in4 in5 in6 in7 refout
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid por_n
-+ trimc6 trimc5 trimc4 trimc3 trimc2 trimc1 trimc0 tapir_top
++ trimc6 trimc5 trimc4 trimc3 trimc2 trimc1 trimc0 trimg5 trimg4 trimg3 trimg2 trimg1 trimg0
++ tapir_top
 * result readout: the bridges' outputs see a light load
 CL9 d9 0 10f
 CL8 d8 0 10f

@@ -17,7 +17,14 @@ VREF vrefsrc 0 0.9
 RREF vrefsrc vref 100
 IBIAS vdd ibias 10u
 RIB vdd ibias 10meg
-XREF vref refout ibias ibc vdd 0 tapir_refbuf
+XREF vref refout ibias ibc tg5 tg4 tg3 tg2 tg1 tg0 vdd 0 tapir_refbuf
+* gain trim code 32 (no trim, tapir_refbuf's TG5..TG0): TG5 through 10 kohm to VDD, the others to VSS
+RTG5 tg5 vdd 10k
+RTG4 tg4 0 10k
+RTG3 tg3 0 10k
+RTG2 tg2 0 10k
+RTG1 tg1 0 10k
+RTG0 tg0 0 10k
 CPIN refout 0 20p
 RPU refout ntc 10k
 RNTC ntc 0 r={10k*exp(3435*(1/(temper+273.15)-1/298.15))}

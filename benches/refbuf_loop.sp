@@ -33,7 +33,14 @@ IB vdd ibias 10u
 RIB vdd ibias 10meg
 
 * --- device under test, loop open at FB ---
-XDUT vref fb refout ibias ibc vdd 0 tapir_refbuf_core
+XDUT vref fb refout ibias ibc tg5 tg4 tg3 tg2 tg1 tg0 vdd 0 tapir_refbuf_core
+* gain trim code 32 (no trim): TG5 through 10 kohm to VDD, the others to VSS
+RTG5 tg5 vdd 10k
+RTG4 tg4 0 10k
+RTG3 tg3 0 10k
+RTG2 tg2 0 10k
+RTG1 tg1 0 10k
+RTG0 tg0 0 10k
 VINJ j refout dc 0 ac 1
 VIR j fb dc 0
 IINJ 0 j dc 0 ac 0
@@ -100,7 +107,13 @@ VREF2 vref2_s 0 {vref_v} ac 1
 RREF2 vref2_s vref2 100
 IB2 vdd2 ibias2 10u
 RIB2 vdd2 ibias2 10meg
-XCL vref2 out2 ibias2 ibc2 vddc 0 tapir_refbuf
+XCL vref2 out2 ibias2 ibc2 tg52 tg42 tg32 tg22 tg12 tg02 vddc 0 tapir_refbuf
+RTG52 tg52 vdd2 10k
+RTG42 tg42 0 10k
+RTG32 tg32 0 10k
+RTG22 tg22 0 10k
+RTG12 tg12 0 10k
+RTG02 tg02 0 10k
 CPIN2 out2 0 20p
 RTOP2 out2 in72 10k
 RNTC2 in72 0 r={10k*exp(3435*(1/(temper+273.15)-1/298.15))}

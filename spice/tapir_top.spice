@@ -6,12 +6,15 @@
 .subckt tapir_top VDD VSS VREF IBIAS CLK HOLD SEL2 SEL1 SEL0
 + IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID POR_N TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0
-* TRIMC6..TRIMC0: the comparator's offset trim, static levels from the chip's trim register
-* (outside this IP); 64 is no trim
++ TRIMG5 TRIMG4 TRIMG3 TRIMG2 TRIMG1 TRIMG0
+* TRIMC6..TRIMC0: the comparator's offset trim, 64 is no trim; TRIMG5..TRIMG0: the reference
+* buffer's gain trim, 32 is no trim. Static levels from the chip's trim register (outside
+* this IP)
 * the analog core, then the logic and its bridges
 XCORE VDD VSS VREF IBIAS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
 + EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK CMP POR_N
-+ TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0 tapir_core
++ TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0 TRIMG5 TRIMG4 TRIMG3 TRIMG2 TRIMG1 TRIMG0
++ tapir_core
 
 * --- logic boundary (R4) ---
 * one threshold (in_low = in_high), so no unknown enters the logic; 0.9 V reads
@@ -46,11 +49,12 @@ ARES [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid]
 * devices in the same order in both.
 .subckt tapir_core VDD VSS VREF IBIAS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 REFOUT
 + EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 TRK RST_TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CMP_CLK CMP POR_N
-+ TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0
++ TRIMC6 TRIMC5 TRIMC4 TRIMC3 TRIMC2 TRIMC1 TRIMC0 TRIMG5 TRIMG4 TRIMG3 TRIMG2 TRIMG1 TRIMG0
 * --- analog blocks ---
 * REFOUT is one node: the pin, the divider and the DAC's VREFB (the comparator's INN is
 * TOPR, the DAC's replica of TOP, reset to REFOUT with TOP)
-XREF VREF REFOUT IBIAS IBC VDD VSS tapir_refbuf
+* the reference buffer, its gain trim set by TRIMG
+XREF VREF REFOUT IBIAS IBC TRIMG5 TRIMG4 TRIMG3 TRIMG2 TRIMG1 TRIMG0 VDD VSS tapir_refbuf
 XPOR VDD VSS POR_N tapir_por
 XMUX IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 VIN EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 VDD VSS tapir_mux8
 * the DAC: drivers (schematic) and the drawn core, wired by the gate lines
