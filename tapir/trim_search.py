@@ -237,6 +237,30 @@ _ERRORS = ("error", "aborted", "simulation interrupted", "failed!", "timestep to
            "singular matrix", "no convergence")
 
 
+def check_answer(text, lines, log="run.log"):
+    """Raise SpiceError on any line of ngspice's answer to the command text that reads as
+    an error; the prompt's echo of the command's own lines is not judged."""
+    sent = {t.strip().lower() for t in text.splitlines()}
+    for line in lines:
+        m = _PROMPT.match(line)
+        body = (m.group(1) if m else line).strip().lower()
+        if m and body in sent:
+            continue
+        if any(e in body for e in _ERRORS):
+            raise SpiceError(f"{line.strip()} (after {text!r}; see {log})")
+
+
+def parse_values(lines):
+    """{name: value} from the 'name = number' lines of an answer (meas, print)."""
+    vals = {}
+    for line in lines:
+        m = _PROMPT.match(line)
+        m = _VALUE.match(m.group(1) if m else line)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
 class Ngspice:
     """One ngspice process in pipe mode on a composed deck; cmd() sends a command and
     returns its output up to the echo of a sentinel. Any line that reads as an error
@@ -269,7 +293,6 @@ class Ngspice:
             self.proc.stdin.flush()
         except OSError as exc:
             raise SpiceError(f"ngspice is gone ({exc}; see {self.folder / 'run.log'})") from None
-        sent = {t.strip().lower() for t in text.splitlines()}
         out = []
         deadline = time.monotonic() + self.timeout
         while True:
@@ -285,25 +308,12 @@ class Ngspice:
                 break
             out.append(line)
         self.log.flush()
-        for line in out:
-            # the prompt echoes each command line; judge what ngspice answered
-            m = _PROMPT.match(line)
-            body = (m.group(1) if m else line).strip().lower()
-            if m and body in sent:
-                continue
-            if any(e in body for e in _ERRORS):
-                raise SpiceError(f"{line.strip()} (after {text!r}; see {self.folder / 'run.log'})")
+        check_answer(text, out, self.folder / "run.log")
         return out
 
     def values(self, text):
         """The 'name = number' values that a command prints."""
-        vals = {}
-        for line in self.cmd(text):
-            m = _PROMPT.match(line)
-            m = _VALUE.match(m.group(1) if m else line)
-            if m:
-                vals[m.group(1).lower()] = float(m.group(2))
-        return vals
+        return parse_values(self.cmd(text))
 
     def close(self):
         try:
