@@ -32,7 +32,7 @@ need_kit = @test -d "$(PDK_ROOT)/sky130A" || { \
 need_flow = @test -f "$(FLOW_HOME)/Makefile" || { \
   echo "make: no stock OpenROAD flow under FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
 
-.PHONY: all venv logic layout layout-plot ratio-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
+.PHONY: all venv logic layout layout-plot ratio-search trim-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
 
 all: logic layout
 
@@ -173,6 +173,20 @@ ratio-search: logic layout venv
 	rm -rf build/ratio_search
 	$(PYTHON) -m tapir.ratio_search --corners $(RATIO_CORNERS) --record runs/ratio_search.md
 	$(PYTHON) -m tapir.plots ratio --results build/ratio_search/results.json
+
+# The trim search (architecture 10.1, rows offset_trimmed, gain_trimmed, trim_in_range) at
+# one corner: the command bench trim_search in the samples that its rows give (30), at most
+# TRIM_JOBS at once, one ngspice thread each; records each sample's codes, figures and
+# seconds in runs/trim_search_<corner>.md. The DAC core is its extraction (make layout).
+CORNER ?= tt
+TRIM_JOBS ?= 3
+TRIM_SIM = $(SIGNOFF) sim signoff/tapir.toml trim_search --corner $(CORNER) -j $(TRIM_JOBS) --out build/trim_search/$(CORNER)
+trim-search: layout venv
+	$(call need,$(SIGNOFF) ngspice magic netgen)
+	$(need_kit)
+	rm -rf build/trim_search/$(CORNER)
+	$(TRIM_SIM)
+	$(PYTHON) -m tapir.trim_search --record runs/trim_search_$(CORNER).md --runs build/trim_search/$(CORNER) --corner $(CORNER) --made-by "$(TRIM_SIM)"
 
 # Datasheet plots, each from a run of its own (doc/plots/; the plot's footer names
 # the command, date and commit, and the netlists read from the run's cells):

@@ -1,6 +1,8 @@
 """The trim search (command bench trim_search, architecture 10.1): one mismatch sample.
 
-    python3 -m tapir.trim_search
+    python3 -m tapir.trim_search            one sample (the command bench; signoff runs it)
+    python3 -m tapir.trim_search --record runs/trim_search_tt.md --runs DIR --corner tt
+                                            the record of a `signoff sim ... --out DIR`
 
 signoff runs it once for each corner and seed, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (the
 corner's models, .temp, .param vdd and .option seed) and $SIGNOFF_NETLIST (the cells, the
@@ -63,15 +65,16 @@ T0_HALF_WINDOW = 6.4e-3          # the trim's range, -5.6 to +5.5 mV, at the ste
 T0_RESOLUTION = 0.05e-3          # 8 decisions; enough to predict the code (half a step)
 NARROW_WINDOW = 0.16e-3          # one side of VREFB/2: a step of 0.1 mV with 10 % mismatch fits
 NARROW_RESOLUTION = 0.01e-3      # 4 decisions (R23: the nearer of two codes to 0.01 mV)
-CORNER_HALF_WINDOW = 1.28e-3     # +-1.45 LSB about VREFB/2, twice the row's limit
-CORNER_RESOLUTION = 0.01e-3      # 8 decisions
+CORNER_HALF_WINDOW = 0.32e-3     # about the 25 C residue: +-0.36 LSB, twice the drift budget
+CORNER_RESOLUTION = 0.01e-3      # 6 decisions
 MAX_SPAN = 50e-3                 # a trip point farther than this from VREFB/2 is a fault
 
 # the deck's timing: a conversion's clock (625 ns at 100 kS/s); the transient starts ts
 # before the sampling instant (the operating point is the tracking state)
 TCLK = 625e-9
 TS = 20e-9
-TSTEP = 2e-9                     # benches/offset.sp's step
+TSTEP = 5e-9                     # the trip point as with 1 ns (tt, one sample: within 0.001 mV;
+                                 # a 20 or 50 ns largest step moved it 0.011 and 0.007 mV)
 
 
 class SearchError(Exception):
@@ -409,9 +412,9 @@ class Bench:
         return lambda x: self.decide(center + x)
 
     def trip(self, tc, tg, half_window=None, side=None, window=NARROW_WINDOW,
-             resolution=NARROW_RESOLUTION):
+             resolution=NARROW_RESOLUTION, guess=0.0):
         """The trip point, VIN - VREFB/2 (V), at codes (tc, tg). side None: a window of
-        +-half_window about VREFB/2; side True/False: the window [0, window] above or
+        +-half_window about guess; side True/False: the window [0, window] above or
         [-window, 0] below, with the decision at VREFB/2 known."""
         self.set_codes(tc, tg)
         if self.vrefb is None:
@@ -419,7 +422,7 @@ class Bench:
         center = self.vrefb / 2
         f = self.below(center)
         if side is None:
-            t = find_trip(f, -half_window, half_window, resolution)
+            t = find_trip(f, guess - half_window, guess + half_window, resolution)
         elif side:
             t = find_trip(f, 0.0, window, resolution, below_lo=True)
         else:
@@ -494,7 +497,7 @@ def run_sample(env):
         corner.set_codes(tc, tg)
         refout_c, vref_c = corner.op()
         off_c = corner.trip(tc, tg, half_window=CORNER_HALF_WINDOW,
-                            resolution=CORNER_RESOLUTION)
+                            resolution=CORNER_RESOLUTION, guess=tc_res.residue)
         vrefb_c = corner.vrefb
         corner_decisions = corner.decisions
     finally:
@@ -522,7 +525,117 @@ def run_sample(env):
     return figs, notes, tc_res, tg_res
 
 
+# ------------------------------------------------------------------ the record
+
+RECORD_FIGURES = ("tc", "tg", "offset_untrimmed_lsb", "offset_residue_25c_lsb",
+                  "gain_untrimmed_lsb", "gain_residue_25c_lsb", "offset_trimmed_lsb",
+                  "gain_trimmed_lsb", "trim_out_of_range", "decisions", "seconds")
+ROW_LIMIT_LSB = 0.5
+
+
+def read_samples(runs, corner):
+    """[(seed, figures or None)] from each sample's command.log under
+    RUNS/spec/trim_search/CORNER_sample_N/; a sample with no figures is None."""
+    folder = Path(runs) / "spec" / "trim_search"
+    found = []
+    for d in folder.glob(f"{corner}_sample_*"):
+        m = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", d.name)
+        if not m:
+            continue
+        log = d / "command.log"
+        figs = blocks.parse_figures(log.read_text()) if log.is_file() else {}
+        ok = all(k in figs for k in RECORD_FIGURES)
+        found.append((int(m.group(1)), figs if ok else None))
+    if not found:
+        raise SearchError(f"no samples of trim_search at {corner} under {folder}")
+    return sorted(found)
+
+
+def spread(values):
+    """(mean, sigma, mean - 3 sigma, mean + 3 sigma) of a list, sigma with n - 1."""
+    n = len(values)
+    mean = sum(values) / n
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1)) if n > 1 else 0.0
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
+def record(runs, corner, made_by, commit, date, view):
+    """The markdown record of one corner's samples, and whether every sample ran."""
+    samples = read_samples(runs, corner)
+    good = [f for _, f in samples if f]
+    lines = [f"# trim_search at {corner}", "",
+             f"Made by `{made_by}` on {date}, commit {commit}; schematic blocks, "
+             f"{view} DAC core (architecture 10.1). Test floor: the corner's process at "
+             f"{FLOOR_VDD} V, {FLOOR_TEMP:g} C; trimmed figures at the corner's own supply and "
+             "temperature. Offsets in LSB of VREFB/1024, gain errors in LSB of VREF/1024; "
+             "seconds of wall time a sample on one ngspice thread.", "",
+             "| seed | tc | tg | offset untrimmed | offset 25 C | gain untrimmed | gain 25 C "
+             "| offset trimmed | gain trimmed | out of range | decisions | seconds |",
+             "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for seed, f in samples:
+        if f is None:
+            lines.append(f"| {seed} | failed: no figures (see its command.log) |" + " |" * 10)
+            continue
+        lines.append("| " + " | ".join([str(seed), f"{f['tc']:.0f}", f"{f['tg']:.0f}"] +
+                     [f"{f[k]:+.3f}" for k in RECORD_FIGURES[2:8]] +
+                     [f"{f['trim_out_of_range']:.0f}", f"{f['decisions']:.0f}",
+                      f"{f['seconds']:.1f}"]) + " |")
+    lines += ["", f"{len(good)} of {len(samples)} samples ran."]
+    if len(good) >= 2:
+        lines += ["", "| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | row |",
+                  "|---|---:|---:|---:|---:|---|"]
+        for k in RECORD_FIGURES[2:8]:
+            m, sg, lo, hi = spread([f[k] for f in good])
+            row = ""
+            if k in ("offset_trimmed_lsb", "gain_trimmed_lsb"):
+                ok = -ROW_LIMIT_LSB <= lo and hi <= ROW_LIMIT_LSB
+                row = f"+-{ROW_LIMIT_LSB} LSB: {'met' if ok else 'not met'}"
+            lines.append(f"| {k} | {m:+.3f} | {sg:.3f} | {lo:+.3f} | {hi:+.3f} | {row} |")
+        miss = sum(int(f["trim_out_of_range"]) for f in good)
+        secs = [f["seconds"] for f in good]
+        lines += ["", f"Samples out of the trims' range: {miss} (row trim_in_range: "
+                  f"{'met' if miss == 0 else 'not met'}). Seconds a sample: mean "
+                  f"{sum(secs) / len(secs):.1f}, largest {max(secs):.1f}; decisions a sample: "
+                  f"mean {sum(f['decisions'] for f in good) / len(good):.1f}."]
+    return "\n".join(lines) + "\n", len(good) == len(samples)
+
+
+def _git(*args):
+    try:
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def main_record(args):
+    from datetime import datetime, timezone
+    from tapir import results
+    try:
+        view = results.dac_core_view(Path(args.runs) / "spec", "trim_search")
+        text, complete = record(args.runs, args.corner, args.made_by,
+                                _git("describe", "--always", "--dirty", "--abbrev=7"),
+                                datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), view)
+    except (SearchError, results.ResultsError, OSError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    Path(args.record).write_text(text)
+    print(text)
+    return 0 if complete else 1
+
+
 def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m tapir.trim_search")
+    ap.add_argument("--record", help="write the record of a signoff sim run to this file")
+    ap.add_argument("--runs", help="the run's --out folder")
+    ap.add_argument("--corner")
+    ap.add_argument("--made-by", default="")
+    args = ap.parse_args(argv)
+    if args.record:
+        if not (args.runs and args.corner):
+            ap.error("--record needs --runs and --corner")
+        return main_record(args)
     try:
         env = environment()
         figs, notes, tc_res, tg_res = run_sample(env)
