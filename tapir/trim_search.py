@@ -24,7 +24,10 @@ loaded into one ngspice process for each condition and driven through ngspice's 
 Figures, in LSB of VREFB/1024 (the offset) and of VREF/1024 (the gain error):
   tc, tg, offset_untrimmed_lsb, offset_residue_25c_lsb, gain_untrimmed_lsb,
   gain_residue_25c_lsb, offset_trimmed_lsb, gain_trimmed_lsb, trim_out_of_range (0/1),
-  decisions (transients run), seconds (the sample's wall time).
+  offset_drift_lsb and gain_drift_lsb (trimmed less the 25 C residue, R23), decisions
+  (transients run), seconds (the sample's wall time), spice_cpu_seconds (ngspice's CPU
+  time). The TC search runs at TG = 32 and the TG search at the code that TC found: the
+  offset's 25 C residue is at (tc, 32).
 A code needed outside its range is a miss: the end code is kept, its residue printed, and
 trim_out_of_range = 1, which the row trim_in_range fails on. A simulation that fails, a
 latch that has not decided, or a search that does not converge exits non-zero.
@@ -37,6 +40,7 @@ import math
 import os
 import queue
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -517,11 +521,17 @@ def run_sample(env):
         "offset_trimmed_lsb": lsb(off_c, vrefb_c),
         "gain_trimmed_lsb": lsb(refout_c - vref_c, vref_c),
         "trim_out_of_range": int(miss),
+        # R23: what the trimmed figures moved from 25 C and 1.8 V to the corner
+        "offset_drift_lsb": lsb(off_c, vrefb_c) - lsb(tc_res.residue, vrefb0),
+        "gain_drift_lsb": lsb(refout_c - vref_c, vref_c) - lsb(tg_res.residue, vref0),
         "decisions": floor_decisions + corner_decisions,
         "tc_walk_steps": tc_res.steps,
         "tg_walk_steps": tg_res.steps,
     })
     figs["seconds"] = time.monotonic() - t_start
+    # the ngspice processes' own CPU time, which the machine's load does not stretch
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figs["spice_cpu_seconds"] = ru.ru_utime + ru.ru_stime
     return figs, notes, tc_res, tg_res
 
 
@@ -584,7 +594,9 @@ def record(runs, corner, made_by, commit, date, view):
     if len(good) >= 2:
         lines += ["", "| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | row |",
                   "|---|---:|---:|---:|---:|---|"]
-        for k in RECORD_FIGURES[2:8]:
+        for k in RECORD_FIGURES[2:8] + ("offset_drift_lsb", "gain_drift_lsb"):
+            if not all(k in f for f in good):
+                continue
             m, sg, lo, hi = spread([f[k] for f in good])
             row = ""
             if k in ("offset_trimmed_lsb", "gain_trimmed_lsb"):
