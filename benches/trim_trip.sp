@@ -11,10 +11,9 @@ tapir-monitor trim_trip: one MSB decision of tapir_core through the DAC, with th
 * in the whole channel's decks (tapir_top holds XCORE first).
 .include $ROOT/spice/tapir_top.spice
 .param vin0=0.45
+* ts and tclk are set by the search (tapir/trim_search.py), which runs `tran` to ts + 2 tclk
 .param ts=20n
 .param tclk=625n
-.param tread={ts + 2*tclk - 1n}
-.param tstop={ts + 2*tclk}
 
 VVDD vsup 0 {vdd}
 RVDD vsup vdd 1
@@ -30,9 +29,8 @@ XCORE vdd 0 vref ibias in0 in1 in2 in3 in4 in5 in6 in7 refout
 + en7 en6 en5 en4 en3 en2 en1 en0 trk rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cmp_clk cmp por_n
 + trimc6 trimc5 trimc4 trimc3 trimc2 trimc1 trimc0 trimg5 trimg4 trimg3 trimg2 trimg1 trimg0
 + tapir_core
-* the logic's input load on CMP and POR_N (the a2d bridge's input inverter, about 5 fF)
-CLCMP cmp 0 5f
-CLPOR por_n 0 5f
+* CMP and POR_N load nothing more: in tapir_top they feed the logic's adc_bridge, whose
+* input has no load (tapir_core holds their wire estimates)
 
 * channel 0: VIN through 10 kohm with 2 pF on the pin (architecture 5)
 VIN s0 0 {vin0}

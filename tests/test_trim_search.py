@@ -212,3 +212,34 @@ def test_an_ngspice_error_line_fails_and_the_echo_does_not():
                 "Error: unknown subckt: xcore"):
         with pytest.raises(ts.SpiceError):
             ts.check_answer(cmd, ok[:2] + [bad])
+
+
+# ---- the record
+
+def _sample(folder, seed, figs):
+    d = folder / "spec" / "trim_search" / f"tt_sample_{seed}"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figs.items()))
+
+
+def test_record_lists_each_sample_and_flags_a_failed_one(tmp_path):
+    base = {"tc": 70, "tg": 30, "offset_untrimmed_lsb": -0.6, "offset_residue_25c_lsb": 0.02,
+            "gain_untrimmed_lsb": 0.2, "gain_residue_25c_lsb": -0.01,
+            "offset_trimmed_lsb": 0.05, "gain_trimmed_lsb": -0.02, "trim_out_of_range": 0,
+            "decisions": 24, "seconds": 55.0}
+    _sample(tmp_path, 1, base)
+    _sample(tmp_path, 2, {**base, "offset_trimmed_lsb": -0.05, "trim_out_of_range": 1})
+    _sample(tmp_path, 10, {"tc": 3})                        # stopped before its figures
+    text, complete = ts.record(tmp_path, "tt", "make trim-search", "abc1234", "today",
+                               "extracted")
+    assert not complete
+    rows = [l for l in text.splitlines() if l.startswith("| ") and l[2].isdigit()]
+    assert [r.split("|")[1].strip() for r in rows] == ["1", "2", "10"]
+    assert "failed" in rows[2]
+    assert "2 of 3 samples ran" in text
+    assert "Samples out of the trims' range: 1 (row trim_in_range: not met)" in text
+    # mean 0, sigma 0.0707: 3 sigma 0.212 inside 0.5
+    line = next(l for l in text.splitlines() if l.startswith("| offset_trimmed_lsb"))
+    assert "+-0.5 LSB: met" in line and "+0.212" in line
+    with pytest.raises(SearchError):
+        ts.record(tmp_path, "ff_hot", "x", "x", "x", "extracted")
