@@ -115,7 +115,9 @@ VB1 b1 0 0
 VB0 b0 0 0
 
 * trtol=1: the default time-step control resolves the latch wrongly at small overdrive
-* (benches/offset.sp); klu as in the whole channel's decks (channel.inc)
-.options method=gear trtol=1 klu
+* (benches/offset.sp); klu as in the whole channel's decks (channel.inc); noopiter: the
+* operating point's plain Newton start fails here and gmin stepping finds it, so start
+* there (each decision's operating point about 0.1 s sooner of 0.5 s, the same solution)
+.options method=gear trtol=1 klu noopiter
 .save v(cmp) v(refout) v(vref) v(vdd)
 .end

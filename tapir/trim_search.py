@@ -248,13 +248,18 @@ def check_answer(text, lines, log="run.log"):
     """Raise SpiceError on any line of ngspice's answer to the command text that reads as
     an error; the prompt's echo of the command's own lines is not judged."""
     sent = {t.strip().lower() for t in text.splitlines()}
+    before = ""
     for line in lines:
         m = _PROMPT.match(line)
         body = (m.group(1) if m else line).strip().lower()
         if m and body in sent:
             continue
         if any(e in body for e in _ERRORS):
-            raise SpiceError(f"{line.strip()} (after {text!r}; see {log})")
+            # the line before often names the cause ("Too many parameters for ...")
+            cause = f"{before.strip()} / " if before.strip() else ""
+            raise SpiceError(f"{cause}{line.strip()} (after {text!r}; see {log})")
+        if body:
+            before = line
 
 
 def parse_values(lines):
@@ -480,10 +485,18 @@ def run_sample(env):
         d0 = refout0 - vref0
         t0 = floor.trip(TC_MID, TG_MID, half_window=T0_HALF_WINDOW, resolution=T0_RESOLUTION)
         vrefb0 = floor.vrefb
+        def trip_tc(c, is_above):
+            # a code whose trip point the nominal step puts far from VREFB/2 (an end code
+            # of a miss) gets a window about that guess; the others the narrow one
+            guess = t0 + (c - TC_MID) * TC_STEP_V
+            if abs(guess) > NARROW_WINDOW:
+                return floor.trip(c, TG_MID, half_window=CORNER_HALF_WINDOW,
+                                  resolution=NARROW_RESOLUTION, guess=guess)
+            return floor.trip(c, TG_MID, side=is_above)
         tc_res = search_tc(
             t0,
             above=lambda c: (floor.set_codes(c, TG_MID), floor.decide(floor.vrefb / 2))[1],
-            trip=lambda c, is_above: floor.trip(c, TG_MID, side=is_above))
+            trip=trip_tc)
 
         def gain(g):
             floor.set_codes(tc_res.code, g)
