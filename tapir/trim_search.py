@@ -289,7 +289,11 @@ class Ngspice:
             text=True, bufsize=1)
         self.lines = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
-        self.cmd("echo loaded")
+        try:
+            self.cmd("echo loaded")
+        except SpiceError:
+            self.close()
+            raise
 
     def _read(self):
         for line in self.proc.stdout:
@@ -345,8 +349,8 @@ class Ngspice:
 def condition_header(header_text, vdd=None, temp=None):
     """The corner's header with its .temp and .param vdd replaced (None keeps them)."""
     out = header_text
-    for key, pat, val in (("temp", r"(?im)^\.temp\s+\S+\s*$", temp),
-                          ("vdd", r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", vdd)):
+    for key, pat, val in (("temp", r"(?im)^\.temp[ \t]+\S+[ \t]*$", temp),
+                          ("vdd", r"(?im)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", vdd)):
         if len(re.findall(pat, out)) != 1:
             raise SearchError(f"the header has not exactly one {key} line")
         if val is not None:
@@ -440,7 +444,9 @@ class Bench:
         return t.value + center - self.vrefb / 2
 
     def close(self):
-        self.spice.close()
+        if self.spice is not None:
+            self.spice.close()
+            self.spice = None
 
 
 # ------------------------------------------------------------------ one sample
@@ -469,22 +475,47 @@ def lsb(v, ref):
     return v / (ref / 1024)
 
 
+class Phases:
+    """Wall time and decisions of each phase of a sample, for its log."""
+
+    def __init__(self):
+        self.rows, self.t, self.n = [], time.monotonic(), {}
+
+    def mark(self, name, bench):
+        now = time.monotonic()
+        n = bench.decisions - self.n.get(id(bench), 0)
+        self.rows.append((name, now - self.t, n))
+        self.t, self.n[id(bench)] = now, bench.decisions
+
+    def lines(self):
+        return [f"  {name}: {sec:.1f} s, {n} decisions" for name, sec, n in self.rows]
+
+
 def run_sample(env):
     t_start = time.monotonic()
     header = Path(env["header"]).read_text()
     netlist = str(Path(env["netlist"]).resolve())
     work = Path(env["dir"])
     figs, notes = {}, []
+    floor_header = condition_header(header, FLOOR_VDD, FLOOR_TEMP)
+    corner_header = condition_header(header)
+    # where the corner's supply and temperature are the test floor's (tt), one process
+    # serves both: the same condition
+    same = corner_header == floor_header
+    phases = Phases()
 
     # ---- the test floor
-    floor = Bench(work / "floor", condition_header(header, FLOOR_VDD, FLOOR_TEMP),
-                  netlist, FLOOR_VDD)
+    floor = Bench(work / "floor", floor_header, netlist, FLOOR_VDD)
+    corner = None
     try:
+        phases.mark("floor: load", floor)
         floor.set_codes(TC_MID, TG_MID)
         refout0, vref0 = floor.op()
         d0 = refout0 - vref0
         t0 = floor.trip(TC_MID, TG_MID, half_window=T0_HALF_WINDOW, resolution=T0_RESOLUTION)
         vrefb0 = floor.vrefb
+        phases.mark("floor: untrimmed trip point", floor)
+
         def trip_tc(c, is_above):
             # a code whose trip point the nominal step puts far from VREFB/2 (an end code
             # of a miss) gets a window about that guess; the others the narrow one
@@ -497,34 +528,42 @@ def run_sample(env):
             t0,
             above=lambda c: (floor.set_codes(c, TG_MID), floor.decide(floor.vrefb / 2))[1],
             trip=trip_tc)
+        phases.mark("floor: TC", floor)
 
         def gain(g):
             floor.set_codes(tc_res.code, g)
             r, v = floor.op()
             return r - v
         tg_res = search_tg(d0, gain)
-        floor_decisions = floor.decisions
-    finally:
-        floor.close()
-    tc, tg = tc_res.code, tg_res.code
+        phases.mark("floor: TG", floor)
+        tc, tg = tc_res.code, tg_res.code
 
-    # ---- the corner's own supply and temperature
-    corner = Bench(work / "corner", condition_header(header), netlist, env["vdd"])
-    try:
+        # ---- the corner's own supply and temperature
+        if same:
+            corner = floor
+        else:
+            floor.close()
+            corner = Bench(work / "corner", corner_header, netlist, env["vdd"])
+            phases.mark("corner: load", corner)
         corner.set_codes(tc, tg)
         refout_c, vref_c = corner.op()
         off_c = corner.trip(tc, tg, half_window=CORNER_HALF_WINDOW,
                             resolution=CORNER_RESOLUTION, guess=tc_res.residue)
         vrefb_c = corner.vrefb
-        corner_decisions = corner.decisions
+        phases.mark("corner: trimmed trip point" + (" (the floor's process)" if same else ""),
+                    corner)
+        decisions = floor.decisions + (0 if same else corner.decisions)
     finally:
-        corner.close()
+        floor.close()
+        if corner is not None and corner is not floor:
+            corner.close()
 
     miss = tc_res.miss or tg_res.miss
     if tc_res.miss:
         notes.append(f"TC out of range: end code {tc} leaves {tc_res.residue * 1e3:+.4f} mV")
     if tg_res.miss:
         notes.append(f"TG out of range: end code {tg} leaves {tg_res.residue * 1e3:+.4f} mV")
+    notes += phases.lines()
     figs.update({
         "tc": tc, "tg": tg,
         "offset_untrimmed_lsb": lsb(t0, vrefb0),
@@ -537,7 +576,7 @@ def run_sample(env):
         # R23: what the trimmed figures moved from 25 C and 1.8 V to the corner
         "offset_drift_lsb": lsb(off_c, vrefb_c) - lsb(tc_res.residue, vrefb0),
         "gain_drift_lsb": lsb(refout_c - vref_c, vref_c) - lsb(tg_res.residue, vref0),
-        "decisions": floor_decisions + corner_decisions,
+        "decisions": decisions,
         "tc_walk_steps": tc_res.steps,
         "tg_walk_steps": tg_res.steps,
     })

@@ -194,6 +194,9 @@ def test_condition_header_replaces_temp_and_vdd_only():
     assert ".temp 25\n" in out and ".param vdd=1.8\n" in out
     assert ".option seed=7" in out and ".include x.spice" in out and "-40" not in out
     assert ts.condition_header(h) == h
+    # the vdd line last: its newline stays, so a tt header is the floor's unchanged
+    tt = ".option seed=3\n.temp 25\n.param vdd=1.8\n"
+    assert ts.condition_header(tt, 1.8, 25.0) == tt
     with pytest.raises(SearchError):
         ts.condition_header(".option seed=7\n.param vdd=1.62\n", 1.8, 25.0)
 
