@@ -19,7 +19,9 @@ loaded into one ngspice process for each condition and driven through ngspice's 
     TG        REFOUT - VREF at TG = 32 (operating point), the predicted code, then codes
               stepped by one until the two that bracket zero, and the nearer one kept (R24);
   corner      the corner's own supply and temperature with (tc, tg): the offset
-              (trip - VREFB/2, 0.01 mV) and the gain error 1024 (REFOUT - VREF)/VREF.
+              (trip - VREFB/2 to 0.01 mV, in a window about the 25 C residue) and the gain
+              error 1024 (REFOUT - VREF)/VREF. Where the corner's supply and temperature
+              are the floor's (tt), the floor's process serves.
 
 Figures, in LSB of VREFB/1024 (the offset) and of VREF/1024 (the gain error):
   tc, tg, offset_untrimmed_lsb, offset_residue_25c_lsb, gain_untrimmed_lsb,
@@ -77,8 +79,8 @@ MAX_SPAN = 50e-3                 # a trip point farther than this from VREFB/2 i
 # before the sampling instant (the operating point is the tracking state)
 TCLK = 625e-9
 TS = 20e-9
-TSTEP = 5e-9                     # the trip point as with 1 ns (tt, one sample: within 0.001 mV;
-                                 # a 20 or 50 ns largest step moved it 0.011 and 0.007 mV)
+TSTEP = 5e-9                     # the trip point as with 1 ns (tt, seed 1, TC = 64: within
+                                 # 0.001 mV); a 20 or 50 ns largest step moved it 0.011, 0.007
 
 
 class SearchError(Exception):
