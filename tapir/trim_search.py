@@ -69,10 +69,15 @@ FLOOR_VDD, FLOOR_TEMP = 1.8, 25.0
 # VIN windows and resolutions of the trip searches (about VREFB/2)
 T0_HALF_WINDOW = 6.4e-3          # the trim's range, -5.6 to +5.5 mV, at the steepest step
 T0_RESOLUTION = 0.05e-3          # 8 decisions; enough to predict the code (half a step)
-NARROW_WINDOW = 0.16e-3          # one side of VREFB/2: a step of 0.1 mV with 10 % mismatch fits
-NARROW_RESOLUTION = 0.01e-3      # 4 decisions (R23: the nearer of two codes to 0.01 mV)
-CORNER_HALF_WINDOW = 0.32e-3     # about the 25 C residue: +-0.36 LSB, twice the drift budget
+NARROW_WINDOW = 0.08e-3          # one side of VREFB/2, 3 decisions; the last two codes' trip
+                                 # points lie a step (0.08 to 0.11 mV) apart about it, so the
+                                 # nearer is inside and the other mostly: beyond, the window
+                                 # moves on (1 + 3 decisions)
+NARROW_RESOLUTION = 0.01e-3      # R23: the nearer of two codes to 0.01 mV
+CORNER_HALF_WINDOW = 0.32e-3     # about the 25 C residue: +-0.36 LSB, twice the drift budget;
 CORNER_RESOLUTION = 0.01e-3      # 6 decisions
+SAME_HALF_WINDOW = 0.16e-3       # at the floor's own supply and temperature only TG has moved
+                                 # since the 25 C residue: 5 decisions
 MAX_SPAN = 50e-3                 # a trip point farther than this from VREFB/2 is a fault
 
 # the deck's timing: a conversion's clock (625 ns at 100 kS/s); the transient starts ts
@@ -167,8 +172,9 @@ def search_tc(t0, above, trip, step=TC_STEP_V, top=(1 << TC_BITS) - 1, mid=TC_MI
     t0        the untrimmed trip point, VIN - VREFB/2 (V) at code mid;
     above(c)  the decision at VIN = VREFB/2 with code c: True when the trip point is
               above VREFB/2 (each step raises it);
-    trip(c, is_above) the trip point (V about VREFB/2) at code c, given the side that
-              the decisions put it on.
+    trip(c, is_above, miss=False) the trip point (V about VREFB/2) at code c, given the
+              side that the decisions put it on; miss: an end code that the decisions
+              left on that side, maybe far from VREFB/2.
     From the predicted code, the code steps by one until the decision turns; of the two
     codes on either side the one whose trip point is nearer VREFB/2 is kept (the lower on
     a tie). Reaching an end code with no turn is a miss: the end code and its residue.
@@ -180,7 +186,7 @@ def search_tc(t0, above, trip, step=TC_STEP_V, top=(1 << TC_BITS) - 1, mid=TC_MI
     while True:
         nxt = c - 1 if a else c + 1
         if not 0 <= nxt <= top:
-            res = trip(c, a)
+            res = trip(c, a, miss=True)
             return TrimResult(c, res, miss=True, steps=steps, measured={c: res})
         steps += 1
         if steps > max_walk:
@@ -518,13 +524,13 @@ def run_sample(env):
         vrefb0 = floor.vrefb
         phases.mark("floor: untrimmed trip point", floor)
 
-        def trip_tc(c, is_above):
-            # a code whose trip point the nominal step puts far from VREFB/2 (an end code
-            # of a miss) gets a window about that guess; the others the narrow one
-            guess = t0 + (c - TC_MID) * TC_STEP_V
-            if abs(guess) > NARROW_WINDOW:
+        def trip_tc(c, is_above, miss=False):
+            # the end code of a miss: a window about the trip point that the nominal step
+            # predicts; the last two codes: the narrow window on their side of VREFB/2
+            if miss:
                 return floor.trip(c, TG_MID, half_window=CORNER_HALF_WINDOW,
-                                  resolution=NARROW_RESOLUTION, guess=guess)
+                                  resolution=NARROW_RESOLUTION,
+                                  guess=t0 + (c - TC_MID) * TC_STEP_V)
             return floor.trip(c, TG_MID, side=is_above)
         tc_res = search_tc(
             t0,
@@ -549,7 +555,7 @@ def run_sample(env):
             phases.mark("corner: load", corner)
         corner.set_codes(tc, tg)
         refout_c, vref_c = corner.op()
-        off_c = corner.trip(tc, tg, half_window=CORNER_HALF_WINDOW,
+        off_c = corner.trip(tc, tg, half_window=SAME_HALF_WINDOW if same else CORNER_HALF_WINDOW,
                             resolution=CORNER_RESOLUTION, guess=tc_res.residue)
         vrefb_c = corner.vrefb
         phases.mark("corner: trimmed trip point" + (" (the floor's process)" if same else ""),

@@ -33,7 +33,7 @@ class Comparator:
     def above(self, c):
         return self.below(c)(0.0)
 
-    def trip(self, c, is_above):
+    def trip(self, c, is_above, miss=False):
         # the narrow search of the bench, on one side of VREFB/2 to 0.01 mV
         if is_above:
             t = find_trip(self.below(c), 0.0, ts.NARROW_WINDOW, ts.NARROW_RESOLUTION,
@@ -123,13 +123,16 @@ def test_tc_walks_from_a_wrong_prediction():
 def test_tc_out_of_range_is_a_miss_with_the_end_codes_residue():
     # +6.5 mV untrimmed with 0.088 mV steps: code -10 would be needed
     cmp = Comparator(6.5 * MV, even())
-    r = search_tc(cmp.trip_at(64), cmp.above, lambda c, a: cmp.trip_at(c))
+    calls = []
+    trip = lambda c, a, miss=False: (calls.append((c, a, miss)), cmp.trip_at(c))[1]
+    r = search_tc(cmp.trip_at(64), cmp.above, trip)
+    assert calls == [(0, True, True)]            # the end code, flagged as a miss
     assert r.miss
     assert r.code == 0
     assert r.residue == pytest.approx(6.5 * MV - 64 * 0.088 * MV)
     # the same below the range
     cmp = Comparator(-6.0 * MV, even())
-    r = search_tc(cmp.trip_at(64), cmp.above, lambda c, a: cmp.trip_at(c))
+    r = search_tc(cmp.trip_at(64), cmp.above, lambda c, a, miss=False: cmp.trip_at(c))
     assert (r.miss, r.code) == (True, 127)
     assert r.residue == pytest.approx(-6.0 * MV + 63 * 0.088 * MV)
 
@@ -138,7 +141,7 @@ def test_tc_miss_reached_by_the_walk():
     # predicted inside the range (code 2) but the steps are short (0.08 mV): 5.5 mV needs
     # 68.75 steps down, more than 64
     cmp = Comparator(5.5 * MV, even(0.08 * MV))
-    r = search_tc(5.5 * MV, cmp.above, lambda c, a: cmp.trip_at(c))
+    r = search_tc(5.5 * MV, cmp.above, lambda c, a, miss=False: cmp.trip_at(c))
     assert (r.miss, r.code) == (True, 0)
     assert r.residue > 0
 
@@ -146,7 +149,7 @@ def test_tc_miss_reached_by_the_walk():
 def test_tc_that_does_not_converge_raises():
     # a decision that never turns (the trim does not move the trip point)
     with pytest.raises(SearchError):
-        search_tc(0.5 * MV, lambda c: True, lambda c, a: 0.0)
+        search_tc(0.5 * MV, lambda c: True, lambda c, a, miss=False: 0.0)
     # a prediction far off: the real step is a fifth of the nominal
     cmp = Comparator(2.0 * MV, even(0.0176 * MV))
     with pytest.raises(SearchError):
