@@ -38,6 +38,7 @@ The searches (find_trip, search_tc, search_tg) are pure functions over an inject
 measurement (tests/test_trim_search.py); the ngspice layer below them is thin.
 """
 
+import argparse
 import math
 import os
 import queue
@@ -48,9 +49,10 @@ import sys
 import threading
 import time
 from dataclasses import dataclass, field
+from datetime import datetime, timezone
 from pathlib import Path
 
-from tapir import blocks
+from tapir import blocks, results
 
 ROOT = blocks.ROOT
 DECK = "benches/trim_trip.sp"
@@ -681,8 +683,6 @@ def _git(*args):
 
 
 def main_record(args):
-    from datetime import datetime, timezone
-    from tapir import results
     try:
         view = results.dac_core_view(Path(args.runs) / "spec", "trim_search")
         text, complete = record(args.runs, args.corner, args.made_by,
@@ -697,7 +697,6 @@ def main_record(args):
 
 
 def main(argv=None):
-    import argparse
     ap = argparse.ArgumentParser(prog="python3 -m tapir.trim_search")
     ap.add_argument("--record", help="write the record of a signoff sim run to this file")
     ap.add_argument("--runs", help="the run's --out folder")
