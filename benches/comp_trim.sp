@@ -2,15 +2,20 @@ tapir-monitor comp_trim: the comparator's offset trim (TC6..TC0) through the DAC
 * As benches/offset.sp: tapir_refbuf drives REFOUT (20 pF, the thermistor divider, the DAC
 * and the trim's ladder) from the bench's 0.9 V; tapir_cdac samples VIN (10 kohm, 2 pF)
 * and tries the MSB; tapir_comp decides, INN on TOPR. For each trim code a binary search
-* on VIN finds the trip point (the VIN at which the MSB decision turns); no mismatch
-* (the design's own steps). Timing as offset.sp: RST_TOP falls at 200 ns (TOPR's reset
-* opens), TRK falls and B9 rises at 512.5 ns (the trim's step), the latch fires at
-* 825 ns, 312 ns after TRK (the 100 kS/s case; 156 ns at 200 kS/s).
+* on VIN brackets the trip point (the VIN at which the MSB decision turns), and a secant on
+* the preamp's output (S2P - S2M, 2 ns before the latch fires) from two runs 50 uV either
+* side of it finds where that output crosses zero: the trip point less the latch's own
+* offset over the preamp's gain (zero without mismatch). The latch's decision alone wanders
+* by up to +-15 uV at ff_hot in ngspice (0.3 mV at its inputs read either way, while TOP -
+* TOPR and the preamp's output are smooth in VIN; doc/failures.md), which a 0.087 mV step
+* cannot bear. No mismatch (the design's own steps). Timing as offset.sp: RST_TOP falls at
+* 200 ns (TOPR's reset opens), TRK falls and B9 rises at 512.5 ns (the trim's step), the
+* latch fires at 825 ns, 312 ns after TRK (the 100 kS/s case; 156 ns at 200 kS/s).
 * TC6..TC0 are static levels through 10 kohm, set by alter before each run.
-* Search: code 64 over +-2 mV round VREF/2 (14 halvings, 0.24 uV), codes 0 and 127 over
-* +-1.2 mV round 64 steps of 0.087 mV (12 halvings, 0.6 uV), the others over +-0.2 mV
-* round the line through those three (10 halvings, 0.4 uV); a trip within 1 % of a
-* window's edge is counted in search_fail.
+* Search: code 64 over +-2 mV round 0.45 V (6 halvings), codes 0 and 127 over +-1.2 mV
+* round 64 steps of 0.087 mV (5 halvings), the others over +-0.2 mV round the line through
+* those three (2 halvings); then the secant. A bracket within 1 % of its window's edge, or
+* a secant more than 100 uV from its runs' centre, is counted in search_fail.
 * Prints: trip_cNNN_mv (the trip point less VREFB/2, mV at VIN) for each code;
 * step_mv_avg ((trip(127) - trip(0))/127); step_min_mv and step_max_mv over the adjacent
 * pairs measured (0/1, 15/16, 31/32, 47/48, 63/64, 64/65, 79/80, 95/96, 111/112,
@@ -95,7 +100,7 @@ VFULL pfull 0 {full}
 
 * trtol=1: the default time-step control resolves the latch wrongly at small overdrive
 .options method=gear trtol=1
-.save v(cout) v(refout) v(vdd) v(pfull) v(xcmp.pf) v(xcmp.pc) v(xcmp.v1) v(xcmp.k5)
+.save v(cout) v(refout) v(vdd) v(pfull) v(xcmp.s2p) v(xcmp.s2m) v(xcmp.pf) v(xcmp.pc) v(xcmp.v1) v(xcmp.k5)
 .control
 set num_threads=1
 op
@@ -126,29 +131,30 @@ foreach c $codes
   alter vtc2 dc = lv2
   alter vtc1 dc = lv1
   alter vtc0 dc = lv0
-  * the window
-  let ctr = 0.45
+  * the window, as VIN - 0.45 V (shell variables keep six digits: small numbers keep
+  * nanovolts where 0.45 + x would keep microvolts)
+  let ctr = 0
   let hw = 2e-3
-  set nsts = 14
+  set nsts = 6
   if cv = 0
     let ctr = $t64 - 64*0.087e-3
     let hw = 1.2e-3
-    set nsts = 12
+    set nsts = 5
   end
   if cv = 127
     let ctr = $t64 + 63*0.087e-3
     let hw = 1.2e-3
-    set nsts = 12
+    set nsts = 5
   end
   if (cv > 0) & (cv < 64)
     let ctr = $t64 + (cv - 64)*($t64 - $t0)/64
     let hw = 0.2e-3
-    set nsts = 10
+    set nsts = 2
   end
   if (cv > 64) & (cv < 127)
     let ctr = $t64 + (cv - 64)*($t127 - $t64)/63
     let hw = 0.2e-3
-    set nsts = 10
+    set nsts = 2
   end
   let wlo = ctr - hw
   let whi = ctr + hw
@@ -164,7 +170,8 @@ foreach c $codes
     let kn = $kk + 1
     set mids = "$&mid"
     set kk = "$&kn"
-    alter vin dc = $mids
+    let vinv = 0.45 + mid
+    alter vin dc = vinv
     tran 2n 1.1u
     meas tran vo find v(cout) at=1.05u
     meas tran vd find v(vdd) at=1.05u
@@ -184,6 +191,29 @@ foreach c $codes
     let nf = nf + 1
   end
   set nfail = "$&nf"
+  * then a secant on the preamp's output S2P - S2M, 2 ns before the latch fires, from two
+  * runs 50 uV either side of the decisions' trip: the VIN at which it crosses zero
+  let xa = trip - 50e-6
+  let xb = trip + 50e-6
+  set xas = "$&xa"
+  set xbs = "$&xb"
+  let vinv = 0.45 + xa
+  alter vin dc = vinv
+  tran 2n 1.1u
+  let pp = v(xcmp.s2p) - v(xcmp.s2m)
+  meas tran pa find pp at=0.823u
+  set pas = "$&pa"
+  let vinv = 0.45 + $xbs
+  alter vin dc = vinv
+  tran 2n 1.1u
+  let pp = v(xcmp.s2p) - v(xcmp.s2m)
+  meas tran pb find pp at=0.823u
+  let trip = $xas - $pas*($xbs - $xas)/(pb - $pas)
+  * a secant that lands outside its two runs' span +-50 uV is counted too
+  if abs(trip - ($xas + $xbs)/2) > 100e-6
+    let nf = $nfail + 1
+    set nfail = "$&nf"
+  end
   * plates and ladder of the last run: settling (150 ns after TRK falls against 2 ns before
   * the latch) and the fine step u
   meas tran pf1 find v(xcmp.pf) at=0.6645u
@@ -204,7 +234,7 @@ foreach c $codes
   set t$c = "$&trip"
   set ds$c = "$&dset"
   set dz$c = "$&dzero"
-  let tripmv = 1000*(trip - vbm/2)
+  let tripmv = 1000*(trip + 0.45 - vbm/2)
   echo "code $c: trip_mv $&tripmv plates_v $&pf2 $&pc2 v1_v $&v1m u_mv $&umv"
 end
 let vb = $vbs
@@ -213,11 +243,11 @@ let step_mv_avg = 1000*($t127 - $t0)/127
 let range_lo_mv = 1000*($t64 - $t0)
 let range_hi_mv = 1000*($t127 - $t64)
 let u_mv = $um
-let trip_c064_mv = 1000*($t64 - vb/2)
+let trip_c064_mv = 1000*($t64 + 0.45 - vb/2)
 echo "trip_c064_mv = $&trip_c064_mv"
-let trip_c000_mv = 1000*($t0 - vb/2)
+let trip_c000_mv = 1000*($t0 + 0.45 - vb/2)
 echo "trip_c000_mv = $&trip_c000_mv"
-let trip_c127_mv = 1000*($t127 - vb/2)
+let trip_c127_mv = 1000*($t127 + 0.45 - vb/2)
 echo "trip_c127_mv = $&trip_c127_mv"
 * VIN per volt on a plate, from the mean step and the ladder's u
 let vin_per_plate = step_mv_avg/u_mv
@@ -239,7 +269,7 @@ if $full > 0.5
   let steps[7] = 1000*($t96 - $t95)
   let steps[8] = 1000*($t112 - $t111)
   let steps[9] = 1000*($t127 - $t126)
-  print steps
+  echo "steps_mv (0/1, 15/16, 31/32, 47/48, 63/64, 64/65, 79/80, 95/96, 111/112, 126/127): $&steps"
   let step_min_mv = vecmin(steps)
   let step_max_mv = vecmax(steps)
   echo "step_min_mv = $&step_min_mv"

@@ -161,69 +161,71 @@ XTRK2P TRKI TRKB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 * like MIM units; two instances drawn side by side (they match); capm on INN, metal3 on the plate
 XCTF INN PF sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCTC INN PC sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* plate capacitance to VSS, ~200 fF each (10 x 10 um): the ladder's and switches' noise on a
-* plate is ~kT/C, and reaches INN x Ct/C(INN) = 0.026; 100 fF gave 8.6 uV sampled at INN at tt
-* (comp_noise), near the 10 uV target; the plates still settle in 150 ns; not matched
-XCPF PF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCPC PC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* plate capacitance to VSS, ~135 fF each (8 x 8 um): the ladder's and switches' noise on a plate
+* is ~kT/C and reaches INN x Ct/C(INN) = 0.026: 100 fF gave 9.3 uV sampled at INN at ff_hot
+* (target 10), 200 fF held the coarse plate 0.034 LSB off at 150 ns at ss_cold (the tap's
+* recovery through the ladder's 60 kohm; budget 0.02; comp_noise, comp_trim). Not matched
+XCPF PF VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XCPC PC VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
 * plate switches: V1 while TRK is high, the tree's selected tap after it falls; nfet only (every
 * tap <= 0.35 V at REF = 0.945 V: VGS >= 1.27 V at 1.62 V). The brief overlap on TRK's edge
 * (make before break) joins two ladder taps for ~0.1 ns: the plate is never left floating
-XSPFT PF TRKI V1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPFS PF TRKB FT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPCT PC TRKI V1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPCS PC TRKB CT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPFT PF TRKI V1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPFS PF TRKB FT VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPCT PC TRKI V1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPCS PC TRKB CT VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- tap trees: static, one binary tree a plate; xB takes the tap of the lower code, xI the higher
-* 0.5/0.5 nfets: static, so speed does not count; L = 0.5 keeps their off-leakage out of the
-* taps (every tree node is always driven by one tap, none floats)
+* 2/0.5 nfets: the plate's charge passes three of them and a plate switch when TRK falls, ~2 kohm
+* each at ss, -40 C, 1.62 V, small beside the tap's ~60 kohm; L = 0.5 keeps their off-leakage
+* out of the taps (every tree node is always driven by one tap, none floats)
 * fine tree: TC0..TC3 select F0 = V1, F1 .. F15 (p u under V1) into FT
-XSFA0L FA0 TC0B V1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA0H FA0 TC0I F1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA1L FA1 TC0B F2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA1H FA1 TC0I F3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA2L FA2 TC0B F4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA2H FA2 TC0I F5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA3L FA3 TC0B F6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA3H FA3 TC0I F7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA4L FA4 TC0B F8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA4H FA4 TC0I F9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA5L FA5 TC0B F10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA5H FA5 TC0I F11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA6L FA6 TC0B F12 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA6H FA6 TC0I F13 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA7L FA7 TC0B F14 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFA7H FA7 TC0I F15 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB0L FB0 TC1B FA0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB0H FB0 TC1I FA1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB1L FB1 TC1B FA2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB1H FB1 TC1I FA3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB2L FB2 TC1B FA4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB2H FB2 TC1I FA5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB3L FB3 TC1B FA6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFB3H FB3 TC1I FA7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFC0L FC0 TC2B FB0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFC0H FC0 TC2I FB1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFC1L FC1 TC2B FB2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFC1H FC1 TC2I FB3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFTL FT TC3B FC0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSFTH FT TC3I FC1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSFA0L FA0 TC0B V1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA0H FA0 TC0I F1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA1L FA1 TC0B F2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA1H FA1 TC0I F3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA2L FA2 TC0B F4 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA2H FA2 TC0I F5 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA3L FA3 TC0B F6 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA3H FA3 TC0I F7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA4L FA4 TC0B F8 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA4H FA4 TC0I F9 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA5L FA5 TC0B F10 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA5H FA5 TC0I F11 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA6L FA6 TC0B F12 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA6H FA6 TC0I F13 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA7L FA7 TC0B F14 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFA7H FA7 TC0I F15 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB0L FB0 TC1B FA0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB0H FB0 TC1I FA1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB1L FB1 TC1B FA2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB1H FB1 TC1I FA3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB2L FB2 TC1B FA4 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB2H FB2 TC1I FA5 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB3L FB3 TC1B FA6 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFB3H FB3 TC1I FA7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFC0L FC0 TC2B FB0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFC0H FC0 TC2I FB1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFC1L FC1 TC2B FB2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFC1H FC1 TC2I FB3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFTL FT TC3B FC0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFTH FT TC3I FC1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * coarse tree: TC4..TC6 select K0 (V1 + 64 u), K1, K2, K3, K4 = V1, K5, K6, K7 = VSS into CT
-XSCA0L CA0 TC4B K0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCA0H CA0 TC4I K1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCA1L CA1 TC4B K2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCA1H CA1 TC4I K3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCA2L CA2 TC4B V1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCA2H CA2 TC4I K5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCA3L CA3 TC4B K6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCA3H CA3 TC4I VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCB0L CB0 TC5B CA0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCB0H CB0 TC5I CA1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCB1L CB1 TC5B CA2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCB1H CB1 TC5I CA3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCTL CT TC6B CB0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSCTH CT TC6I CB1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSCA0L CA0 TC4B K0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCA0H CA0 TC4I K1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCA1L CA1 TC4B K2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCA1H CA1 TC4I K3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCA2L CA2 TC4B V1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCA2H CA2 TC4I K5 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCA3L CA3 TC4B K6 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCA3H CA3 TC4I VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCB0L CB0 TC5B CA0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCB0H CB0 TC5I CA1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCB1L CB1 TC5B CA2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCB1H CB1 TC5I CA3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCTL CT TC6B CB0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCTH CT TC6I CB1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- the ladder: 136 like res_high_po units (W 1.41, L 12: ~3.1 kohm, 1.41 x 12 um for
 * matching, 0.6 % sigma a unit), REF to VSS = 76 units in series = 236 kohm: 3.8 uA at 0.9 V

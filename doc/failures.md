@@ -147,6 +147,22 @@ every rise, every later fall and a low end still count (`signoff sim signoff/tap
 por --corner ff_low_hot --at tramp=10u,30m`, schematic, 2026-12-22, netlist of commit
 6d4ecdc: rises 1, falls 1, releases 1; POR_N and VDD written out from that run's deck).
 
+**The trim's coarse plate settled late at ss_cold.** With 200 fF on each plate (for the
+trim's noise at INN) comp_trim at ss_cold read the coarse plate 1 mV short of its tap 150 ns
+after TRK fell at code 0: settle_lsb 0.034 against 0.02. Cause: the plate's charge pulls its
+tap (K0, 0.33 V) down when the tree joins them, and the tap recovers through the ladder's
+~60 kohm with a time constant of ~34 ns; widening the tree's switches from 0.5/0.5 to 2/0.5
+changed nothing (0.034). Fix: 135 fF a plate (8 x 8 um); 100 fF read 0.0037 LSB but 9.3 uV
+of trim noise at ff_hot, near the 10 uV target.
+
+**The latch's decision wandered at ff_hot.** comp_trim's first cut found each trip point by
+the decisions alone and read steps of 0.072 to 0.143 mV at ff_hot (0.086 to 0.089 at tt).
+A probe of VIN in 5 uV steps round the trip read OUT flipping back and forth while TOP -
+TOPR and the preamp's output fell smoothly (the latch's inputs 0.32 mV apart read 0 where
+0.13 mV read 1). Cause: ngspice's resolution of the latch at ff_hot, not the circuit's
+charge. Fix: the decisions bracket the trip, and a secant on the preamp's output 2 ns
+before the latch fires places it: 0.0871 to 0.0878 mV at ff_hot.
+
 **A repeat count set in the search loop was read as 1.** comp_trim sets each code's
 number of halvings in a shell variable and `repeat $n` read it as undefined: ngspice
 takes a repeat's count once, when it reads the block. Fix: a `while` on a shell counter.
