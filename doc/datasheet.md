@@ -59,6 +59,7 @@ whole-circuit benches give them (benches/channel.inc and the decks).
 | IN0..IN7 | input | 0 to REFOUT | a source through 10 kohm with 2 pF on the pin; IN7 is the thermistor divider's middle node (through 1 ohm) in ratiometric and ratio_search |
 | REFOUT | output | VREF (buffered), the DAC's reference | 20 pF to VSS, 10 kohm to the NTC (10 kohm at 25 C, B = 3435) to VSS: 45 uA at 25 C, 3.5 uA at -40 C, 79 uA at 85 C |
 | D9..D0, VALID | output | the logic's result and its strobe; VALID is high for the clock after each result | bridged to 0 / VDD in simulation, 10 fF each |
+| TRIMC6..TRIMC0 | input | static logic levels from the chip's trim register (outside this IP): the comparator's offset trim, 64 = no trim | tied through 10 kohm to code 64 (benches/channel.inc, .param trimc) |
 | POR_N | output | below VDD/2 from 0.31 V of supply until the release, between 1.2 and 1.55 V | brought out for the benches, unloaded there; inside, the logic's input bridge (one threshold, 0.9 V) |
 
 The channel of a result is the one whose enable was high at its sampling instant
@@ -156,6 +157,48 @@ double injection at the operating point of the closed loop. Low-frequency loop g
 each margin against the pm_deg that the run printed). Row loaded_reference (phase
 margin at least 55 degrees) is met, worst 66.65 degrees at ff_hot (66.72 at
 ff_low_hot) in the CI run of commit a650bae.
+
+## Offset trim (tapir_comp, TC6..TC0)
+
+The comparator's offset (VT mismatch, flat in temperature) is cancelled by a charge step
+on its INN, which is TOPR in the channel; nothing is added to INP (TOP). Two trim
+capacitors Ct, each one DAC unit (cap_mim_m3_1 4 x 4 um, drawn side by side), go from INN
+to a fine and a coarse bottom plate. A ladder of 136 like res_high_po units (W 1.41 um,
+L 12 um) from REF (REFOUT) to VSS gives taps u = REF/304 apart (2.96 mV at 0.9 V): a fine
+section of 16 taps u apart (4 units in parallel a step) and coarse taps 16 u apart (4 in
+series a step). While TRK is high both plates sit on the tap V1; when TRK falls, one clock
+after TOPR's reset has opened, a static tree of switches per plate puts the fine plate on
+V1 - p u and the coarse plate on V1 - 16 (m - 4) u, code c = 16 m + p (m = TC6..TC4, p =
+TC3..TC0). TOPR then falls by (c - 64) u Ct/C_TOPR and the trip point rises; c = 64 leaves
+both plates on V1 (no step at all). Referred to VIN the step is u Ct/Ca, a ratio of MIM
+units times a ratio of like resistors times REF: flat in temperature, and it scales with
+REF as the LSB does. TC6..TC0 and TRK enter through pairs of kit inverters on VDD (R4).
+
+Design benches, schematic (tapir_refbuf, tapir_cdac_drv, tapir_cdac, tapir_comp), no
+mismatch, 2026-12-23; runs/comp_trim.txt has every trip point. comp_trim: `signoff sim
+benches/design.toml comp_trim --corner tt,ss_cold,ff_hot,ff_low_hot -j 2`, commit 805963c;
+the decisions bracket each trip point and a secant on the preamp's output places it.
+
+| figure | budget | tt | ss_cold | ff_hot | ff_low_hot |
+|---|---|---|---|---|---|
+| step at VIN, mean of 127 (mV) | 0.080 to 0.100 | 0.08736 | 0.08733 | 0.08740 | 0.08740 |
+| smallest and largest step of the ends, 63/64, 64/65 and every 16-code carry (mV) | > 0 (monotonic) | 0.0868, 0.0878 | 0.0865, 0.0877 | 0.0872, 0.0876 | 0.0873, 0.0876 |
+| range: code 64 to 0, code 64 to 127 (mV at VIN) | at least 5 each | 5.590, 5.504 | 5.587, 5.504 | 5.593, 5.507 | 5.593, 5.507 |
+| plates 150 ns after TRK falls, from their value at the latch (LSB at VIN) | 0.02 | 0.0012 | 0.0094 | 0.0036 | 0.0034 |
+| mean step at the corner's process, 25 C, 1.8 V (mV; `--at full=0 --at temp=25 --at vdd=1.8`, commit 805963c with design.toml's offset and comp_cin benches added) | | 0.08736 | 0.08729 | 0.08741 | 0.08741 |
+| drift of the step from there to the corner's supply and temperature | 1 % | 0 | +0.05 % | -0.01 % | -0.01 % |
+| ladder current from REF (uA; comp_noise, REF 0.9 V) | 5 | 3.90 | 3.54 | 4.39 | 4.39 |
+| the trim's noise at INN, sampled twice (uV rms; comp_noise) | 10 | 7.62 | 6.57 | 8.51 | 8.54 |
+| INN's capacitance, cmp_cinn_ff (fF; INP's cmp_cin_ff beside it) | | 238.5 (169.7) | 264.1 (184.0) | 223.1 (164.7) | 226.9 (168.5) |
+
+A drift of 0.05 % of a 64-step trim is 0.003 mV at VIN (0.003 LSB). The trim's noise is
+each plate's noise (ladder, tree and plate switches over 10 Hz to 10 GHz, with no credit
+for the comparator's bandwidth) carried to INN by Ct/C(INN) = 0.026 and doubled in power
+(sampled as TOPR's reset opens and again at the decision); the comparator's own noise
+estimate, cmp_noise_est_uv, is unchanged (70.6, 60.8, 79.6, 79.7 uV), and the ladder is the
+trim's only static current. The two Ct add about 69 fF to INN (cmp_cinn_ff - cmp_cin_ff),
+which TOPR's 32 units do not match on TOP: the reset's pedestal lands about 5 % lighter on
+TOPR (figures under Rows and in runs/comp_trim.txt).
 
 ## Layout
 
@@ -322,7 +365,8 @@ are not covered by this sheet.
   a case at tt, fs -40 C and sf 85 C; runs/por_mismatch.md) are the only mismatch
   runs. No whole-channel conversion ran with mismatch here; the design review's eight
   samples at tt and ff_hot read codes with a sigma of 1.7 to 2.1 LSB and up to 4 LSB
-  off, which the trim (not built yet) is to take out. The DAC units' mismatch is the
+  off, which the comparator's trim (TC6..TC0, section Offset trim) is to take out; the
+  trim search and the trimmed rows of architecture 10.1 are not built yet. The DAC units' mismatch is the
   model's (10 seeds a corner in CI, 30 in `make model-long`).
 - **The comparator's floating other input** (signoff/pending, cdac_cp_ca): with INN on
   TOPR, part of each TOP step reaches TOPR through the input pair. The comparator then
