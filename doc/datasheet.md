@@ -202,8 +202,8 @@ TOPR. At code 64, against the comparator before the trim (runs/comp_trim.txt), t
 point through the DAC moved -0.0015, -0.012, +0.005 and +0.054 LSB at tt, ss_cold, ff_hot
 and ff_low_hot (schematic), and the pedestal bench through signoff/tapir.toml (extracted
 core) -0.003, -0.008, -0.002 and +0.047 LSB (ped_vref_lsb 0.021 to 0.028, was 0.010 to
-0.017): ff_low_hot, where the reset's own charge is largest, sits at the 0.05 LSB
-allowance. TOPR holding two units fewer (30 Cu and the 2 Ct) would restore the replica;
+0.017): at ff_low_hot, where the reset's own charge is largest, the extracted core's
++0.047 LSB is inside the 0.05 LSB allowance and the schematic core's +0.054 is over it. TOPR holding two units fewer (30 Cu and the 2 Ct) would restore the replica;
 that is tapir_cdac's. cdac_comp, cdac_droop, comp_offset, comp_noise and comp_cin read as
 before otherwise (decisions_wrong 0, droop_lsb within 0.001, cp_ca 0.005 lower).
 
