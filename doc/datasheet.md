@@ -59,7 +59,8 @@ whole-circuit benches give them (benches/channel.inc and the decks).
 | IN0..IN7 | input | 0 to REFOUT | a source through 10 kohm with 2 pF on the pin; IN7 is the thermistor divider's middle node (through 1 ohm) in ratiometric and ratio_search |
 | REFOUT | output | VREF (buffered), the DAC's reference | 20 pF to VSS, 10 kohm to the NTC (10 kohm at 25 C, B = 3435) to VSS: 45 uA at 25 C, 3.5 uA at -40 C, 79 uA at 85 C |
 | D9..D0, VALID | output | the logic's result and its strobe; VALID is high for the clock after each result | bridged to 0 / VDD in simulation, 10 fF each |
-| TRIMC6..TRIMC0 | input | static logic levels from the chip's trim register (outside this IP): the comparator's offset trim, 64 = no trim | tied through 10 kohm to code 64 (benches/channel.inc, .param trimc) |
+| TRIMC6..TRIMC0 | input | static logic levels from the chip's trim register (outside this IP): the comparator's offset trim, 64 = no trim | each a copy of VDD or 0 through 10 kohm, code 64 unless set (benches/channel.inc, .param trimc) |
+| TRIMG5..TRIMG0 | input | static logic levels from the chip's trim register: the reference buffer's gain trim, 32 = no trim | the same, code 32 unless set (.param trimg) |
 | POR_N | output | below VDD/2 from 0.31 V of supply until the release, between 1.2 and 1.55 V | brought out for the benches, unloaded there; inside, the logic's input bridge (one threshold, 0.9 V) |
 
 The channel of a result is the one whose enable was high at its sampling instant
@@ -176,7 +177,7 @@ REF as the LSB does. TC6..TC0 and TRK enter through pairs of kit inverters on VD
 
 Design benches, schematic (tapir_refbuf, tapir_cdac_drv, tapir_cdac, tapir_comp), no
 mismatch, 2026-12-23; runs/comp_trim.txt has every trip point. comp_trim: `signoff sim
-benches/design.toml comp_trim --corner tt,ss_cold,ff_hot,ff_low_hot -j 2`, commit 805963c;
+benches/design.toml comp_trim --corner tt,ss_cold,ff_hot,ff_low_hot -j 2`, commit e460e52;
 the decisions bracket each trip point and a secant on the preamp's output places it.
 
 | figure | budget | tt | ss_cold | ff_hot | ff_low_hot |
@@ -185,7 +186,7 @@ the decisions bracket each trip point and a secant on the preamp's output places
 | smallest and largest step of the ends, 63/64, 64/65 and every 16-code carry (mV) | > 0 (monotonic) | 0.0868, 0.0878 | 0.0865, 0.0877 | 0.0872, 0.0876 | 0.0873, 0.0876 |
 | range: code 64 to 0, code 64 to 127 (mV at VIN) | at least 5 each | 5.590, 5.504 | 5.587, 5.504 | 5.593, 5.507 | 5.593, 5.507 |
 | plates 150 ns after TRK falls, from their value at the latch (LSB at VIN) | 0.02 | 0.0012 | 0.0094 | 0.0036 | 0.0034 |
-| mean step at the corner's process, 25 C, 1.8 V (mV; `--at full=0 --at temp=25 --at vdd=1.8`, commit 805963c with design.toml's offset and comp_cin benches added) | | 0.08736 | 0.08729 | 0.08741 | 0.08741 |
+| mean step at the corner's process, 25 C, 1.8 V (mV; `--at full=0 --at temp=25 --at vdd=1.8`, commit e460e52 with design.toml's offset and comp_cin benches added) | | 0.08736 | 0.08729 | 0.08741 | 0.08741 |
 | drift of the step from there to the corner's supply and temperature | 1 % | 0 | +0.05 % | -0.01 % | -0.01 % |
 | ladder current from REF (uA; comp_noise, REF 0.9 V) | 5 | 3.90 | 3.54 | 4.39 | 4.39 |
 | the trim's noise at INN, sampled twice (uV rms; comp_noise) | 10 | 7.62 | 6.57 | 8.51 | 8.54 |
@@ -206,6 +207,48 @@ core) -0.003, -0.008, -0.002 and +0.047 LSB (ped_vref_lsb 0.021 to 0.028, was 0.
 +0.047 LSB is inside the 0.05 LSB allowance and the schematic core's +0.054 is over it. TOPR holding two units fewer (30 Cu and the 2 Ct) would restore the replica;
 that is tapir_cdac's. cdac_comp, cdac_droop, comp_offset, comp_noise and comp_cin read as
 before otherwise (decisions_wrong 0, droop_lsb within 0.001, cp_ca 0.005 lower).
+
+## Gain trim (tapir_refbuf, TG5..TG0)
+
+The channel's gain error against the external reference is the buffer's offset over
+VREF: REFOUT - VREF = 1 mV is 1.1 LSB at full scale (the thermistor code cancels it). An
+auxiliary nfet_01v8_lvt pair, 9.1/4 at 1.64 uA a side, sits beside the input pair at the
+same type, L and current density, so gm_aux/gm1 = 0.12 is a ratio of currents from like
+tail units (nine W 1.5 units for the main tail, a tenth for the auxiliary one), flat in
+temperature; its drains join the main pair's at the cascodes. Its gates take two taps of
+a ladder of 79 like res_high_po_0p35 elements (L 9.5 um) from FB to VSS, u = FB/1310 =
+0.687 mV apart: code c = 8 m + p (m = TG5..TG3, p = TG2..TG0) puts one gate on T(32 - p)
+and the other on T(8 m), both on T32 at c = 32. REFOUT - VREF moves by (c - 32) x 0.12 u,
+about 0.081 mV a step. The largest gate difference, 22 mV, is small against the pair's
+2 ID/gm of 93 to 116 mV, so the tanh compression (1.5 % of the trim) moves by 0.3 % over
+temperature. Nothing in it scales with n UT. A 1.25 pF MIM across the two gates bounds
+the trees' and taps' noise between them (7 uV at REFOUT). The aux tail's 3.5 uA comes out
+of the output sink, so the ladder (at most 4.6 uA) is the trim's only added current at tt.
+
+Design benches, schematic (tapir_refbuf alone with the channel's load on REFOUT), no
+mismatch unless stated, 2026-12-23, commit 509ef03 of the trim's netlist (unchanged
+since): `signoff sim benches/design.toml refbuf_trim --corner C` and the loop bench at
+codes 0, 32 and 63.
+
+| figure | budget | tt | ss_cold | ff_hot | ff_low_hot |
+|---|---|---|---|---|---|
+| step of REFOUT - VREF, smallest / largest of 63 (mV) | > 0, at most 0.1 | 0.0793 / 0.0822 | 0.0777 / 0.0817 | 0.0803 / 0.0828 | 0.0801 / 0.0826 |
+| range: code 0, code 63, less code 32 (mV) | -2 and +2 | -2.596 / +2.527 | -2.569 / +2.501 | -2.619 / +2.549 | -2.611 / +2.541 |
+| drift of the codes 0 / 63 contribution from the corner's process at 25 C, 1.8 V (mV) | 0.13 | 0 | +0.017 / -0.017 | -0.013 / +0.012 | -0.005 / +0.004 |
+| REFOUT - VREF at code 32 (uV; before the trim) | | 3.2 (-1.2) | 5.1 (3.4) | 6.3 (-16.8) | -1.4 (-22.2) |
+| loop phase margin at codes 0 / 32 / 63 (deg; before) | 55 | 72.12 / 72.25 / 72.21 (71.95) | 78.43 / 78.58 / 78.50 (78.04) | 66.45 / 66.58 / 66.55 (66.75) | 66.48 / 66.64 / 66.59 (66.81) |
+| loop DC gain (dB; before) | 80 | 93.8 (96.1) | 97.2 (98.8) | 81.3 (84.1) | 81.9 (84.8) |
+| REFOUT noise at code 32, 10 Hz to 1 GHz (uV; before) | +10 % | 55.85 (54.16) | 48.29 (47.08) | 64.16 (61.85) | 64.15 (61.73) |
+| ladder current (uA) | 5 | 3.76 | 3.51 | 4.13 | 4.13 |
+
+With mismatch (8 samples at each corner) the steps ran 0.071 to 0.093 mV, all positive,
+and the narrowest range was -2.509 / +2.424 mV. The rows trim_gain_step_min,
+trim_gain_step_max, trim_gain_range_lo and trim_gain_range_hi of signoff/tapir.toml judge
+the nominal steps and range at the four corners in every full run. The loop's DC gain is
+1.6 to 2.9 dB lower than before (81.3 dB at ff_hot, against the 80 dB design target); the
+nine narrower tail units move the pair's current by about +-6 % over the corners (gm1 280
+uS at ss_cold, 245 at ff_hot), so the block's own current is 2.8 uA lower at ss_cold and
+2.8 uA higher at ff_hot than before the trim.
 
 ## Layout
 
