@@ -22,6 +22,11 @@ VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON = python3
 
+# a comma and a space, for $(subst) in recipes
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 # the tools that a recipe runs and the machine provides: a missing one fails loudly
 define need
 @for tool in $(1); do command -v $$tool >/dev/null || { \
@@ -32,7 +37,7 @@ need_kit = @test -d "$(PDK_ROOT)/sky130A" || { \
 need_flow = @test -f "$(FLOW_HOME)/Makefile" || { \
   echo "make: no stock OpenROAD flow under FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
 
-.PHONY: all venv logic layout layout-plot ratio-search trim-search startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
+.PHONY: all venv logic layout layout-plot ratio-search trim-search trim-record startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
 
 all: logic layout
 
@@ -187,6 +192,21 @@ trim-search: layout venv
 	rm -rf build/trim_search/$(CORNER)
 	$(TRIM_SIM)
 	$(PYTHON) -m tapir.trim_search --record runs/trim_search_$(CORNER).md --runs build/trim_search/$(CORNER) --corner $(CORNER) --made-by "$(TRIM_SIM)"
+
+# The whole channel in the trim search's 30 mismatch samples at tt and ff_hot (design
+# review R18), untrimmed and with each sample's codes, against the external reference
+# (tapir/trim_record.py): needs `make trim-search CORNER=tt` and `CORNER=ff_hot` first
+# (their run folders hold each sample's header, cells and codes); records
+# runs/trim_channel_<corner>.md and .json, and plots doc/plots/trim_spread.png.
+RECORD_CORNERS ?= tt ff_hot
+trim-record: logic layout venv
+	$(call need,ngspice iverilog vvp)
+	$(need_kit)
+	set -e; for c in $(RECORD_CORNERS); do \
+	  $(PYTHON) -m tapir.trim_record --search build/trim_search/$$c --corner $$c -j $(TRIM_JOBS) \
+	    --out runs/trim_channel_$$c.md; \
+	done
+	$(PYTHON) -m tapir.plots trim --records $(subst $(space),$(comma),$(foreach c,$(RECORD_CORNERS),runs/trim_channel_$(c).json))
 
 # Datasheet plots, each from a run of its own (doc/plots/; the plot's footer names
 # the command, date and commit, and the netlists read from the run's cells):
