@@ -3,7 +3,7 @@ Design review of tapir-monitor
 
 One line a finding of the design review (R1 to R9 on the plan, R10 to R13 on the
 first landing, R14 to R16 on the drawn core, the model and the logic's flow, R17 to
-R21 on the signed-off channel, R22 to R26 on the plan's section 10, which are open
+R21 on the signed-off channel, R22 to R26 on the plan's section 10; R25 and R26 are open
 until that work is built): the case that fails, its severity,
 the fix or the reason for none, and the test or run that covers it. "Full run" is
 ``make test`` (``signoff run`` on every configuration in signoff/) on the commit
@@ -206,20 +206,40 @@ they say "extracted".
    * - R22
      - A bias-scaled trim drifts with temperature
      - medium
-     - open: the trim of the plan's section 10.1 (a flat trim voltage through an
-       auxiliary pair, nothing on TOP)
-     - open (section 10.1)
+     - the offset trim is a charge step on INN (TOPR), nothing on INP: two DAC-unit
+       MIMs on plates that step between taps of a ladder of like res_high_po units
+       from REFOUT when TRK falls, so the step at VIN is a ratio of MIM units times a
+       ratio of resistors times REFOUT (spice/tapir_comp.spice); the gain trim is an
+       auxiliary pair at the input pair's type, L and current density (gm ratio 0.12
+       from like tail units) on the taps of a ladder of like elements from FB
+       (spice/tapir_refbuf.spice)
+     - comp_trim: the mean step moves 0.05 % at most from the corner's process at
+       25 C, 1.8 V to its own supply and temperature (runs/comp_trim.txt); refbuf_trim:
+       the trim's own contribution moves 0.017 mV at most (datasheet, Gain trim); row
+       offset_trimmed at the corner's own supply and temperature (full run;
+       runs/trim_search_tt.md and runs/trim_search_ff_hot.md: drift of the trimmed
+       offset from 25 C, mean +- 3 sigma, -0.018..+0.016 LSB at tt and -0.24..+0.21 LSB
+       at ff_hot, over R23's 0.15 share there; against the trim's own 0.05 % the rest
+       is the untrimmed comparator and pedestal moving with supply and temperature)
    * - R23
      - The trim budgets sum past the row
      - medium
-     - open: steps of 0.1 mV at VIN (TC6..TC0), the nearer of the last two codes,
-       the budget split of section 10.1
-     - open (section 10.1)
+     - TC6..TC0: 0.0865 to 0.0878 mV a step at VIN (0.099 LSB), range 5.50 to 5.59 mV
+       each side at the four corners; the search keeps the nearer of its last two codes
+       by their measured trip points (tapir/trim_search.py), so the 25 C residue is
+       within half a step plus the latch's numerical wander
+     - rows offset_trimmed and gain_trimmed (+-0.5 LSB as mean +- 3 sigma of 30
+       samples, four corners) and trim_offset_range_lo/_hi (full run); 25 C residue
+       3 sigma 0.09 LSB at tt and ff_hot (runs/trim_search_*.md); fault
+       comp_trim_bit_sign caught by trim_offset_range_hi
    * - R24
      - Five gain-trim bits can't give +-2 mV in 0.1 mV steps
      - low
-     - open: TG5..TG0 (section 10.1)
-     - open (section 10.1)
+     - TG5..TG0: steps 0.078 to 0.083 mV, range -2.57..-2.62 / +2.50..+2.55 mV at the
+       four corners (0.071 to 0.093 mV and -2.51 / +2.42 mV over 8 mismatch samples a
+       corner)
+     - rows trim_gain_step_min/_max and trim_gain_range_lo/_hi (nominal) and
+       trim_in_range (every sample's tc and tg inside their ranges) (full run)
    * - R25
      - Enable gating gives no break-before-make, and a DC crosstalk row can't fail
      - medium
