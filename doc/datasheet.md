@@ -250,6 +250,74 @@ nine narrower tail units move the pair's current by about +-6 % over the corners
 uS at ss_cold, 245 at ff_hot), so the block's own current is 2.8 uA lower at ss_cold and
 2.8 uA higher at ff_hot than before the trim.
 
+## Trim search and the trimmed channel
+
+The trims are set once per part on a test floor, at 1.8 V and 25 C, and kept in the
+chip's trim register. Bench trim_search (tapir/trim_search.py, deck benches/trim_trip.sp)
+does this in simulation for each mismatch sample: tapir_core, the blocks of the channel
+in the same order as in tapir_top (so a seed draws the same mismatch as in the whole
+channel's benches), is driven from sources in a conversion's timing (RST_TOP falls,
+TRK falls and B9 rises one clock later, the latch half a clock after that), channel 0
+on, VIN through 10 kohm and 2 pF.
+
+1. At the corner's process, 1.8 V and 25 C, with TC = 64 and TG = 32, the untrimmed
+   trip point of the MSB decision is found by a binary search on VIN (+-6.4 mV, 0.05 mV).
+2. TC is predicted from the nominal step (0.088 mV), then single decisions at VIN =
+   VREFB/2 walk it one code at a time until the decision turns (more than 16 steps is a
+   search that did not converge, and the run fails); the two codes on either side are
+   measured to 0.01 mV and the nearer is kept (R23).
+3. TG: REFOUT - VREF at TG = 32, predicted from the nominal 0.08 mV step and walked the
+   same way on operating points; the nearer of the two codes that bracket zero is kept.
+4. With those codes, the offset (trip point - VREFB/2) and the gain error
+   1024 (REFOUT - VREF)/VREF are measured at the corner's own supply and temperature.
+
+A code needed outside 0..127 or 0..63 is a miss: the end code's residue is printed and
+trim_out_of_range = 1, which the row trim_in_range fails; it is never read as a clipped
+pass. In simulation the comparator has no noise; on a test floor its noise (about 70 to
+80 uV referred to VIN, the comparator's noise estimate) is about a third of a trim step
+(0.087 mV at VIN), so each decision of steps 2 and the trip points would be a majority of
+several decisions.
+
+Figures, 30 mismatch samples a corner (seeds 1 to 30), schematic blocks with the
+extracted DAC core, LSB of VREFB/1024 (offset) and of VREF/1024 (gain), mean +- 3 sigma;
+`make trim-search CORNER=tt` and `CORNER=ff_hot`, 2026-12-23, commit a577e2a
+(runs/trim_search_tt.md, runs/trim_search_ff_hot.md); the four corners of the rows are
+in the Rows table (full run):
+
+| figure | tt | ff_hot |
+|---|---|---|
+| offset untrimmed | -5.10 to +2.92 | -5.50 to +3.53 |
+| offset at 25 C after trim (the search's residue) | -0.09 to +0.09 | -0.09 to +0.09 |
+| offset after trim at the corner's supply and temperature (row offset_trimmed) | -0.10 to +0.07 | -0.27 to +0.23 |
+| gain error untrimmed | -2.50 to +2.54 | -2.55 to +2.63 |
+| gain error after trim (row gain_trimmed) | -0.08 to +0.08 | -0.09 to +0.09 |
+| samples outside a trim range | 0 | 0 |
+| seconds a sample, one ngspice thread (mean, largest) | 69.1, 88.7 | 75.2, 108.1 |
+
+The seconds were measured with other simulations sharing the machine (about 1.9 s a
+decision, 22 decisions a sample). At ff_hot the trimmed offset moves from its 25 C value
+by -0.24 to +0.21 LSB (mean +- 3 sigma), over the 0.15 LSB that R23's split gives drift;
+the trim's own step moves 0.05 % at most (Offset trim), so this is the untrimmed
+comparator and the pedestal moving with supply and temperature; the row (+-0.5 LSB) is
+met with the rest of the split.
+
+What the trim does not correct:
+- the DAC's capacitor mismatch (its DNL and INL), which no offset or gain code reaches;
+- the comparator's and the pedestal's own drift from 25 C and 1.8 V (above);
+- the comparator's and the sampled noise;
+- the reference's own error: the gain trim sets REFOUT to the external VREF, and an
+  error of VREF itself cancels only in the thermistor code;
+- a trim step is a fraction of REFOUT (offset) or FB (gain), while the VT offset it
+  cancels is in volts: at a reference 5 % off the one that the trim was set at, the
+  trimmed offset moves by 5 % of the code's correction, at most 0.28 LSB at an end code.
+
+The offset trim's range (5.50 to 5.59 mV each side at VIN) was budgeted as 4 sigma of
+a 1.25 mV offset; the offset bench's 30 samples at tt (`signoff sim signoff/tapir.toml
+offset --corner tt`, 2026-12-23, commit 8e0e140 with the comparator's first trim cut)
+read a comparator sigma of 1.54 mV at VIN (the floating TOPR's Cp/Ca, R6), so the range
+covers about 3.6 sigma: about one part in three thousand would fall outside it, a miss
+that the search reports.
+
 ## Layout
 
 ![DAC core](plots/cdac_layout.png)

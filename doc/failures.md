@@ -470,3 +470,12 @@ step (0.945 V), over the 5 uA it may take (`signoff sim benches/design.toml refb
 --corner ff_cold --at vref_v=0.945`). Cause: the body's temperature coefficient and the low
 res corner together take 17 % off the ladder's resistance. Fix: L 9.5 (11.2 kohm), step
 unchanged as it is a ratio: 4.59 uA there, 3.76 uA at tt.
+
+**A half-area input pair cost the trim's range.** Tried once the trim was in: the stage-1
+pair at 13/2 in place of 26/2 halved the input coupling (cmp_cx_ff 106 -> 55 fF) and Cp/Ca
+(0.26 -> 0.14 at tt) and the floating TOPR's drift at ff_hot (1.85 -> 0.92 LSB), but the
+comparator's offset sigma rose from 1.44 to 1.80 mV at VIN (30 samples, tt), 3.1 sigma of
+the trim's +-5.5 mV, and the noise at INP rose as much as the lower Cp/Ca gained
+(runs/comp_pair_mend.md). Not taken. Open: a mend that cuts the coupling without the area
+(the pair's Miller Cgd, a cascode), or a trim range past 6.4 mV.
+
