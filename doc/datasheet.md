@@ -286,10 +286,10 @@ in the Rows table (full run):
 
 | figure | tt | ff_hot |
 |---|---|---|
-| offset untrimmed | -5.10 to +2.92 | -5.50 to +3.53 |
-| offset at 25 C after trim (the search's residue) | -0.09 to +0.09 | -0.09 to +0.09 |
-| offset after trim at the corner's supply and temperature (row offset_trimmed) | -0.10 to +0.07 | -0.27 to +0.23 |
-| gain error untrimmed | -2.50 to +2.54 | -2.55 to +2.63 |
+| offset untrimmed | -5.33 to +3.55 | -5.50 to +3.53 |
+| offset at 25 C after trim (the search's residue) | -0.09 to +0.08 | -0.09 to +0.09 |
+| offset after trim at the corner's supply and temperature (row offset_trimmed) | -0.09 to +0.08 | -0.27 to +0.23 |
+| gain error untrimmed | -2.64 to +2.70 | -2.55 to +2.63 |
 | gain error after trim (row gain_trimmed) | -0.08 to +0.08 | -0.09 to +0.09 |
 | samples outside a trim range | 0 | 0 |
 | seconds a sample, one ngspice thread (mean, largest) | 69.1, 88.7 | 75.2, 108.1 |
@@ -312,11 +312,11 @@ What the trim does not correct:
   trimmed offset moves by 5 % of the code's correction, at most 0.28 LSB at an end code.
 
 The offset trim's range (5.50 to 5.59 mV each side at VIN) was budgeted as 4 sigma of
-a 1.25 mV offset; the offset bench's 30 samples at tt (`signoff sim signoff/tapir.toml
-offset --corner tt`, 2026-12-23, commit 8e0e140 with the comparator's first trim cut)
-read a comparator sigma of 1.54 mV at VIN (the floating TOPR's Cp/Ca, R6), so the range
-covers about 3.6 sigma: about one part in three thousand would fall outside it, a miss
-that the search reports.
+a 1.25 mV offset; two runs of the offset bench's 30 samples at tt (`signoff sim
+signoff/tapir.toml offset --corner tt`, 2026-12-23, the comparator's trim at code 64, with
+and without the buffer's trim) read a comparator sigma of 1.44 and 1.54 mV at VIN (the
+floating TOPR's Cp/Ca, R6), so the range covers 3.6 to 3.8 sigma: about one part in three
+to six thousand would fall outside it, a miss that the search reports.
 
 ## Layout
 
