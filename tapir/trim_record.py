@@ -39,7 +39,7 @@ class RecordError(Exception):
 
 
 def sample_dirs(search, corner):
-    base = Path(search) / "spec" / "trim_search"
+    base = Path(search).resolve() / "spec" / "trim_search"
     dirs = {}
     for d in base.glob(f"{corner}_sample_*"):
         m = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", d.name)
