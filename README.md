@@ -139,10 +139,14 @@ on the extracted core's capacitive network with parameters from block runs at ea
 corner, and agrees with the transistors within a code. The SAR logic releases its
 reset through a two-flop synchroniser, passes its self-checking Icarus bench with a
 reset test (tb/), and goes through the kit's stock OpenROAD flow on sky130hd (flow/),
-timed at the slow and fast corners with a 5 % derate. Five planted faults are caught
-(two reset slips, one of them a release that falls back low; a bridge drawn at the
-wrong width; a unit on the wrong bus of the drawn core; the logic's last decision
-ignored). Every locked row holds at four corners, ff_low_hot (ff, 1.62 V, 85 C) among
+timed at the slow and fast corners with a 5 % derate. The comparator has a 7-bit
+offset trim (TRIMC, a charge step on TOPR from a ladder of like resistors) and the
+reference buffer a 6-bit gain trim (TRIMG, an auxiliary input pair on ladder taps); the
+trim search sets both at 1.8 V, 25 C in 30 mismatch samples and the trimmed offset and
+gain error are judged at the four corners (doc/datasheet.md, Trim search). Six planted
+faults are caught (two reset slips, one of them a release that falls back low; a bridge
+drawn at the wrong width; a unit on the wrong bus of the drawn core; the logic's last
+decision ignored; a trim bit wired with the wrong sign). Every locked row holds at four corners, ff_low_hot (ff, 1.62 V, 85 C) among
 them. `signoff/pending` lists the design budgets still missed (the reset's response
 and process spread, R3; the simulation speed, R7; the buffer's second-stage gm, R9;
 Cp/Ca at the comparator, R6) and the stretch figures not met; every row of the
@@ -157,16 +161,16 @@ doc/datasheet.md has the channel's notes and plots.
 | spice/tapir_cdac.spice | the DAC's drawn core: 5+5 split array of cap_mim_m3_1 units, bridge, lvt switches, top-plate reset (the schematic that LVS compares) |
 | spice/tapir_cdac_drv.spice | the DAC's drivers (schematic): input inverters, break-before-make, per-bit NOR3 drivers |
 | layout/tapir_cdac.py | gdstk script of the drawn core: common-centroid sub-arrays in a dummy ring, Cb from the extraction, the switch rows (`make layout`) |
-| spice/tapir_comp.spice | two-stage preamplifier, StrongARM latch, SR latch |
-| spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator |
+| spice/tapir_comp.spice | two-stage preamplifier, StrongARM latch, SR latch; the offset trim (TC6..TC0) |
+| spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator; the gain trim (TG5..TG0) |
 | spice/tapir_por.spice | MOS-only, temperature-compensated power-on reset with hysteresis |
-| spice/tapir_top.spice | the channel: the five blocks, the logic's d_cosim instance and its bridges |
+| spice/tapir_top.spice | the channel: tapir_core (the five blocks and their wires) beside the logic's d_cosim instance and its bridges |
 | rtl/tapir_sar.sv | SAR logic: two-flop reset synchroniser, start-up wait, 16-clock conversion, channel scan or hold |
 | rtl/tapir_sar_cosim.sv | the logic with one input and one output vector, for d_cosim |
 | tb/tapir_sar_tb.sv | the logic's self-checking Icarus bench around a behavioural DAC and comparator, with the reset test (benches/sar_logic.sh) |
 | flow/ | the logic in the kit's stock OpenROAD flow on sky130hd: config.mk, tapir_sar.sdc (3.2 MHz), run.sh, and timing.tcl for the routed block at each corner (benches/sar_flow.sh) |
 | benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
-| tapir/ | Python: gm/ID and delay tables, raw reader, measurements, the behavioural model (model.py) and its benches (model_bench.py, blocks.py), results table, plots |
+| tapir/ | Python: gm/ID and delay tables, raw reader, measurements, the behavioural model (model.py) and its benches (model_bench.py, blocks.py), the trim search (trim_search.py, bench trim_search) and the trimmed channel's record (trim_record.py), results table, plots |
 | benches/model/ | the model's block decks (MIM law, comparator input capacitance, REFOUT's response to a trial's charge) |
 | signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), the locked limits, pending |
 | doc/ | datasheet.md, design_review.rst (one line a review finding), failures.md, plots |
@@ -183,6 +187,8 @@ IN0..IN7       inputs, 0 to REFOUT
 REFOUT         buffered reference pin (thermistor divider, 20 pF)
 D9..D0 VALID   result and its strobe (the logic's outputs)
 POR_N          the reset's output
+TRIMC6..0      the comparator's offset trim, static (64 = no trim)
+TRIMG5..0      the reference buffer's gain trim, static (32 = no trim)
 ```
 
 ## Set-up
@@ -225,6 +231,8 @@ Other targets:
 | `make offset-corners` | the offset row's 30 samples at tt, ss_cold and ff_hot (runs/offset_corners.md, R11) |
 | `make brownout` | conversions at a static VDD of 1.2, 1.4 and 1.55 V, then at 1.62 V (runs/brownout.md, R5) |
 | `make ratio-search` | the thermistor input's code transition against a staircase offset at a bench reference of 0.855, 0.9 and 0.945 V, tt, ss_cold, ff_hot and ff_low_hot, extracted DAC core: the ratiometric figure in fractional LSB (runs/ratio_search.md, doc/plots/ratio_search.png) |
+| `make trim-search CORNER=tt` | the trim search's 30 samples at one corner, as CI runs them (runs/trim_search_<corner>.md) |
+| `make trim-record` | the whole channel in those samples at tt and ff_hot, untrimmed and trimmed, against the external reference (runs/trim_channel_<corner>.md, doc/plots/trim_spread.png; needs `make trim-search` at both corners first) |
 | `make startup-plot` | doc/plots/startup.png from the powerup bench at tt, -40, 25 and 85 C |
 | `make loop-plot` | doc/plots/refbuf_loop.png from the refbuf_loop bench at tt, ss_cold and ff_hot |
 | `make model-long` | the model's DNL, INL and SNDR over 30 mismatch seeds at tt, ss_cold and ff_hot, parameters from block runs at each (runs/model_long.md) |
