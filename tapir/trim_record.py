@@ -89,8 +89,22 @@ def errors_vs_external(run):
     return out_codes, out_err
 
 
+def finished(work, sample_dir, trimc, trimg):
+    """A run already in work/ with this sample's header and these codes, that ngspice
+    finished (its raw file written): a record interrupted and started again reuses it."""
+    sp, log, raw = work / "run.sp", work / "run.log", work / "convert.raw"
+    if not (sp.is_file() and log.is_file() and raw.is_file()):
+        return False
+    text = sp.read_text()
+    return (f".include {sample_dir / 'header.spice'}" in text
+            and f".param trimc={trimc}" in text and f".param trimg={trimg}" in text
+            and 'binary raw file "convert.raw"' in log.read_text())
+
+
 def convert(sample_dir, work, trimc, trimg):
     """One whole-channel run in work/; returns (codes, errors)."""
+    if finished(work, sample_dir, trimc, trimg):
+        return errors_vs_external(read_raw(work / "convert.raw"))
     work.mkdir(parents=True, exist_ok=True)
     vvp = ROOT / "build" / "tapir_sar.vvp"
     if not vvp.is_file():
