@@ -291,4 +291,4 @@ processes used 392 CPU-minutes, so on 8 free cores it needs about 49 minutes, ov
 3637 s for its rows and 798 s for its five faults. The trim search's 120 runs (30
 samples at each of four corners) are the largest part: 55 to 75 s a sample on one
 thread alone (runs/trim_search_tt.md, runs/trim_search_ff_hot.md). The model's
-4096-conversion record takes under 0.1 s at each corner (model_sndr prints it).
+4096-conversion record took 0.15 to 0.19 s at each corner in the same run (model_sndr prints it).
