@@ -113,7 +113,8 @@ clean:
 
 # design benches at the three corners of the specification, recorded in runs/
 # (R1: switch on-resistance; R2: the buffer's VDS - VDSAT margins at 1.62 V; R19: the
-# top-plate reset's pedestal; R20: LTOP's reset leakage above VDD)
+# top-plate reset's pedestal; R20: LTOP's reset leakage above VDD; R23, R24: the trims' steps
+# and ranges at the four corners, comp_trim at every 16-code carry)
 design-benches:
 	benches/record.sh mux_ron ss_cold tt ff_hot
 	benches/record.sh refbuf_margin ss_cold tt_low -- --at temp=-40,85
@@ -123,6 +124,8 @@ design-benches:
 	benches/record.sh cdac_ron ss_cold tt ff_hot
 	benches/record.sh pedestal tt ss_cold ff_hot ff_low_hot
 	benches/record.sh ltop_leak ff_low_hot ss_cold
+	benches/record.sh refbuf_trim tt ss_cold ff_hot ff_low_hot
+	benches/record.sh comp_trim tt ss_cold ff_hot ff_low_hot
 
 # each block's shortest bench at the crossings outside CI (architecture 6), and the
 # hold-node droop at ff, 85 C (R1), in runs/; the whole channel where cdac_comp
