@@ -228,7 +228,8 @@ of the output sink, so the ladder (at most 4.6 uA) is the trim's only added curr
 Design benches, schematic (tapir_refbuf alone with the channel's load on REFOUT), no
 mismatch unless stated, 2026-12-23, commit 509ef03 of the trim's netlist (unchanged
 since): `signoff sim benches/design.toml refbuf_trim --corner C` and the loop bench at
-codes 0, 32 and 63.
+codes 0, 32 and 63. refbuf_trim was rerun at the four corners by `make design-benches`'s
+recipe at commit 3900ec8 with the same figures (runs/refbuf_trim.txt).
 
 | figure | budget | tt | ss_cold | ff_hot | ff_low_hot |
 |---|---|---|---|---|---|
