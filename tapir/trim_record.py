@@ -165,9 +165,23 @@ def main(argv=None):
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--work", default=None)
     ap.add_argument("--out", default=None)
+    ap.add_argument("--done-only", action="store_true",
+                    help="table only the samples whose two runs have finished in the work folder "
+                         "(a record cut short); the table says how many of the search's samples that is")
     args = ap.parse_args(argv)
     dirs = sample_dirs(args.search, args.corner)
     work = Path(args.work or f"build/trim_record/{args.corner}").resolve()
+    total = len(dirs)
+    if args.done_only:
+        done = {}
+        for s, d in dirs.items():
+            tc, tg = codes(d)
+            if (finished(work / f"s{s}_untrimmed" / "convert", d, 64, 32)
+                    and finished(work / f"s{s}_trimmed" / "convert", d, tc, tg)):
+                done[s] = d
+        dirs = done
+        if not dirs:
+            raise RecordError(f"no sample of {args.corner} has both runs finished in {work}")
     with ThreadPoolExecutor(max_workers=max(1, args.j)) as pool:
         futs = {s: pool.submit(one_sample, s, d, work) for s, d in dirs.items()}
         results = []
@@ -179,6 +193,9 @@ def main(argv=None):
                   flush=True)
     command = " ".join(["python3 -m tapir.trim_record"] + (argv if argv is not None else sys.argv[1:]))
     text = table(args.corner, results, command)
+    if len(results) < total:
+        text = text.replace("\n\nMade by", f"\n\nOnly {len(results)} of the search's {total} samples "
+                            "are here: the record was cut short, and the others did not run.\n\nMade by", 1)
     print(text)
     if args.out:
         Path(args.out).write_text(text)
