@@ -172,8 +172,9 @@ def sndr(env, p, cells, top):
     return figs, record
 
 
-def run_convert(env, work):
-    """The whole channel's eight conversions (benches/convert.sp) at this corner."""
+def run_convert(env, work, params=None):
+    """The whole channel's eight conversions (benches/convert.sp) at this corner, in
+    work/convert/; params sets the deck's .params (the trim codes, trimc and trimg)."""
     d = Path(work) / "convert"
     d.mkdir(parents=True, exist_ok=True)
     vvp = ROOT / "build" / "tapir_sar.vvp"
@@ -186,7 +187,7 @@ def run_convert(env, work):
     text = blocks.inline((ROOT / CONVERT_DECK).read_text())
     # d_cosim's path: the link in the run folder (ngspice lowers a path's case)
     text = text.replace(f"{ROOT}/build/tapir_sar.vvp", "tapir_sar.vvp")
-    blocks.run_text(text, "convert", work, env["header"], env["netlist"])
+    blocks.run_text(text, "convert", work, env["header"], env["netlist"], params)
     return read_raw(d / "convert.raw")
 
 

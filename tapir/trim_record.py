@@ -25,11 +25,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tapir import blocks, measure
+from tapir import blocks, measure, model_bench
 from tapir.raw import read_raw
 
 ROOT = blocks.ROOT
-DECK = "benches/convert.sp"
 FULL = 1024
 _FIG = re.compile(r"^\s*(tc|tg)\s*=\s*(\S+)\s*$", re.M)
 
@@ -105,19 +104,9 @@ def convert(sample_dir, work, trimc, trimg):
     """One whole-channel run in work/; returns (codes, errors)."""
     if finished(work, sample_dir, trimc, trimg):
         return errors_vs_external(read_raw(work / "convert.raw"))
-    work.mkdir(parents=True, exist_ok=True)
-    vvp = ROOT / "build" / "tapir_sar.vvp"
-    if not vvp.is_file():
-        raise RecordError(f"no {vvp}: make logic")
-    link = work / "tapir_sar.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(vvp)
-    text = blocks.inline((ROOT / DECK).read_text())
-    text = text.replace(f"{ROOT}/build/tapir_sar.vvp", "tapir_sar.vvp")
-    blocks.run_text(text, "convert", work.parent, sample_dir / "header.spice",
-                    netlist_of(sample_dir), params={"trimc": trimc, "trimg": trimg})
-    return errors_vs_external(read_raw(work / "convert.raw"))
+    env = {"header": sample_dir / "header.spice", "netlist": netlist_of(sample_dir)}
+    run = model_bench.run_convert(env, work.parent, {"trimc": trimc, "trimg": trimg})
+    return errors_vs_external(run)
 
 
 def one_sample(seed, sample_dir, work):
