@@ -169,10 +169,12 @@ they say "extracted".
    * - R18
      - With mismatch the whole channel reads up to 4 LSB off
      - medium
-     - open: the trim mode of the plan's section 10.1 (comparator offset and buffer
-       offset trimmed by static codes, the trim search over 30 samples); the offset
+     - the trims (TC6..TC0, TG5..TG0) and the trim search (section 10.1); the offset
        row itself (+-8 LSB at 3 sigma) is met
-     - open (section 10.1)
+     - rows offset_trimmed, gain_trimmed, trim_in_range (full run);
+       runs/trim_channel_tt.md and runs/trim_channel_ff_hot.md (``make trim-record``,
+       cut short at 19 and 21 of 30 samples): untrimmed up to 4 LSB off, sigma 1.66 and
+       1.59 LSB; trimmed every code within 1 LSB, sigma 0.33 and 0.32 LSB
    * - R19
      - The top-plate reset's pedestal moves about 1.3 LSB over the corners and 0.2
        LSB for each 5 % of VREFB

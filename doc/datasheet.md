@@ -319,6 +319,11 @@ and without the buffer's trim) read a comparator sigma of 1.44 and 1.54 mV at VI
 floating TOPR's Cp/Ca, R6), so the range covers 3.6 to 3.8 sigma: about one part in three
 to six thousand would fall outside it, a miss that the search reports.
 
+![whole channel untrimmed and trimmed](plots/trim_spread.png)
+
+doc/plots/trim_spread.png (`make trim-record`, above): each sample's eight errors against the
+external reference, untrimmed (red) and trimmed (blue), at tt and ff_hot.
+
 ## Layout
 
 ![DAC core](plots/cdac_layout.png)
@@ -494,8 +499,12 @@ are not covered by this sheet.
   a case at tt, fs -40 C and sf 85 C; runs/por_mismatch.md) are the only mismatch
   runs. No whole-channel conversion ran with mismatch here; the design review's eight
   samples at tt and ff_hot read codes with a sigma of 1.7 to 2.1 LSB and up to 4 LSB
-  off, which the comparator's trim (TC6..TC0, section Offset trim) is to take out; the
-  trim search and the trimmed rows of architecture 10.1 are not built yet. The DAC units' mismatch is the
+  off. With the trims (`make trim-record`'s recipe, 2026-12-23, commit 81c83be's netlists,
+  schematic blocks and extracted DAC core, runs/trim_channel_tt.md and _ff_hot.md, cut
+  short at 19 of 30 samples at tt and 21 at ff_hot): untrimmed, the eight codes read
+  against floor(1024 VIN / VREF) of the external reference with a sigma of 1.66 and 1.59
+  LSB and up to 4 LSB off; with each sample's codes from the trim search, a sigma of 0.33
+  and 0.32 LSB and every code within 1 LSB (doc/plots/trim_spread.png). The DAC units' mismatch is the
   model's (10 seeds a corner in CI, 30 in `make model-long`).
 - **The comparator's floating other input** (signoff/pending, cdac_cp_ca): with INN on
   TOPR, part of each TOP step reaches TOPR through the input pair. The comparator then
