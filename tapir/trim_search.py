@@ -52,7 +52,7 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-from tapir import blocks, results
+from tapir import blocks, model, model_bench, results
 
 ROOT = blocks.ROOT
 DECK = "benches/trim_trip.sp"
@@ -463,17 +463,12 @@ class Bench:
 
 
 def environment():
-    env = {}
-    for key in ("HEADER", "NETLIST", "DIR", "CORNER"):
-        v = os.environ.get(f"SIGNOFF_{key}")
-        if not v:
-            raise SearchError(f"SIGNOFF_{key} is not set: run this through signoff")
-        env[key.lower()] = v
+    """signoff's settings for this run, as model_bench reads them, with the sample's seed;
+    the header and the cells must be there."""
     try:
-        env["vdd"] = float(os.environ["SIGNOFF_VDD"])
-        env["temp"] = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as exc:
-        raise SearchError(f"SIGNOFF_VDD or SIGNOFF_TEMP missing or garbled: {exc}") from None
+        env = model_bench.environment()
+    except model.ModelError as exc:
+        raise SearchError(str(exc)) from None
     env["seed"] = os.environ.get("SIGNOFF_SEED", "")
     for f in (env["header"], env["netlist"]):
         if not Path(f).is_file():
