@@ -112,11 +112,14 @@ XPC enb E VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2
 XIN en enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP en enb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The gates are tapir_mux8's, drawn as two fingers each with OUT on the shared middle
-* diffusion (0.28 um between the gates, 0.29 at the outer ends): with 16 gates on OUT, one
-* finger each gave 189 to 222 fF there (mux16_block), over the 200 fF budget
+* diffusion (0.28 um between the gates): with 16 gates on OUT, one finger each gave 189 to
+* 222 fF there (mux16_block), over the 200 fF budget. The outer (IN) ends are drawn 0.59 um
+* long, not 0.29 (layout/tapir_mux16.py): the IN strips then lie 0.675 um from OUT's, and
+* the extracted IN-OUT coupling of the 16 gates fell from 49 to 38 fF; ad/as/pd/ps are the
+* drawn ones (Magic's, two fingers summed)
 * TG nfet: lvt 10/0.35 (2 x 5) carries the low end, 135 ohm at 0 V (as tapir_mux8)
-XMn OUT en IN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 ad=1.4 as=2.9 pd=10.56 ps=21.16
+XMn OUT en IN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 ad=1.4 as=5.9 pd=10.56 ps=22.36
 * TG pfet: lvt 16/0.35 (2 x 8) carries 0.6 to 0.95 V (as tapir_mux8: 1.20 kohm at 0.9 V,
 * ss, -40 C)
-XMp OUT enb IN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=2.24 as=4.64 pd=16.56 ps=33.16
+XMp OUT enb IN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=2.24 as=9.44 pd=16.56 ps=34.36
 .ends tapir_mux16_ch
