@@ -67,15 +67,20 @@ flow: venv
 	$(need_flow)
 	bash benches/sar_flow.sh
 
-# the DAC core's layout, drawn by its gdstk script (never committed)
-layout: build/gds/tapir_cdac.gds
+# the drawn blocks' layouts, each by its gdstk script (never committed): the DAC core and
+# the 16-channel multiplexer
+layout: build/gds/tapir_cdac.gds build/gds/tapir_mux16.gds
 build/gds/tapir_cdac.gds: layout/tapir_cdac.py | $(VENV)/installed
 	$(PYTHON) layout/tapir_cdac.py
+build/gds/tapir_mux16.gds: layout/tapir_mux16.py | $(VENV)/installed
+	$(PYTHON) layout/tapir_mux16.py
 
-# doc/plots/cdac_layout.png from the GDS (the klayout module is in $(PYTHON_EXE))
+# doc/plots/cdac_layout.png and mux16_layout.png from the GDS (the klayout module is in
+# $(PYTHON_EXE))
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_cdac.py
+	$(PYTHON_EXE) layout/plot_mux16.py
 
 # R15: one unit cut out of the array and extracted by Magic (runs/cdac_unit_extraction.md)
 cdac-unit-extraction: layout venv
