@@ -8,8 +8,9 @@ stacks, bottom up:
   A   IN_k's metal 2 line and pin: the slice's outer edge
   T   the TG: lvt nfet 2 x 5/0.35 and lvt pfet 2 x 8/0.35 in its own n-well, the outer
       sources down to IN_k, the shared middle drain up to OUT
-  B   metal 2 lines: OUT (one straight bus along the TGs), VDD (the TG wells), the slice's
-      EN and ENB (the gates' outputs at the left end), VSS
+  B   metal 2 lines: OUT (one straight bus along the TGs, a free track beside it), the
+      slice's EN and ENB (the gates' outputs at the left end), VSS; a metal 3 riser takes
+      each TG well's tap up to VDD in D
   N   n-row: the NAND3 stack and the inverter's nfet; sources and drains down to B,
       gates up into C
   C   metal 2 lines of the decoder: the inputs, their complements, H0..H3, L0..L3, ENI
@@ -103,7 +104,7 @@ Y_IN = 0.5                                   # A: IN_k
 ES = 0.59
 TGW = 2 * ES + 0.28 + 2 * 0.35               # a TG half's diffusion, 2.16 um
 Y_TP, Y_TT = 1.3, 9.3                        # T: pfet diff bottom, both diffs' top
-# B: a free track beside OUT (the line next to it read 10.7 fF at 0.24 um)
+# B: a free track beside OUT; VDDB holds only the TG wells' taps under their risers
 B = {"OUT": 10.4, "VDDB": 11.4, "B2": 11.9, "B1": 12.4, "VSS": 12.9}
 Y_N = 13.4                                   # N: diff bottoms
 C0 = 15.9                                    # C: track i at C0 + 0.5 i
