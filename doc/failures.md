@@ -479,3 +479,32 @@ the trim's +-5.5 mV, and the noise at INP rose as much as the lower Cp/Ca gained
 (runs/comp_pair_mend.md). Not taken. Open: a mend that cuts the coupling without the area
 (the pair's Miller Cgd, a cascode), or a trim range past 6.4 mV.
 
+
+## Drawn multiplexer (layout/tapir_mux16.py)
+
+**LVS: OUT lacked all 32 TG drains.** The first LVS run found every TG drain on a
+net of its own. Cause: each metal 2 line is drawn over the span of the vias registered
+on it, and the drains' via1 onto OUT were drawn but not registered, so OUT's line
+covered only its pin. Fix: the TG registers its drain's via on OUT.
+
+**Implant spacing (KLayout nsdm.1, psdm.1).** 47 places under 0.38 um: the NAND3
+stack's and the inverter's implants 0.1 um apart in the n-row and 0.05 um in the
+p-row, and each TG well tap's nsdm 0.3 um from the next slice's nfet. Fix: one
+implant over the NAND3 and the inverter in each row; the tap moved 0.1 um left.
+
+**Bench read nothing: "indexing a scalar".** mux16_ron took the supply from a first
+operating point into `vector(1)` and read it as `vd[0]`; ngspice holds a one-element
+vector as a scalar and refuses the index. Fix: read it as `vd`.
+
+**C_OUT over its 200 fF budget on the extraction.** The first drawing (outer source
+ends of 0.29 um, the TG wells' VDD line 0.24 um beside OUT) gave 214 to 229 fF in
+mux16_block against 135 to 149 fF on the schematic. Magic put 79.6 fF of wiring on
+OUT: 49.1 fF to the inputs, inside the TGs (the IN strips 0.375 um from OUT's along
+26 um of finger a channel), 10.7 fF to VDD, 17 fF to the slices' EN and ENB. Tried: a
+free track beside OUT (-3.2 fF in all: the coupling moved to the TG wells and the next
+lines); the wells tied to VDD by a riser a slice in place of the line (-1.2 fF); the
+outer source ends drawn 0.59 um (IN-OUT 49.1 to 38.4 fF, -9.6 fF with the longer bus;
+taken, with the drawn as/ps in the schematic). Now 65.6 fF of wiring, C_OUT 200.2 to
+214.6 fF (runs/mux16_block.md). Cause of the rest: OUT's drain strip beside the sources
+and gates of two-finger 10/0.35 and 16/0.35 um gates, the schematic's sizes. Open: not
+met at any of the four corners (ff_hot by 0.2 fF).
