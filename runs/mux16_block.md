@@ -62,11 +62,13 @@ the schematic's.
 
 ## Sign-off of the block
 
+    make layout
     signoff run signoff/mux16.toml -j 2
 
-2026-12-23 06:13 UTC, on the tree of commit 6e627b4 (the faults then not yet committed):
-SIGNOFF PASS. drc (KLayout and Magic drc(full)): no violation; lvs: 212 devices and 24
-ports match; area 3951.8 um2; row ron_0v95 met, 252.06 to 1059.5 ohm over the four corners
-(ss_cold the worst); faults: tg_well_untapped_lvs caught by lvs (the pfet body of channel
-11 on a net of its own), pfet_off_out_ron caught by ron_0v95 (channel 12: 27632 ohm at
-ss_cold, 2842 at ff_low_hot, 791.6 at tt, 411.2 at ff_hot).
+2026-12-23 06:18:50 UTC, on commit 099aade (a clean tree; 16 s): SIGNOFF PASS. drc
+(KLayout and Magic drc(full)): no violation; lvs: 212 devices and 24 ports match; area
+3951.8 um2; pex passed (capacitance only); row ron_0v95 met at the four corners, 252.06
+to 1059.5 ohm (ss_cold the worst); faults, each rerun at every corner: tg_well_untapped_lvs
+caught by lvs (channel 11's pfet body on a net of its own, well@(118.8,1.12)),
+pfet_off_out_ron caught by ron_0v95 (the largest is channel 12 at every corner: 27632 ohm
+at ss_cold, 2842 at ff_low_hot, 791.6 at tt, 411.2 at ff_hot; two corners over 2000).
