@@ -1,6 +1,6 @@
 # tapir-monitor build and checks. `make test` is what CI runs.
 # `make convert` and `make test` set themselves up from a fresh clone: the project's venv
-# (build/venv, from requirements.txt), the logic and the DAC core's layout. The machine
+# (build/venv, from requirements.txt), the logic and the drawn layouts. The machine
 # provides the EDA tools, signoff and the kit (README, Set-up); a missing one stops make.
 SIGNOFF ?= signoff
 

@@ -107,6 +107,22 @@ DRC (KLayout and Magic) clean, LVS match, both faults of the configuration caugh
 (a B8 unit on B7's bus: LVS, and bit_weight); SIGNOFF PASS for signoff/cdac.toml.
 <!-- cdac: end -->
 
+The drawn 16-channel multiplexer alone (`signoff run signoff/mux16.toml`: KLayout and
+Magic DRC, netgen LVS, a capacitance-only extraction and the bench mux16_ron on it at the
+four corners; extracted):
+
+<!-- mux16: figures typed in from the run named below -->
+| row | limit | tt | ss_cold | ff_hot | ff_low_hot | status | from | run |
+|---|---|---|---|---|---|---|---|---|
+| ron_0v95 (the largest Ron at 0.95 V of the 16 channels, R1) | ≤ 2000 ohm | 387.86 | 1059.5 | 252.06 | 510.98 | met | extracted | signoff run signoff/mux16.toml, 2026-12-23, commit 099aade |
+
+DRC (KLayout and Magic) clean, LVS match, both faults of the configuration caught
+(channel 11's TG well untapped: LVS; channel 12's TG pfet off OUT: ron_0v95); SIGNOFF
+PASS for signoff/mux16.toml. Its budgets on the extraction (runs/mux16_block.md):
+leakage into a selected input 4.85 nA at ff_hot (≤ 10 nA), C_OUT 200.2 to 214.6 fF,
+over its 200 fF budget (open).
+<!-- mux16: end -->
+
 ![convert bench at tt](doc/plots/convert_tt.png)
 
 doc/plots/convert_tt.png (`python3 -m tapir.plots`, from the convert run at tt of the
@@ -171,6 +187,8 @@ doc/datasheet.md has the channel's notes and plots.
 | spice/tapir_cdac.spice | the DAC's drawn core: 5+5 split array of cap_mim_m3_1 units, bridge, lvt switches, top-plate reset (the schematic that LVS compares) |
 | spice/tapir_cdac_drv.spice | the DAC's drivers (schematic): input inverters, break-before-make, per-bit NOR3 drivers |
 | layout/tapir_cdac.py | gdstk script of the drawn core: common-centroid sub-arrays in a dummy ring, Cb from the extraction, the switch rows (`make layout`) |
+| spice/tapir_mux16.spice | 16-to-1 multiplexer: EN-gated 4-to-16 decoder of kit devices, 16 lvt transmission gates (the schematic that LVS compares) |
+| layout/tapir_mux16.py | gdstk script of the drawn multiplexer: decoder columns at the left end, sixteen channel slices, OUT one bus along the TGs (`make layout`) |
 | spice/tapir_comp.spice | two-stage preamplifier, StrongARM latch, SR latch; the offset trim (TC6..TC0) |
 | spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator; the gain trim (TG5..TG0) |
 | spice/tapir_por.spice | MOS-only, temperature-compensated power-on reset with hysteresis |
@@ -182,7 +200,7 @@ doc/datasheet.md has the channel's notes and plots.
 | benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
 | tapir/ | Python: gm/ID and delay tables, raw reader, measurements, the behavioural model (model.py) and its benches (model_bench.py, blocks.py), the trim search (trim_search.py, bench trim_search) and the trimmed channel's record (trim_record.py), results table, plots |
 | benches/model/ | the model's block decks (MIM law, comparator input capacitance, REFOUT's response to a trial's charge) |
-| signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), the locked limits, pending |
+| signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), mux16.toml (the drawn multiplexer alone), the locked limits, pending |
 | doc/ | datasheet.md, design_review.rst (one line a review finding), failures.md, plots |
 
 Interface of the channel (spice/tapir_top.spice):
@@ -230,8 +248,8 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make layout` | build/gds/tapir_cdac.gds from layout/tapir_cdac.py (`make convert` and `make test` build it; never committed) |
-| `make layout-plot` | doc/plots/cdac_layout.png from the GDS |
+| `make layout` | build/gds/tapir_cdac.gds and tapir_mux16.gds from layout/tapir_cdac.py and tapir_mux16.py (`make convert` and `make test` build them; never committed) |
+| `make layout-plot` | doc/plots/cdac_layout.png and mux16_layout.png from the GDS |
 | `make cdac-unit-extraction` | one unit cut out of the array and extracted by Magic (runs/cdac_unit_extraction.md, R15) |
 | `make tables` | gm/ID and delay tables in build/tables/ |
 | `make design-benches` | block benches at the corners, recorded in runs/ (the pedestal and cdac_comp at the four, LTOP's reset leakage at ff_low_hot and ss_cold) |
