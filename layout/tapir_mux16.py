@@ -243,7 +243,7 @@ for kind, ins, out, wn, wp in cols:
 X_SL = x + 0.3                               # the first slice
 
 # ---- the sixteen channel slices ----------------------------------------------------------
-XP = TGW + 0.52  # the pfet: n-well 0.34 off the nfet, 0.18 round the pfet
+XP = TGW + 0.52                              # the pfet: n-well 0.34 off the nfet, 0.18 round it
 XT = 2 * TGW + 1.02                          # the n-tap, 0.5 um off the pfet (and its LVTN)
 SX = XT + 1.06                               # its nsdm 0.4 um short of the next nfet's: 6.4 um
 for k in range(16):
@@ -261,13 +261,15 @@ for k in range(16):
     rect(NWELL, x0 + XP - 0.18, Y_TP - 0.18, x0 + XT + 0.59, Y_TT + 0.18)
     rect(M2, xs_n[0] - 0.16, Y_IN - 0.13, xs_p[2] + 0.16, Y_IN + 0.13)
     port(M2, "IN%d" % k, x0 + 1.8, Y_IN)
-    # N: p-tap, NAND3 stack (ENB, H, L, EN, VSS), inverter nfet (VSS, ENB, EN)
+    # N: p-tap, NAND3 stack of 3 x 1/0.15 in one diffusion, its inner nodes uncontacted
+    # (ENB, H, L, EN, VSS: the schematic's order), inverter nfet 1/0.15 (VSS, ENB, EN)
     tap(x0, Y_N, "p", B["VSS"])
     na = device(x0 + 0.71, Y_N, "n", 1.0, [0.15] * 3, [(B["B1"], enb), None, None, (B["VSS"], "VSS")], +1)
     ni = device(x0 + 2.65, Y_N, "n", 1.0, [0.15], [(B["VSS"], "VSS"), (B["B2"], en)], +1)
     rect(NSDM, x0 + 2.3, Y_N - 0.125, x0 + 2.65, Y_N + 1.125)     # one nsdm (0.38 um spacing)
-    # P: n-tap, NAND3 pfets in parallel (ENB, VDD, ENB, VDD), inverter pfet 1/0.25 placed
-    # 0.05 um left so that its gate lines up with the nfet's
+    # P: n-tap, NAND3 pfets 3 x 0.84/0.15 in parallel (ENB, VDD, ENB, VDD), inverter pfet
+    # 1/0.25 (long for its off leakage, as the schematic says), 0.05 um left so that its
+    # gate lines up with the nfet's
     tap(x0, Y_P, "n", D["VDD"])
     pa = device(x0 + 0.71, Y_P, "p", 0.84, [0.15] * 3,
                 [(D["D1"], enb), (D["VDD"], "VDD"), (D["D1"], enb), (D["VDD"], "VDD")], -1)
