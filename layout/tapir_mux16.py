@@ -6,7 +6,7 @@ and EN, each a pair) and the eight NOR2 of the predecoder, one column each; then
 sixteen channel slices side by side, channel k at the k-th pitch. Every column and slice
 stacks, bottom up:
   A   IN_k's metal 2 line and pin: the slice's outer edge
-  T   the TG: lvt nfet 2 x 5/0.35 and lvt pfet 2 x 8/0.35 in its own n-well, the outer
+  T   the TG: lvt nfet 2 x 4/0.35 and lvt pfet 2 x 6.5/0.35 in its own n-well, the outer
       sources down to IN_k, the shared middle drain up to OUT
   B   metal 2 lines: OUT (one straight bus along the TGs, a free track beside it), the
       slice's EN and ENB (the gates' outputs at the left end), VSS; a metal 3 riser takes
@@ -103,7 +103,7 @@ Y_IN = 0.5                                   # A: IN_k
 # gates from 49 to 38 fF (C_OUT, architecture 10.2); OUT's middle diffusion stays 0.28 um
 ES = 0.59
 TGW = 2 * ES + 0.28 + 2 * 0.35               # a TG half's diffusion, 2.16 um
-Y_TP, Y_TT = 1.3, 9.3                        # T: pfet diff bottom, both diffs' top
+Y_TP, Y_TT = 2.8, 9.3                        # T: pfet diff bottom, both diffs' top
 # B: a free track beside OUT; VDDB holds only the TG wells' taps under their risers
 B = {"OUT": 10.4, "VDDB": 11.4, "B2": 11.9, "B1": 12.4, "VSS": 12.9}
 Y_N = 13.4                                   # N: diff bottoms
@@ -253,8 +253,8 @@ for k in range(16):
     # T: the TG, both diffusions' tops at Y_TT; one LVTN over both, the pfet's own n-well
     # with its tap. The pfet's gate rises over its first source, 0.41 um clear of the
     # inverter's EN strip (B2), which comes down past the pfet's line (B1)
-    xs_n = tg(x0, Y_TT - 5.0, 5.0, "n", B["B2"], en)
-    xs_p = tg(x0 + XP, Y_TP, 8.0, "p", B["B1"], enb)
+    xs_n = tg(x0, Y_TT - 4.0, 4.0, "n", B["B2"], en)
+    xs_p = tg(x0 + XP, Y_TP, 6.5, "p", B["B1"], enb)
     rect(LVTN, x0 - 0.18, Y_TP - 0.18, x0 + XP + TGW + 0.18, Y_TT + 0.18)
     tap(x0 + XT, Y_TT - 0.6, "n", B["VDDB"])
     riser(x0 + XT + 0.205, [(B["VDDB"], "VDDT%d" % k), (D["VDD"], "VDD")])

@@ -106,20 +106,23 @@ XNC nb E VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XPA enb H VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB enb L VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPC enb E VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* inverter to the nfet's gate (~30 fF for 10/0.35). Its pfet is off in the 15 idle channels:
+* inverter to the nfet's gate (~25 fF for 8/0.35). Its pfet is off in the 15 idle channels:
 * at 2/0.15 each leaked 97 nA at ff, 85 C, 1.98 V (2.0 uA in all); 1/0.25 brings the block to
 * 0.58 uA there and still raises the gate in about 0.5 ns
 XIN en enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP en enb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The gates are tapir_mux8's, drawn as two fingers each with OUT on the shared middle
-* diffusion (0.28 um between the gates): with 16 gates on OUT, one finger each gave 189 to
-* 222 fF there (mux16_block), over the 200 fF budget. The outer (IN) ends are drawn 0.59 um
+* The gates are drawn as two fingers each with OUT on the shared middle diffusion (0.28 um
+* between the gates): with 16 gates on OUT, one finger each gave 189 to 222 fF there
+* (mux16_block, schematic), over the 200 fF budget. The outer (IN) ends are drawn 0.59 um
 * long, not 0.29 (layout/tapir_mux16.py): the IN strips then lie 0.675 um from OUT's, and
-* the extracted IN-OUT coupling of the 16 gates fell from 49 to 38 fF; ad/as/pd/ps are the
-* drawn ones (Magic's, two fingers summed)
-* TG nfet: lvt 10/0.35 (2 x 5) carries the low end, 135 ohm at 0 V (as tapir_mux8)
-XMn OUT en IN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 ad=1.4 as=5.9 pd=10.56 ps=22.36
-* TG pfet: lvt 16/0.35 (2 x 8) carries 0.6 to 0.95 V (as tapir_mux8: 1.20 kohm at 0.9 V,
-* ss, -40 C)
-XMp OUT enb IN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=2.24 as=9.44 pd=16.56 ps=34.36
+* the extracted IN-OUT coupling of the 16 gates fell from 49 to 38 fF. At tapir_mux8's
+* 10/0.35 and 16/0.35 the extracted C_OUT was still 200 to 215 fF (runs/mux16_block.md), so
+* both are 0.8 of tapir_mux8's: 164 to 176 fF extracted, and Ron at most 1.55 kohm (ss,
+* -40 C, 1.62 V, mid-range) against R1's 2 kohm. ad/as/pd/ps are the drawn ones (Magic's,
+* two fingers summed)
+* TG nfet: lvt 8/0.35 (2 x 4) carries the low end, 152 to 218 ohm at 0 V
+XMn OUT en IN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.35 ad=1.12 as=4.72 pd=8.56 ps=18.36
+* TG pfet: lvt 13/0.35 (2 x 6.5) carries 0.6 to 0.95 V, where the nfet has only 0.67 V of VGS
+* at 1.62 V: 1.32 kohm at 0.95 V, ss, -40 C
+XMp OUT enb IN VDD sky130_fd_pr__pfet_01v8_lvt W=13 L=0.35 ad=1.82 as=7.67 pd=13.56 ps=28.36
 .ends tapir_mux16_ch
