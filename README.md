@@ -114,13 +114,13 @@ four corners; extracted):
 <!-- mux16: figures typed in from the run named below -->
 | row | limit | tt | ss_cold | ff_hot | ff_low_hot | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| ron_0v95 (the largest Ron at 0.95 V of the 16 channels, R1) | ≤ 2000 ohm | 387.86 | 1059.5 | 252.06 | 510.98 | met | extracted | signoff run signoff/mux16.toml, 2026-12-23, commit 099aade |
+| ron_0v95 (the largest Ron at 0.95 V of the 16 channels, R1) | ≤ 2000 ohm | 487.72 | 1320.5 | 315.44 | 634.66 | met | extracted | signoff run signoff/mux16.toml, 2026-12-23, commit a6b95ae |
 
 DRC (KLayout and Magic) clean, LVS match, both faults of the configuration caught
 (channel 11's TG well untapped: LVS; channel 12's TG pfet off OUT: ron_0v95); SIGNOFF
 PASS for signoff/mux16.toml. Its budgets on the extraction (runs/mux16_block.md):
-leakage into a selected input 4.85 nA at ff_hot (≤ 10 nA), C_OUT 200.2 to 214.6 fF,
-over its 200 fF budget (open).
+leakage into a selected input 3.91 nA at ff_hot (≤ 10 nA), C_OUT 164.4 to 176.0 fF
+(≤ 200 fF).
 <!-- mux16: end -->
 
 ![convert bench at tt](doc/plots/convert_tt.png)

@@ -339,16 +339,17 @@ sites). KLayout and Magic DRC clean, netgen LVS match (signoff/cdac.toml; README
 ![16-channel multiplexer](plots/mux16_layout.png)
 
 doc/plots/mux16_layout.png (`make layout-plot` from build/gds/tapir_mux16.gds, which
-layout/tapir_mux16.py draws; drawn layout, commit d5d70c6, 2026-12-23): tapir_mux16, the
+layout/tapir_mux16.py draws; drawn layout, commit a6b95ae, 2026-12-23): tapir_mux16, the
 16-channel multiplexer of architecture 10.2. At the left end the five input inverter pairs
 and the eight NOR2 of the predecoder, one column each; then sixteen like channel slices at
-a 6.4 um pitch, each its NAND3 and inverter over its lvt TG (2 x 5/0.35 nfet, 2 x 8/0.35
+a 6.4 um pitch, each its NAND3 and inverter over its lvt TG (2 x 4/0.35 nfet, 2 x 6.5/0.35
 pfet, OUT on the shared middle diffusion), OUT one metal 2 bus along the TGs and IN0..IN15
 on the slices' bottom edge; 148.9 um x 26.5 um. KLayout and Magic DRC clean, netgen LVS
 match (signoff/mux16.toml). Extracted (capacitance only), the largest Ron at 0.95 V of
-the sixteen channels is 252 to 1060 ohm over the four corners (row ron_0v95, at most
-2 kohm), the leakage into a selected input 4.85 nA at ff_hot (budget 10 nA), and C_OUT
-200.2 to 214.6 fF, over its 200 fF budget (runs/mux16_block.md, on commit 6e627b4).
+the sixteen channels is 315 to 1321 ohm over the four corners (row ron_0v95, at most
+2 kohm), the largest from 0 to 0.95 V 1546 ohm (ss_cold, mid-range), the leakage into a
+selected input 3.91 nA at ff_hot (budget 10 nA), and C_OUT 164.4 to 176.0 fF (budget
+200 fF) (runs/mux16_block.md, on commit a6b95ae).
 The other blocks are not drawn.
 
 ## Rows

@@ -505,6 +505,7 @@ free track beside OUT (-3.2 fF in all: the coupling moved to the TG wells and th
 lines); the wells tied to VDD by a riser a slice in place of the line (-1.2 fF); the
 outer source ends drawn 0.59 um (IN-OUT 49.1 to 38.4 fF, -9.6 fF with the longer bus;
 taken, with the drawn as/ps in the schematic). Now 65.6 fF of wiring, C_OUT 200.2 to
-214.6 fF (runs/mux16_block.md). Cause of the rest: OUT's drain strip beside the sources
-and gates of two-finger 10/0.35 and 16/0.35 um gates, the schematic's sizes. Open: not
-met at any of the four corners (ff_hot by 0.2 fF).
+214.6 fF. Cause of the rest: OUT's drain strip beside the sources and gates of
+two-finger 10/0.35 and 16/0.35 um gates, tapir_mux8's sizes. Fix: both gates at 0.8 of
+those, lvt 8/0.35 and 13/0.35, which R1's Ron budget allows (1546 ohm at ss_cold against
+2 kohm): C_OUT 164 to 176 fF extracted (runs/mux16_block.md, commit a6b95ae).
