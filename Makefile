@@ -37,7 +37,7 @@ need_kit = @test -d "$(PDK_ROOT)/sky130A" || { \
 need_flow = @test -f "$(FLOW_HOME)/Makefile" || { \
   echo "make: no stock OpenROAD flow under FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
 
-.PHONY: all venv logic layout layout-plot ratio-search trim-search trim-record startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow
+.PHONY: all venv logic layout layout-plot ratio-search trim-search trim-record startup-plot loop-plot plots cdac-unit-extraction por-mismatch offset-corners brownout tables convert test pytest signoff clean design-benches crossings por-trip-table por-ramp-table model-long model-plots logic-bench flow flow16
 
 all: logic layout
 
@@ -47,9 +47,14 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the SAR logic compiled by Icarus for ngspice's d_cosim (simulation="ivlng")
-logic: build/tapir_sar.vvp
+# the SAR logic compiled by Icarus for ngspice's d_cosim (simulation="ivlng"): the
+# 8-channel channel's (tapir_sar_cosim) and the 16-channel one's (tapir_sar16_cosim)
+logic: build/tapir_sar.vvp build/tapir_sar16.vvp
 build/tapir_sar.vvp: rtl/tapir_sar.sv rtl/tapir_sar_cosim.sv
+	$(call need,iverilog)
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+build/tapir_sar16.vvp: rtl/tapir_sar.sv rtl/tapir_sar16_cosim.sv
 	$(call need,iverilog)
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
@@ -66,6 +71,12 @@ flow: venv
 	$(call need,yosys openroad)
 	$(need_flow)
 	bash benches/sar_flow.sh
+
+# the same for the 16-channel logic (NCH = 16, flow/config16.mk, build/flow16/; runs/sar_flow16.md)
+flow16: venv
+	$(call need,yosys openroad)
+	$(need_flow)
+	bash benches/sar_flow.sh 16
 
 # the drawn blocks' layouts, each by its gdstk script (never committed): the DAC core and
 # the 16-channel multiplexer
