@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
-# sar_flow: the SAR logic through the kit's stock OpenROAD flow (flow/run.sh, work folder
-# build/flow/), then its routed block timed and checked by flow/timing.tcl at the slow and
-# fast corners of flow/config.mk (CORNERS = slow fast) with the SDC's 5 % derate. Command
+# sar_flow [8|16]: the SAR logic through the kit's stock OpenROAD flow (flow/run.sh), then
+# its routed block timed and checked by flow/timing.tcl at the slow and fast corners of
+# flow/config.mk (CORNERS = slow fast) with the SDC's 5 % derate. The variant is the
+# argument, else $TAPIR_NCH, else 8: 8 is the 8-channel logic (flow/config.mk, work folder
+# build/flow/), 16 the 16-channel one (flow/config16.mk, NCH = 16, build/flow16/). Command
 # bench of signoff/tapir.toml (rows logic_setup_slack, logic_hold_slack, logic_route);
-# `make flow` runs it alone. Its logs go to $SIGNOFF_DIR (build/sar_flow outside signoff).
+# `make flow` runs it alone, `make flow16` the 16-channel variant. Its logs go to
+# $SIGNOFF_DIR (build/sar_flow or build/sar_flow16 outside signoff).
 #
 # Prints "name = value":
 #   setup_slack_ns, hold_slack_ns   worst over both corners of every timed check (registers,
@@ -16,20 +19,26 @@
 # Exits non-zero if the flow fails, or a report is missing or can't be read.
 set -euo pipefail
 root=$(pwd)
-dir=${SIGNOFF_DIR:-$root/build/sar_flow}
+fail() { echo "sar_flow: $*" >&2; exit 1; }
+nch=${1:-${TAPIR_NCH:-8}}
+case $nch in
+  8)  config=$root/flow/config.mk;   nick=tapir_sar;   suffix= ;;
+  16) config=$root/flow/config16.mk; nick=tapir_sar16; suffix=16 ;;
+  *)  fail "the variant is 8 or 16, not '$nch'" ;;
+esac
+dir=${SIGNOFF_DIR:-$root/build/sar_flow$suffix}
 mkdir -p "$dir"
 : "${PDK_ROOT:=/opt/pdk}"
 export PDK_ROOT
-fail() { echo "sar_flow: $*" >&2; exit 1; }
 
-export FLOW_WORK=$root/build/flow
-flow/run.sh | tee "$dir/run.txt"
-results=$FLOW_WORK/results/sky130hd/tapir_sar/base
-reports=$FLOW_WORK/reports/sky130hd/tapir_sar/base
-logs=$FLOW_WORK/logs/sky130hd/tapir_sar/base
+export FLOW_WORK=$root/build/flow$suffix
+flow/run.sh "$config" | tee "$dir/run.txt"
+results=$FLOW_WORK/results/sky130hd/$nick/base
+reports=$FLOW_WORK/reports/sky130hd/$nick/base
+logs=$FLOW_WORK/logs/sky130hd/$nick/base
 
-# the corners' Liberty files, as flow/config.mk gives them to the flow
-vars=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$FLOW_WORK" \
+# the corners' Liberty files, as the configuration gives them to the flow
+vars=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$FLOW_WORK" \
   print-SLOW_LIB_FILES print-FAST_LIB_FILES) || fail "the flow's Makefile gave no corner libraries"
 slow_lib=$(printf '%s\n' "$vars" | sed -n 's/^SLOW_LIB_FILES: *//p')
 fast_lib=$(printf '%s\n' "$vars" | sed -n 's/^FAST_LIB_FILES: *//p')
