@@ -1,6 +1,7 @@
 """Measurements of the whole-circuit benches, from the raw files they write.
 
     python3 -m tapir.measure convert       [--raw FILE]   err_lsb, idd_ua, one line per code
+    python3 -m tapir.measure convert16     [--raw FILE]   the same for the 16-channel channel
     python3 -m tapir.measure ratiometric   [--raw FILE]   shift_lsb
     python3 -m tapir.measure powerup       [--raw FILE]   first_err_lsb
     python3 -m tapir.measure brownout      [--raw FILE]   codes at the low level, high_count, high_err_lsb
@@ -12,7 +13,8 @@ and exits non-zero; it never reads as zero.
 
 Definitions (architecture 3):
   code        the logic's DATA[9:0], read at the middle of each VALID pulse;
-              its channel is the enable EN[k] high at its sampling instant
+              its channel is the enable EN[k] high at its sampling instant, or with
+              sixteen channels the address MSEL[3:0] there, while MEN is high
   VREFB       REFOUT at the conversion's sampling instant, the fall of RST_TOP
   ideal code  floor(1024 * VIN / VREFB), clipped to 0..1023
   error       |code - ideal code| in LSB
@@ -77,14 +79,36 @@ def _at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def conversions(run, prefix=""):
+def _channel_8(lines, t, ts, level):
+    """The one enable EN[k] high at the sampling instant ts; lines = [EN0..EN7]."""
+    on = [k for k, e in enumerate(lines) if _at(t, e, ts) > level]
+    if len(on) != 1:
+        raise MeasureError(f"{len(on)} enables high at the sampling instant {ts:.3e} s")
+    return on[0]
+
+
+def _channel_16(lines, t, ts, level):
+    """The address MSEL[3:0] at the sampling instant ts, where MEN must be high;
+    lines = [MEN, MSEL3..MSEL0]."""
+    if not _at(t, lines[0], ts) > level:
+        raise MeasureError(f"MEN low at the sampling instant {ts:.3e} s: no channel on")
+    chan = 0
+    for m in lines[1:]:
+        chan = (chan << 1) | int(_at(t, m, ts) > level)
+    return chan
+
+
+def conversions(run, prefix="", nch=8):
     """Every conversion of a run: code, channel, sampling instant and VREFB.
 
     run maps lower-cased vector names to arrays; the bench saves time, v(vdd),
-    v(refout), v(valid), v(d9)..v(d0), and v(rst_top) and v(en0)..v(en7) under
-    the instance path prefix (e.g. 'xtop.'). The channel is the one enable that is
-    high at the sampling instant.
+    v(refout), v(valid), v(d9)..v(d0), and under the instance path prefix (e.g.
+    'xtop.') v(rst_top) and the multiplexer's lines: v(en0)..v(en7) with nch = 8,
+    v(men) and v(msel3)..v(msel0) with nch = 16. The channel is the one enable that
+    is high at the sampling instant, or the address there while MEN is high.
     """
+    if nch not in (8, 16):
+        raise ValueError(f"nch must be 8 or 16, not {nch!r}")
     t = _vec(run, "time")
     if len(t) < 2 or not np.all(np.diff(t) >= 0):
         raise MeasureError("the time vector is too short or not increasing")
@@ -94,7 +118,12 @@ def conversions(run, prefix=""):
     rst_top = _vec(run, f"v({prefix}rst_top)")
     refout = _vec(run, "v(refout)")
     bits = [_vec(run, f"v(d{k})") for k in range(BITS - 1, -1, -1)]
-    ens = [_vec(run, f"v({prefix}en{k})") for k in range(8)]
+    if nch == 16:
+        channel = _channel_16
+        lines = [_vec(run, f"v({prefix}{n})") for n in ("men", "msel3", "msel2", "msel1", "msel0")]
+    else:
+        channel = _channel_8
+        lines = [_vec(run, f"v({prefix}en{k})") for k in range(8)]
     half = 0.5 * float(np.max(vdd))
     rises = _crossings(t, valid, half, True)
     falls = _crossings(t, valid, half, False)
@@ -113,10 +142,7 @@ def conversions(run, prefix=""):
         for b in bits:
             code = (code << 1) | int(_at(t, b, mid) > lv)
         ts = before[-1]
-        on = [k for k, e in enumerate(ens) if _at(t, e, ts) > level(ts)]
-        if len(on) != 1:
-            raise MeasureError(f"{len(on)} enables high at the sampling instant {ts:.3e} s")
-        chan = on[0]
+        chan = channel(lines, t, ts, level(ts))
         out.append(Conversion(r, before[-1], chan, code, _at(t, refout, before[-1])))
     return out
 
@@ -164,9 +190,13 @@ def inputs(run, n=8):
     return {k: float(np.median(_vec(run, f"v(s{k})"))) for k in range(n) if f"v(s{k})" in run}
 
 
-def measure_convert(run):
-    convs = conversions(run, prefix="xtop.")
-    vins = inputs(run)
+def measure_convert(run, nch=8):
+    """The first conversion of each channel against floor(1024 VIN / VREFB), VREFB the
+    buffered reference at its sampling instant: each code and ideal code, err_lsb (the
+    largest distance), idd_ua (the supply current over the conversions) and vrefb_v.
+    Every channel with an input must have converted."""
+    convs = conversions(run, prefix="xtop.", nch=nch)
+    vins = inputs(run, n=nch)
     seen = {}
     for c in convs:                       # the first conversion of each channel
         seen.setdefault(c.chan, c)
@@ -426,7 +456,13 @@ def measure_ratio_search(run):
     return out
 
 
-BENCHES = {"convert": measure_convert, "ratiometric": measure_ratiometric,
+def measure_convert16(run):
+    """The convert16 bench: sixteen inputs, the channel's 16-channel variant."""
+    return measure_convert(run, nch=16)
+
+
+BENCHES = {"convert": measure_convert, "convert16": measure_convert16,
+           "ratiometric": measure_ratiometric,
            "powerup": measure_powerup, "brownout": measure_brownout,
            "ratio_search": measure_ratio_search}
 
