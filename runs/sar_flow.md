@@ -38,3 +38,30 @@ sources (runs/reset_sync.md).
 
 Left out: the flow's `make lvs` (not part of the rows; it fails as installed), a min/max
 RC split (one OpenRCX corner). There is no datasheet yet to carry the area and power.
+
+## Rerun with the parameter NCH (2026-12-23, commit c9e9750)
+
+    $ NUM_CORES=1 bash benches/sar_flow.sh        # make flow; variant 8, flow/config.mk
+
+The sources of commit c9e9750 (rtl/, flow/, benches/sar_flow.sh), unchanged through
+5babcdd.
+
+rtl/tapir_sar.sv with its parameter NCH (default 8) in place of the fixed 8-channel
+code. The 8-channel logic is the same logic: yosys proved it equivalent to commit
+d9b3ce2's (read_slang of both, proc, async2sync, equiv_make, equiv_simple -seq 5,
+equiv_induct -seq 5: 66 of 66 $equiv cells proven; a scan step of 2 planted in the new
+copy left 3 unproven). Synthesis maps it a little differently (256 cells, 2780 um^2,
+against 280 cells, 2799 um^2 for d9b3ce2 rerun the same day with the same command, which
+gave this record's figures above again: 27.655, 0.233, 0 violations, 3847 um^2).
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack, worst over every check (ns) | 28.064 | 30.164 |
+| hold slack, worst over every check (ns) | 0.874 | 0.231 |
+| recovery of the internal reset (ns) | 308.993 | 311.208 |
+| removal of the internal reset (ns) | 1.369 | 0.488 |
+| strobe gating, setup / hold (ns) | 154.683 / 0.978 | 155.598 / 0.287 |
+
+Rows: setup_slack_ns = 28.064, hold_slack_ns = 0.231, violations = 0 (drc 0, antenna
+0, unrouted 0). Area 3782 um^2 of cells, die 7288.0 um^2; 21.60 uW at tt. Wall time
+128 s for the flow (flow_wall_s) at NUM_CORES=1. The 16-channel variant: runs/sar_flow16.md.
