@@ -193,10 +193,11 @@ doc/datasheet.md has the channel's notes and plots.
 | spice/tapir_refbuf.spice | two-stage Miller follower, pfet_01v8_lvt second stage; bias for the comparator; the gain trim (TG5..TG0) |
 | spice/tapir_por.spice | MOS-only, temperature-compensated power-on reset with hysteresis |
 | spice/tapir_top.spice | the channel: tapir_core (the five blocks and their wires) beside the logic's d_cosim instance and its bridges |
-| rtl/tapir_sar.sv | SAR logic: two-flop reset synchroniser, start-up wait, 16-clock conversion, channel scan or hold |
-| rtl/tapir_sar_cosim.sv | the logic with one input and one output vector, for d_cosim |
-| tb/tapir_sar_tb.sv | the logic's self-checking Icarus bench around a behavioural DAC and comparator, with the reset test (benches/sar_logic.sh) |
-| flow/ | the logic in the kit's stock OpenROAD flow on sky130hd: config.mk, tapir_sar.sdc (3.2 MHz), run.sh, and timing.tcl for the routed block at each corner (benches/sar_flow.sh) |
+| spice/tapir_top16.spice | the sixteen-channel channel: tapir_core16 (tapir_core with tapir_mux16) beside the 16-channel logic's d_cosim instance |
+| rtl/tapir_sar.sv | SAR logic: two-flop reset synchroniser, start-up wait, 16-clock conversion, channel scan or hold; parameter NCH = 8 (one-hot enables) or 16 (address msel and enable men, R25) |
+| rtl/tapir_sar_cosim.sv, rtl/tapir_sar16_cosim.sv | the logic (8 and 16 channels) with one input and one output vector, for d_cosim |
+| tb/tapir_sar_tb.sv | the logic's self-checking Icarus bench around a behavioural DAC and comparator, with the reset test, for NCH = 8 and 16 (benches/sar_logic.sh) |
+| flow/ | the logic in the kit's stock OpenROAD flow on sky130hd: config.mk (config16.mk for NCH = 16), tapir_sar.sdc (3.2 MHz), run.sh, and timing.tcl for the routed block at each corner (benches/sar_flow.sh) |
 | benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
 | tapir/ | Python: gm/ID and delay tables, raw reader, measurements, the behavioural model (model.py) and its benches (model_bench.py, blocks.py), the trim search (trim_search.py, bench trim_search) and the trimmed channel's record (trim_record.py), results table, plots |
 | benches/model/ | the model's block decks (MIM law, comparator input capacitance, REFOUT's response to a trial's charge) |
@@ -265,8 +266,9 @@ Other targets:
 | `make loop-plot` | doc/plots/refbuf_loop.png from the refbuf_loop bench at tt, ss_cold and ff_hot |
 | `make model-long` | the model's DNL, INL and SNDR over 30 mismatch seeds at tt, ss_cold and ff_hot, parameters from block runs at each (runs/model_long.md) |
 | `make model-plots` | doc/plots/model_transfer.png, model_dnl_inl.png and model_spectrum.png from the model-long run at tt |
-| `make logic-bench` | the logic's self-checking Icarus bench with its reset test (benches/sar_logic.sh; prints failures = N) |
+| `make logic-bench` | the logic's self-checking Icarus bench with its reset test, 8 and 16 channels (benches/sar_logic.sh; prints each variant's figures and failures = N) |
 | `make flow` | the logic through the stock OpenROAD flow (build/flow/), then its slack at the slow and fast corners, route checks, area and power (benches/sar_flow.sh; runs/sar_flow.md) |
+| `make flow16` | the same for the 16-channel logic (build/flow16/; benches/sar_flow.sh 16; runs/sar_flow16.md) |
 
 ## Sign-off
 
