@@ -471,16 +471,53 @@ record.
 
 ## Logic
 
-The SAR logic (rtl/tapir_sar.sv) through the kit's stock OpenROAD flow on
-sky130_fd_sc_hd at 3.2 MHz (the 200 kS/s clock), timed at the slow (ss, 1.60 V,
+The SAR logic (rtl/tapir_sar.sv, parameter NCH = 8) through the kit's stock OpenROAD
+flow on sky130_fd_sc_hd at 3.2 MHz (the 200 kS/s clock), timed at the slow (ss, 1.60 V,
 -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate (runs/sar_flow.md,
-`make flow`, commit c7899bb, routed): setup slack 27.7 ns, hold slack 0.23 ns, removal
-of the synchronised reset 0.49 ns, no routing, antenna or unrouted violation; 3847 um²
-of cells on a 85.7 x 85.7 um die; 21.5 uW at tt and 3.2 MHz (OpenSTA's estimate at an
-activity of 0.1, no simulated workload). Its self-checking Icarus bench (bench
-sar_logic: random inputs on every channel in scan and hold, the start-up wait, reset
-released at several phases of the clock, and a reset test that fails on any X or Z
-output) reports no failure.
+`NUM_CORES=1 bash benches/sar_flow.sh`, 2026-12-23, commit c9e9750, routed): setup slack
+28.06 ns, hold slack 0.23 ns, removal of the synchronised reset 0.49 ns, no routing,
+antenna or unrouted violation; 3782 um² of cells on a 85.4 x 85.4 um die; 21.6 uW at
+tt and 3.2 MHz (OpenSTA's estimate at an activity of 0.1, no simulated workload). Its
+self-checking Icarus bench (bench sar_logic: random inputs on every channel in scan and
+hold, the start-up wait, reset released at several phases of the clock, and a reset
+test that fails on any X or Z output) reports no failure for either variant (161
+results with 8 channels, 297 with 16; `signoff sim signoff/tapir.toml sar_logic`,
+2026-12-23, commit f2a445c).
+
+## Sixteen channels (tapir_top16)
+
+spice/tapir_top16.spice holds the same blocks and wires as tapir_top with tapir_mux16
+(a 4-to-16 decoder gated by one enable, 16 lvt transmission gates) in place of
+tapir_mux8, and the logic with NCH = 16 (rtl/tapir_sar16_cosim.sv for d_cosim). Its
+pins differ from the table above in IN0..IN15 and SEL3..SEL0 (HOLD = 0 scans 0 to 15).
+The logic drives the multiplexer's address MSEL3..MSEL0 and its enable MEN in place of
+EN7..EN0 (design review R25):
+
+| clock | MEN and MSEL |
+|---|---|
+| c0 | MEN rises with TRK, on an address unchanged since c5 of the conversion before (10.5 clocks) |
+| c5, rising edge | MEN falls with TRK: every gate turns off |
+| c5, falling edge | MSEL moves to the next channel, HOLD ? SEL : MSEL + 1, with HOLD and SEL read at that edge |
+
+So the gates of the old and the new channel are never on together, and no passing
+code of the decoder reaches a gate. A change of HOLD or SEL takes effect one
+conversion later than with 8 channels: the conversion after the change was addressed
+before it. In the start-up wait MSEL follows HOLD ? SEL : 0 until 1.5 clocks before
+the first MEN.
+
+Whole channel at tt, extracted DAC core, the other blocks schematic (runs/convert16.txt,
+`signoff sim build/t16.toml convert16 --corner tt -j 1`, a working configuration with
+signoff/tapir.toml's corners and tapir_mux16 among the cells, 2026-12-23, commit
+e50226a): sixteen DC inputs from 2 % to 98 % of 0.9 V, each at the middle of its code,
+through 10 kohm with 2 pF on each pin, one scan: every code equal to
+floor(1024 VIN / REFOUT), err_lsb = 0; 286 uA from the supply over the scan. The other
+corners were not run with sixteen channels.
+
+The 16-channel logic through the same flow (runs/sar_flow16.md, `NUM_CORES=1 bash
+benches/sar_flow.sh 16`, 2026-12-23, commit 5babcdd, routed): setup slack 27.92 ns,
+hold slack 0.20 ns (removal of the synchronised reset at the fast corner), no routing,
+antenna or unrouted violation; 3613 um² of cells on a 84.8 x 84.8 um die; 21.1 uW at
+tt and 3.2 MHz (OpenSTA's estimate).
 
 ## Not qualified
 
