@@ -34,14 +34,15 @@ set_input_delay -min 0 -clock cmp_clk [get_ports cmp]
 # recovery or removal window may leave it metastable for one clock, which the second
 # flop absorbs (the start comes a clock later at most). No timing relation to clk
 # exists on this port, so it is cut here. The synchroniser's output, the internal
-# reset of the other 59 registers, is launched by clk, and its recovery and removal
-# are timed.
+# reset of the other 59 registers (57 with NCH = 16, four of them on the falling edge),
+# is launched by clk, and its recovery and removal are timed.
 set_false_path -from [get_ports rst_n]
 
 # --- outputs ---
 # en, trk, rst_top, dac: the multiplexer, the DAC drivers and REFOUT settle in the
 # first half clock, before the strobe. The logic gets io_pct of that half clock after
-# clk's rising edge; the analog blocks the rest, up to clk's fall.
+# clk's rising edge; the analog blocks the rest, up to clk's fall. With NCH = 16, en is
+# {msel, men}: msel is launched on clk's fall and so has a whole clock to the next.
 set_output_delay -max [expr {(1.0 - $io_pct) * $period / 2.0}] -clock clk -clock_fall \
     [get_ports {en[*] trk rst_top dac[*]}]
 set_output_delay -min 0 -clock clk -clock_fall [get_ports {en[*] trk rst_top dac[*]}]
