@@ -53,8 +53,9 @@ ARES [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid]
 .ends tapir_top16
 
 * tapir_core16: tapir_core with tapir_mux16; the logic's lines are its ports. The blocks
-* stand in tapir_core's order (XREF, XPOR, XMUX, XDRV, XDAC, XCMP), so that a mismatch
-* sample (a seed) draws the shared blocks' devices in the same order as in tapir_core.
+* stand in tapir_core's order (XREF, XPOR, XMUX, XDRV, XDAC, XCMP). tapir_mux16 holds more
+* devices than tapir_mux8, so a seed need not draw the same mismatch in the blocks after
+* it as in tapir_core: a trim code found on the 8-channel core is not that seed's here.
 .subckt tapir_core16 VDD VSS VREF IBIAS
 + IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
 + IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15
