@@ -118,11 +118,11 @@ XIP en enb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps
 * the extracted IN-OUT coupling of the 16 gates fell from 49 to 38 fF. At tapir_mux8's
 * 10/0.35 and 16/0.35 the extracted C_OUT was still 200 to 215 fF (runs/mux16_block.md), so
 * both are 0.8 of tapir_mux8's: 164 to 176 fF extracted, and Ron at most 1.55 kohm (ss,
-* -40 C, 1.62 V, mid-range) against R1's 2 kohm. ad/as/pd/ps are the drawn ones (Magic's,
-* two fingers summed)
+* -40 C, 1.62 V, mid-range) against R1's 2 kohm. Each half is its two drawn fingers (m = 2:
+* the kit's models bin by a finger's width), with the drawn ad/as/pd/ps a finger (Magic's)
 * TG nfet: lvt 8/0.35 (2 x 4) carries the low end, 152 to 218 ohm at 0 V
-XMn OUT en IN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.35 ad=1.12 as=4.72 pd=8.56 ps=18.36
+XMn OUT en IN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 m=2 ad=0.56 as=2.36 pd=4.28 ps=9.18
 * TG pfet: lvt 13/0.35 (2 x 6.5) carries 0.6 to 0.95 V, where the nfet has only 0.67 V of VGS
 * at 1.62 V: 1.32 kohm at 0.95 V, ss, -40 C
-XMp OUT enb IN VDD sky130_fd_pr__pfet_01v8_lvt W=13 L=0.35 ad=1.82 as=7.67 pd=13.56 ps=28.36
+XMp OUT enb IN VDD sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.35 m=2 ad=0.91 as=3.835 pd=6.78 ps=14.18
 .ends tapir_mux16_ch

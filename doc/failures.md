@@ -509,3 +509,14 @@ taken, with the drawn as/ps in the schematic). Now 65.6 fF of wiring, C_OUT 200.
 two-finger 10/0.35 and 16/0.35 um gates, tapir_mux8's sizes. Fix: both gates at 0.8 of
 those, lvt 8/0.35 and 13/0.35, which R1's Ron budget allows (1546 ohm at ss_cold against
 2 kohm): C_OUT 164 to 176 fF extracted (runs/mux16_block.md, commit a6b95ae).
+
+**A narrower TG nfet for less leakage: not taken.** The fifteen off gates' leakage is their
+nfets' (VGS = 0; the pfets' gates sit 0.67 V or more above IN and OUT), and it limits the
+source impedance that the datasheet states (runs/mux16_source_impedance.md). Tried: the
+nfet at 5/0.35 in place of 8/0.35 (2 x 2.5 um drawn, 2026-12-23, on the tree of commit
+d9827ee with that change, not committed): the leakage into a selected input at ff_hot fell from 3.91 to 2.47 nA
+(extracted), but the largest Ron from 0 to 0.95 V rose to 1877 ohm at ss_cold (extracted;
+1733 on the schematic, whose single W = 5 device sat in another model bin than the drawn
+2.5 um fingers; the schematic now holds each TG half as its two drawn fingers, m = 2), 6 % inside R1's 2 kohm, and the impedance at which the leakage stays 30 %
+inside its row would move only from about 20 to about 35 kohm, where the crosstalk is
+still far inside its row. Kept: 8/0.35.
