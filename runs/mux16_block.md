@@ -1,7 +1,7 @@
 # tapir_mux16: the block's budgets and Ron, schematic and extracted (architecture 10.2)
 
-Runs of 2026-12-23, 06:28 UTC, on commit a6b95ae (a clean tree; the TGs at lvt 8/0.35 and
-13/0.35), from the project's root, one ngspice thread a run:
+Runs of 2026-12-23, 07:45 UTC, on commit 62173f4 (a clean tree; the TGs at lvt 8/0.35 and
+13/0.35, each half two fingers, m = 2 in the schematic), from the project's root, one ngspice thread a run:
 
     python3 layout/tapir_mux16.py       # build/gds/tapir_mux16.gds, 148.9 x 26.5 um
     signoff sim signoff/mux16.toml mux16_block --corner C -j 1 --out build/runs_mux16/mux16_block_C_ext
@@ -17,35 +17,37 @@ fingers apart); "schematic" is spice/tapir_mux16.spice. Both on the kit's models
 
 | corner | view | Ron 0 V (ohm) | Ron 0.95 V (ohm) | Ron max, 0 to 0.95 V (ohm) | leakage into IN5 (nA) | idle, EN high / low (nA) | C_OUT (fF) |
 |---|---|---|---|---|---|---|---|
-| tt | schematic | 169.6 | 471.9 | 471.9 | 0.114 | 2.97 / 2.50 | 113.8 |
+| tt | schematic | 171.4 | 487.7 | 487.7 | 0.141 | 3.01 / 2.54 | 113.5 |
 | tt | extracted | 171.4 | 487.7 | 487.7 | 0.141 | 3.01 / 2.54 | 169.4 |
-| ss_cold | schematic | 148.5 | 1293.2 | 1490.3 | 0.028 | 0.140 / 0.140 | 120.4 |
+| ss_cold | schematic | 152.5 | 1320.5 | 1546.4 | 0.055 | 0.177 / 0.177 | 120.1 |
 | ss_cold | extracted | 152.5 | 1320.5 | 1546.4 | 0.055 | 0.177 / 0.177 | 176.0 |
-| ff_hot | schematic | 186.5 | 310.2 | 310.2 | 4.05 | 565.4 / 513.0 | 108.7 |
+| ff_hot | schematic | 186.0 | 315.4 | 315.4 | 3.91 | 565.4 / 513.1 | 108.5 |
 | ff_hot | extracted | 186.0 | 315.4 | 315.4 | 3.91 | 565.4 / 513.1 | 164.4 |
-| ff_low_hot | schematic | 216.0 | 623.6 | 623.6 | 4.04 | 290.3 / 258.5 | 112.7 |
+| ff_low_hot | schematic | 217.6 | 634.7 | 634.7 | 3.89 | 290.3 / 258.5 | 112.5 |
 | ff_low_hot | extracted | 217.6 | 634.7 | 634.7 | 3.89 | 290.3 / 258.5 | 168.4 |
 
 Against the budgets of architecture 10.2:
 - Ron at most 2 kohm from 0 to 0.95 V: met at every corner on both views; the least
   margin is ss_cold, 1546 ohm extracted (at mid-range, where neither gate is strong).
 - Leakage of the 15 off gates into a selected input at most 10 nA at ff, 85 C, 1.98 V
-  (ff_hot): 3.91 nA extracted, 4.05 nA schematic. Met.
+  (ff_hot): 3.91 nA, extracted and schematic alike. Met.
 - Idle current: no static path by design. What flows is the devices' off-state leakage,
   565 nA at ff_hot with EN high (0.18 to 3.0 nA at ss_cold and tt).
-- C_OUT at most 200 fF: met, 164.4 to 176.0 fF extracted (108.7 to 120.4 schematic).
+- C_OUT at most 200 fF: met, 164.4 to 176.0 fF extracted (108.5 to 120.1 schematic, which
+  holds no wiring).
 
 ## mux16_ron (every channel in turn, Ron at 0.95 V; the row ron_0v95)
 
 | corner | schematic: largest / smallest (ohm) | extracted: largest / smallest (ohm) |
 |---|---|---|
-| tt | 471.86 / 471.86 | 487.72 / 487.72 |
-| ss_cold | 1293.2 / 1293.2 | 1320.5 / 1320.5 |
-| ff_hot | 310.24 / 310.24 | 315.44 / 315.44 |
-| ff_low_hot | 623.56 / 623.56 | 634.66 / 634.66 |
+| tt | 487.72 / 487.72 | 487.72 / 487.72 |
+| ss_cold | 1320.5 / 1320.5 | 1320.5 / 1320.5 |
+| ff_hot | 315.44 / 315.44 | 315.44 / 315.44 |
+| ff_low_hot | 634.66 / 634.66 | 634.66 / 634.66 |
 
 The sixteen channels agree to the printed digits: the extraction holds no wire
-resistance (parasitics "c"), and every slice is drawn alike. Row limit 2000 ohm: met.
+resistance (parasitics "c"), and every slice is drawn alike; at DC the schematic, with each
+TG half as its two drawn fingers, gives the extraction's figures. Row limit 2000 ohm: met.
 
 ## The capacitance on OUT
 
@@ -63,7 +65,7 @@ within R1's 2 kohm (1546 ohm at ss_cold, mid-range).
     make layout
     signoff run signoff/mux16.toml -j 2
 
-2026-12-23 06:27 UTC, on the tree committed as a6b95ae (20 s): SIGNOFF PASS. drc
+2026-12-23 07:44 UTC, on the tree committed as 62173f4 (20 s): SIGNOFF PASS. drc
 (KLayout and Magic drc(full)): no violation; lvs matched; area 3951.8 um2; pex passed
 (capacitance only); row ron_0v95 met at the four corners, 315.44 to 1320.5 ohm (ss_cold
 the worst); faults, each rerun at every corner: tg_well_untapped_lvs caught by lvs
