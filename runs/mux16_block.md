@@ -1,6 +1,6 @@
 # tapir_mux16: the block's budgets and Ron, schematic and extracted (architecture 10.2)
 
-Runs of 2026-12-23, 07:45 UTC, on commit 62173f4 (a clean tree; the TGs at lvt 8/0.35 and
+Runs of 2026-12-23, 07:27 UTC, on commit 62173f4 (a clean tree; the TGs at lvt 8/0.35 and
 13/0.35, each half two fingers, m = 2 in the schematic), from the project's root, one ngspice thread a run:
 
     python3 layout/tapir_mux16.py       # build/gds/tapir_mux16.gds, 148.9 x 26.5 um
@@ -65,7 +65,7 @@ within R1's 2 kohm (1546 ohm at ss_cold, mid-range).
     make layout
     signoff run signoff/mux16.toml -j 2
 
-2026-12-23 07:44 UTC, on the tree committed as 62173f4 (20 s): SIGNOFF PASS. drc
+2026-12-23 07:26 UTC, on the tree committed as 62173f4 (20 s): SIGNOFF PASS. drc
 (KLayout and Magic drc(full)): no violation; lvs matched; area 3951.8 um2; pex passed
 (capacitance only); row ron_0v95 met at the four corners, 315.44 to 1320.5 ohm (ss_cold
 the worst); faults, each rerun at every corner: tg_well_untapped_lvs caught by lvs
