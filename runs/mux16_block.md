@@ -1,6 +1,6 @@
 # tapir_mux16: the block's budgets and Ron, schematic and extracted (architecture 10.2)
 
-Runs of 2026-12-23, 07:27 UTC, on commit 62173f4 (a clean tree; the TGs at lvt 8/0.35 and
+Runs of 2026-12-23, 07:27 UTC, on the tree committed as 62173f4 (the TGs at lvt 8/0.35 and
 13/0.35, each half two fingers, m = 2 in the schematic), from the project's root, one ngspice thread a run:
 
     python3 layout/tapir_mux16.py       # build/gds/tapir_mux16.gds, 148.9 x 26.5 um
