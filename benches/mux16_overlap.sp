@@ -1,0 +1,201 @@
+tapir-monitor mux16_overlap: tapir_mux16's gates across channel changes, in the logic's timing
+* tapir_mux16 alone, its A3..A0 and EN from sources in the sixteen-channel logic's timing
+* (architecture 3 and 10.2): EN rises at c0 of each conversion and falls at c5 with TRK;
+* the address of the next channel changes half a clock later (c5 + T/2), while EN is low.
+* Sources 0/vdd, 1 ns edges, 50 ohm, with the 5 fF wire estimate of tapir_core on each line.
+* Seventeen conversions take the channels 7 8 15 0 3 4 11 12 5 10 6 9 1 14 2 13 7: sixteen
+* changes among them all those where every address bit flips (7-8, 15-0, 4-11, 5-10, 6-9,
+* 1-14, 2-13) and the three-bit ones 3-4 and 11-12, so that every line of both
+* predecoders falls and rises, and every channel is selected once.
+* fclk = 1.6 MHz (100 kS/s) or 3.2 MHz (200 kS/s), from the row's at.
+*
+* A gate is on while its nfet's gate (en) is above vton or its pfet's gate (enb) is below
+* vtop. vton = 0.35 V lies under the lvt nfet's threshold at every corner (0.38 V at ff,
+* 85 C; 0.45 V at tt; 1 uA at W/L = 10/0.35, VDS = 50 mV); vtop = 0.75 V lies above the
+* gate voltage at which the lvt pfet, its source at the top of the input range (0.95 V),
+* carries 1.6 uA (0.67 V at ff, 85 C, 1.98 V; 0.72 V at 1.62 V). Both err towards "on".
+* For each change the window runs from c5 - T/4 of the old channel's conversion to c5 - T/4
+* of the new one's. gap = (first time the new gate is on) - (time the old gate is off);
+* if any other gate is on in the window, or the old one turns on again, the change's
+* figure is minus the time that such a gate was on (at least 1 ps): an overlap.
+* Prints gap_ns, the smallest over the sixteen changes (row: >= 0 at every corner).
+
+.param fclk=1.6meg
+.param tper={1/fclk}
+.param t0=100n
+.param vton=0.35
+.param vtop=0.75
+.param tstop={t0 + 262*tper}
+.csparam tper={tper}
+.csparam t0={t0}
+.csparam vton={vton}
+.csparam vtop={vtop}
+
+VDD vdd0 0 {vdd}
+RDD vdd0 vdd 1
+
+* ---- the logic's lines ----------------------------------------------------------
+* EN (men): high from c0 to c5 of every conversion
+VEN ens 0 pulse(0 {vdd} {t0-0.5n} 1n 1n {5*tper-1n} {16*tper})
+REN ens en 50
+CWEN en 0 5f
+* A3..A0 (msel): the next channel at c5 + T/2 of each conversion
+VA3 a3s 0 pwl(0 0 {t0+5.5*tper} 0 {t0+5.5*tper+1n} {vdd} {t0+37.5*tper} {vdd}
++ {t0+37.5*tper+1n} 0 {t0+85.5*tper} 0 {t0+85.5*tper+1n} {vdd} {t0+117.5*tper} {vdd}
++ {t0+117.5*tper+1n} 0 {t0+133.5*tper} 0 {t0+133.5*tper+1n} {vdd} {t0+149.5*tper} {vdd}
++ {t0+149.5*tper+1n} 0 {t0+165.5*tper} 0 {t0+165.5*tper+1n} {vdd} {t0+181.5*tper} {vdd}
++ {t0+181.5*tper+1n} 0 {t0+197.5*tper} 0 {t0+197.5*tper+1n} {vdd} {t0+213.5*tper} {vdd}
++ {t0+213.5*tper+1n} 0 {t0+229.5*tper} 0 {t0+229.5*tper+1n} {vdd} {t0+245.5*tper} {vdd}
++ {t0+245.5*tper+1n} 0)
+RA3 a3s a3 50
+CWA3 a3 0 5f
+VA2 a2s 0 pwl(0 {vdd} {t0+5.5*tper} {vdd} {t0+5.5*tper+1n} 0 {t0+21.5*tper} 0
++ {t0+21.5*tper+1n} {vdd} {t0+37.5*tper} {vdd} {t0+37.5*tper+1n} 0 {t0+69.5*tper} 0
++ {t0+69.5*tper+1n} {vdd} {t0+85.5*tper} {vdd} {t0+85.5*tper+1n} 0 {t0+101.5*tper} 0
++ {t0+101.5*tper+1n} {vdd} {t0+133.5*tper} {vdd} {t0+133.5*tper+1n} 0 {t0+149.5*tper} 0
++ {t0+149.5*tper+1n} {vdd} {t0+165.5*tper} {vdd} {t0+165.5*tper+1n} 0 {t0+197.5*tper} 0
++ {t0+197.5*tper+1n} {vdd} {t0+213.5*tper} {vdd} {t0+213.5*tper+1n} 0 {t0+229.5*tper} 0
++ {t0+229.5*tper+1n} {vdd})
+RA2 a2s a2 50
+CWA2 a2 0 5f
+VA1 a1s 0 pwl(0 {vdd} {t0+5.5*tper} {vdd} {t0+5.5*tper+1n} 0 {t0+21.5*tper} 0
++ {t0+21.5*tper+1n} {vdd} {t0+37.5*tper} {vdd} {t0+37.5*tper+1n} 0 {t0+53.5*tper} 0
++ {t0+53.5*tper+1n} {vdd} {t0+69.5*tper} {vdd} {t0+69.5*tper+1n} 0 {t0+85.5*tper} 0
++ {t0+85.5*tper+1n} {vdd} {t0+101.5*tper} {vdd} {t0+101.5*tper+1n} 0 {t0+133.5*tper} 0
++ {t0+133.5*tper+1n} {vdd} {t0+165.5*tper} {vdd} {t0+165.5*tper+1n} 0 {t0+197.5*tper} 0
++ {t0+197.5*tper+1n} {vdd} {t0+229.5*tper} {vdd} {t0+229.5*tper+1n} 0 {t0+245.5*tper} 0
++ {t0+245.5*tper+1n} {vdd})
+RA1 a1s a1 50
+CWA1 a1 0 5f
+VA0 a0s 0 pwl(0 {vdd} {t0+5.5*tper} {vdd} {t0+5.5*tper+1n} 0 {t0+21.5*tper} 0
++ {t0+21.5*tper+1n} {vdd} {t0+37.5*tper} {vdd} {t0+37.5*tper+1n} 0 {t0+53.5*tper} 0
++ {t0+53.5*tper+1n} {vdd} {t0+69.5*tper} {vdd} {t0+69.5*tper+1n} 0 {t0+85.5*tper} 0
++ {t0+85.5*tper+1n} {vdd} {t0+101.5*tper} {vdd} {t0+101.5*tper+1n} 0 {t0+117.5*tper} 0
++ {t0+117.5*tper+1n} {vdd} {t0+133.5*tper} {vdd} {t0+133.5*tper+1n} 0 {t0+165.5*tper} 0
++ {t0+165.5*tper+1n} {vdd} {t0+197.5*tper} {vdd} {t0+197.5*tper+1n} 0 {t0+229.5*tper} 0
++ {t0+229.5*tper+1n} {vdd})
+RA0 a0s a0 50
+CWA0 a0 0 5f
+
+* ---- the inputs and OUT ----------------------------------------------------------
+* even channels at 0 V, odd at 0.9 V, through 10 kohm; OUT carries the DAC's bottom plates
+* while tracking (about 2.2 pF) and the 10 fF wire estimate of tapir_core
+VLO lo 0 0
+VHI hi 0 0.9
+RI0 lo in0 10k
+RI1 hi in1 10k
+RI2 lo in2 10k
+RI3 hi in3 10k
+RI4 lo in4 10k
+RI5 hi in5 10k
+RI6 lo in6 10k
+RI7 hi in7 10k
+RI8 lo in8 10k
+RI9 hi in9 10k
+RI10 lo in10 10k
+RI11 hi in11 10k
+RI12 lo in12 10k
+RI13 hi in13 10k
+RI14 lo in14 10k
+RI15 hi in15 10k
+COUT out 0 2.2p
+
+XDUT in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out a3 a2 a1 a0 en
++ vdd 0 tapir_mux16
+
+* tstep is also the largest step ngspice takes (at 0.1 ns the 164 us ran over 12 minutes);
+* the sources' breakpoints and the truncation-error control resolve each edge
+.tran 5n {tstop}
+.save v(en) v(a3) v(a2) v(a1) v(a0)
+.save v(xdut.xc0.en) v(xdut.xc0.enb)
+.save v(xdut.xc1.en) v(xdut.xc1.enb)
+.save v(xdut.xc2.en) v(xdut.xc2.enb)
+.save v(xdut.xc3.en) v(xdut.xc3.enb)
+.save v(xdut.xc4.en) v(xdut.xc4.enb)
+.save v(xdut.xc5.en) v(xdut.xc5.enb)
+.save v(xdut.xc6.en) v(xdut.xc6.enb)
+.save v(xdut.xc7.en) v(xdut.xc7.enb)
+.save v(xdut.xc8.en) v(xdut.xc8.enb)
+.save v(xdut.xc9.en) v(xdut.xc9.enb)
+.save v(xdut.xc10.en) v(xdut.xc10.enb)
+.save v(xdut.xc11.en) v(xdut.xc11.enb)
+.save v(xdut.xc12.en) v(xdut.xc12.enb)
+.save v(xdut.xc13.en) v(xdut.xc13.enb)
+.save v(xdut.xc14.en) v(xdut.xc14.enb)
+.save v(xdut.xc15.en) v(xdut.xc15.enb)
+
+.control
+run
+* on-state of each gate: 1 while its nfet or its pfet may conduct
+foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let on{$j} = ((v(xdut.xc{$j}.en) gt vton) + (v(xdut.xc{$j}.enb) lt vtop)) gt 0
+end
+compose seq values 7 8 15 0 3 4 11 12 5 10 6 9 1 14 2 13 7
+let gapmin = 1
+let i = 0
+while i < 16
+  let old = seq[i]
+  let new = seq[i + 1]
+  let ws = t0 + (16*i + 5)*tper - tper/4
+  let we = ws + 16*tper
+  * the old gate off: both of its devices past their thresholds
+  meas tran toffn when v(xdut.xc{$&old}.en)=$&vton fall=1 td=$&ws
+  meas tran toffp when v(xdut.xc{$&old}.enb)=$&vtop rise=1 td=$&ws
+  let toff = toffn
+  if toffp > toffn
+    let toff = toffp
+  end
+  * the new gate on: the first of its devices past its threshold
+  meas tran tonn when v(xdut.xc{$&new}.en)=$&vton rise=1 td=$&ws
+  meas tran tonp when v(xdut.xc{$&new}.enb)=$&vtop fall=1 td=$&ws
+  let ton = tonn
+  if tonp < tonn
+    let ton = tonp
+  end
+  let gap = ton - toff
+  * any other gate on in the window, or the old one on again after it went off
+  let bad = 0
+  let wrong = 0
+  let k = 0
+  while k < 16
+    let tk = ws
+    if k eq old
+      let tk = toff + 10e-12
+    end
+    if k ne new
+      meas tran mxe max v(xdut.xc{$&k}.en) from=$&tk to=$&we
+      meas tran mne min v(xdut.xc{$&k}.enb) from=$&tk to=$&we
+      meas tran ink integ on{$&k} from=$&tk to=$&we
+      if mxe > vton
+        let bad = 1
+      end
+      if mne < vtop
+        let bad = 1
+      end
+      let wrong = wrong + ink
+    end
+    let k = k + 1
+  end
+  let fig = gap
+  if bad > 0
+    let fig = -1e-12
+    if wrong > 1e-12
+      let fig = -wrong
+    end
+    if gap < fig
+      let fig = gap
+    end
+  end
+  let fig_ns = fig*1e9
+  let toff_ns = (toff - ws)*1e9
+  let ton_ns = (ton - ws)*1e9
+  echo "change $&old to $&new: old off at $&toff_ns ns, new on at $&ton_ns ns, other gates on $&bad, gap $&fig_ns ns"
+  if fig < gapmin
+    let gapmin = fig
+  end
+  let i = i + 1
+end
+let gap_ns = gapmin*1e9
+echo "gap_ns = $&gap_ns"
+.endc
+.end

@@ -226,6 +226,29 @@ DAC core); loop figures unchanged (refbuf_loop at tt, ss_cold, ff_hot).
 1.74 kohm at 0.9 V at ss_cold, 13 % under the 2 kohm limit. Fix: the pfet widened
 to 16 um: 1.20 kohm.
 
+## Sixteen-channel benches (tapir_mux16, signoff/tapir16.toml)
+
+**The gate-overlap bench ran for over 12 minutes.** Its 164 us transient at `.tran 0.1n`
+had not ended after 12 minutes at tt. Cause: ngspice takes tstep as the largest time step
+when it is below a fiftieth of the run, so 0.1 ns forced 1.6 million steps. Fix: `.tran 5n`;
+the sources' breakpoints and the truncation-error control still resolve every edge: 50 s.
+
+**The crosstalk bench read the reset's edge, not the sampled input.** Read where RST_TOP
+falls through vdd/2, VIN after a full-scale neighbour and after a zero one differed by
+0.27 LSB at 10 kohm and 0.21 LSB at 20 kohm (tt), where a source that settles in 60 time
+constants leaves nothing. Cause: half a nanosecond into RST_TOP's edge its feedthrough
+already moves VIN by 0.1 to 0.5 mV, and that slope was read at points of two runs whose time
+steps differ; a nanosecond earlier both runs stood within 1 uV. Fix: VIN is read where
+RST_TOP starts to fall (0.95 vdd).
+
+**The fault patch applied with fuzz 2.** Its first hunk carried two NAND3 lines of leading
+context and none trailing, which GNU patch matches only with fuzz. Fix: one hunk from the
+first changed line to the last, its only context the two NAND3 lines between them.
+
+**The leakage bench lost its figures.** Vectors made by `let` after an operating point
+belong to that point's plot, which `destroy` drops before the next one. Fix: the vectors are
+made before the first `op` and written by index (as mux16_block does).
+
 ## Power-on reset (tapir_por)
 
 **Divider of unequal widths.** Units of 1 and 4 um put the tap above 2/3 of VDD
