@@ -22,6 +22,8 @@ tapir-monitor crosstalk16: a channel's sampled input after its neighbour's conve
 * vin_zero_uv (each run's sampled VIN, in uV).
 * fclk = 1.6 MHz: 2.5 us of tracking (c0 to c4).
 
+* rs: the largest source impedance that the datasheet states, 20 kohm (the sweep that chose
+* it: runs/mux16_source_impedance.md)
 .param rs=20k
 .param fclk=1.6meg
 .param tper={1/fclk}

@@ -12,6 +12,8 @@ tapir-monitor mux16_leak: the off gates' leakage through the source impedance, D
 * <= 0.25 at ff_hot and ff_low_hot), leak_mux_lsb (the multiplexer alone) and
 * leak_na (the current through rs that makes leak_lsb).
 
+* rs: the largest source impedance that the datasheet states, 20 kohm (the sweep that chose
+* it: runs/mux16_source_impedance.md)
 .param rs=20k
 .csparam rs={rs}
 

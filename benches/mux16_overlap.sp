@@ -23,6 +23,8 @@ tapir-monitor mux16_overlap: tapir_mux16's gates across channel changes, in the 
 .param fclk=1.6meg
 .param tper={1/fclk}
 .param t0=100n
+* the address changes adr clocks after c5 (the logic's half clock; 0 puts it on EN's edge)
+.param adr=0.5
 .param vton=0.35
 .param vtop=0.75
 .param tstop={t0 + 262*tper}
@@ -39,41 +41,41 @@ RDD vdd0 vdd 1
 VEN ens 0 pulse(0 {vdd} {t0-0.5n} 1n 1n {5*tper-1n} {16*tper})
 REN ens en 50
 CWEN en 0 5f
-* A3..A0 (msel): the next channel at c5 + T/2 of each conversion
-VA3 a3s 0 pwl(0 0 {t0+5.5*tper} 0 {t0+5.5*tper+1n} {vdd} {t0+37.5*tper} {vdd}
-+ {t0+37.5*tper+1n} 0 {t0+85.5*tper} 0 {t0+85.5*tper+1n} {vdd} {t0+117.5*tper} {vdd}
-+ {t0+117.5*tper+1n} 0 {t0+133.5*tper} 0 {t0+133.5*tper+1n} {vdd} {t0+149.5*tper} {vdd}
-+ {t0+149.5*tper+1n} 0 {t0+165.5*tper} 0 {t0+165.5*tper+1n} {vdd} {t0+181.5*tper} {vdd}
-+ {t0+181.5*tper+1n} 0 {t0+197.5*tper} 0 {t0+197.5*tper+1n} {vdd} {t0+213.5*tper} {vdd}
-+ {t0+213.5*tper+1n} 0 {t0+229.5*tper} 0 {t0+229.5*tper+1n} {vdd} {t0+245.5*tper} {vdd}
-+ {t0+245.5*tper+1n} 0)
+* A3..A0 (msel): the next channel at c5 + adr*T of each conversion
+VA3 a3s 0 pwl(0 0 {t0+(5+adr)*tper} 0 {t0+(5+adr)*tper+1n} {vdd} {t0+(37+adr)*tper} {vdd}
++ {t0+(37+adr)*tper+1n} 0 {t0+(85+adr)*tper} 0 {t0+(85+adr)*tper+1n} {vdd} {t0+(117+adr)*tper} {vdd}
++ {t0+(117+adr)*tper+1n} 0 {t0+(133+adr)*tper} 0 {t0+(133+adr)*tper+1n} {vdd} {t0+(149+adr)*tper} {vdd}
++ {t0+(149+adr)*tper+1n} 0 {t0+(165+adr)*tper} 0 {t0+(165+adr)*tper+1n} {vdd} {t0+(181+adr)*tper} {vdd}
++ {t0+(181+adr)*tper+1n} 0 {t0+(197+adr)*tper} 0 {t0+(197+adr)*tper+1n} {vdd} {t0+(213+adr)*tper} {vdd}
++ {t0+(213+adr)*tper+1n} 0 {t0+(229+adr)*tper} 0 {t0+(229+adr)*tper+1n} {vdd} {t0+(245+adr)*tper} {vdd}
++ {t0+(245+adr)*tper+1n} 0)
 RA3 a3s a3 50
 CWA3 a3 0 5f
-VA2 a2s 0 pwl(0 {vdd} {t0+5.5*tper} {vdd} {t0+5.5*tper+1n} 0 {t0+21.5*tper} 0
-+ {t0+21.5*tper+1n} {vdd} {t0+37.5*tper} {vdd} {t0+37.5*tper+1n} 0 {t0+69.5*tper} 0
-+ {t0+69.5*tper+1n} {vdd} {t0+85.5*tper} {vdd} {t0+85.5*tper+1n} 0 {t0+101.5*tper} 0
-+ {t0+101.5*tper+1n} {vdd} {t0+133.5*tper} {vdd} {t0+133.5*tper+1n} 0 {t0+149.5*tper} 0
-+ {t0+149.5*tper+1n} {vdd} {t0+165.5*tper} {vdd} {t0+165.5*tper+1n} 0 {t0+197.5*tper} 0
-+ {t0+197.5*tper+1n} {vdd} {t0+213.5*tper} {vdd} {t0+213.5*tper+1n} 0 {t0+229.5*tper} 0
-+ {t0+229.5*tper+1n} {vdd})
+VA2 a2s 0 pwl(0 {vdd} {t0+(5+adr)*tper} {vdd} {t0+(5+adr)*tper+1n} 0 {t0+(21+adr)*tper} 0
++ {t0+(21+adr)*tper+1n} {vdd} {t0+(37+adr)*tper} {vdd} {t0+(37+adr)*tper+1n} 0 {t0+(69+adr)*tper} 0
++ {t0+(69+adr)*tper+1n} {vdd} {t0+(85+adr)*tper} {vdd} {t0+(85+adr)*tper+1n} 0 {t0+(101+adr)*tper} 0
++ {t0+(101+adr)*tper+1n} {vdd} {t0+(133+adr)*tper} {vdd} {t0+(133+adr)*tper+1n} 0 {t0+(149+adr)*tper} 0
++ {t0+(149+adr)*tper+1n} {vdd} {t0+(165+adr)*tper} {vdd} {t0+(165+adr)*tper+1n} 0 {t0+(197+adr)*tper} 0
++ {t0+(197+adr)*tper+1n} {vdd} {t0+(213+adr)*tper} {vdd} {t0+(213+adr)*tper+1n} 0 {t0+(229+adr)*tper} 0
++ {t0+(229+adr)*tper+1n} {vdd})
 RA2 a2s a2 50
 CWA2 a2 0 5f
-VA1 a1s 0 pwl(0 {vdd} {t0+5.5*tper} {vdd} {t0+5.5*tper+1n} 0 {t0+21.5*tper} 0
-+ {t0+21.5*tper+1n} {vdd} {t0+37.5*tper} {vdd} {t0+37.5*tper+1n} 0 {t0+53.5*tper} 0
-+ {t0+53.5*tper+1n} {vdd} {t0+69.5*tper} {vdd} {t0+69.5*tper+1n} 0 {t0+85.5*tper} 0
-+ {t0+85.5*tper+1n} {vdd} {t0+101.5*tper} {vdd} {t0+101.5*tper+1n} 0 {t0+133.5*tper} 0
-+ {t0+133.5*tper+1n} {vdd} {t0+165.5*tper} {vdd} {t0+165.5*tper+1n} 0 {t0+197.5*tper} 0
-+ {t0+197.5*tper+1n} {vdd} {t0+229.5*tper} {vdd} {t0+229.5*tper+1n} 0 {t0+245.5*tper} 0
-+ {t0+245.5*tper+1n} {vdd})
+VA1 a1s 0 pwl(0 {vdd} {t0+(5+adr)*tper} {vdd} {t0+(5+adr)*tper+1n} 0 {t0+(21+adr)*tper} 0
++ {t0+(21+adr)*tper+1n} {vdd} {t0+(37+adr)*tper} {vdd} {t0+(37+adr)*tper+1n} 0 {t0+(53+adr)*tper} 0
++ {t0+(53+adr)*tper+1n} {vdd} {t0+(69+adr)*tper} {vdd} {t0+(69+adr)*tper+1n} 0 {t0+(85+adr)*tper} 0
++ {t0+(85+adr)*tper+1n} {vdd} {t0+(101+adr)*tper} {vdd} {t0+(101+adr)*tper+1n} 0 {t0+(133+adr)*tper} 0
++ {t0+(133+adr)*tper+1n} {vdd} {t0+(165+adr)*tper} {vdd} {t0+(165+adr)*tper+1n} 0 {t0+(197+adr)*tper} 0
++ {t0+(197+adr)*tper+1n} {vdd} {t0+(229+adr)*tper} {vdd} {t0+(229+adr)*tper+1n} 0 {t0+(245+adr)*tper} 0
++ {t0+(245+adr)*tper+1n} {vdd})
 RA1 a1s a1 50
 CWA1 a1 0 5f
-VA0 a0s 0 pwl(0 {vdd} {t0+5.5*tper} {vdd} {t0+5.5*tper+1n} 0 {t0+21.5*tper} 0
-+ {t0+21.5*tper+1n} {vdd} {t0+37.5*tper} {vdd} {t0+37.5*tper+1n} 0 {t0+53.5*tper} 0
-+ {t0+53.5*tper+1n} {vdd} {t0+69.5*tper} {vdd} {t0+69.5*tper+1n} 0 {t0+85.5*tper} 0
-+ {t0+85.5*tper+1n} {vdd} {t0+101.5*tper} {vdd} {t0+101.5*tper+1n} 0 {t0+117.5*tper} 0
-+ {t0+117.5*tper+1n} {vdd} {t0+133.5*tper} {vdd} {t0+133.5*tper+1n} 0 {t0+165.5*tper} 0
-+ {t0+165.5*tper+1n} {vdd} {t0+197.5*tper} {vdd} {t0+197.5*tper+1n} 0 {t0+229.5*tper} 0
-+ {t0+229.5*tper+1n} {vdd})
+VA0 a0s 0 pwl(0 {vdd} {t0+(5+adr)*tper} {vdd} {t0+(5+adr)*tper+1n} 0 {t0+(21+adr)*tper} 0
++ {t0+(21+adr)*tper+1n} {vdd} {t0+(37+adr)*tper} {vdd} {t0+(37+adr)*tper+1n} 0 {t0+(53+adr)*tper} 0
++ {t0+(53+adr)*tper+1n} {vdd} {t0+(69+adr)*tper} {vdd} {t0+(69+adr)*tper+1n} 0 {t0+(85+adr)*tper} 0
++ {t0+(85+adr)*tper+1n} {vdd} {t0+(101+adr)*tper} {vdd} {t0+(101+adr)*tper+1n} 0 {t0+(117+adr)*tper} 0
++ {t0+(117+adr)*tper+1n} {vdd} {t0+(133+adr)*tper} {vdd} {t0+(133+adr)*tper+1n} 0 {t0+(165+adr)*tper} 0
++ {t0+(165+adr)*tper+1n} {vdd} {t0+(197+adr)*tper} {vdd} {t0+(197+adr)*tper+1n} 0 {t0+(229+adr)*tper} 0
++ {t0+(229+adr)*tper+1n} {vdd})
 RA0 a0s a0 50
 CWA0 a0 0 5f
 

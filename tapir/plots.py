@@ -6,6 +6,8 @@ the run that its make target makes.
     python3 -m tapir.plots loop    --runs DIR --made-by CMD [--out doc/plots/refbuf_loop.png]
     python3 -m tapir.plots ratio   --results FILE[,FILE] [--out doc/plots/ratio_search.png]
     python3 -m tapir.plots trim    --records FILE[,FILE] [--out doc/plots/trim_spread.png]
+    python3 -m tapir.plots rs      --values FILE[,FILE] --made-by CMD --rs 20k
+                                   [--out doc/plots/mux16_source_impedance.png]
 
 convert_tt.png: the eight conversions of the convert bench at tt: REFOUT over the
 run (the DAC's trials kick it and it settles within each half clock), and each
@@ -23,6 +25,10 @@ each bench reference, less x at 0.9 V, per corner, from tapir.ratio_search's res
 trim_spread.png (make trim-record): the whole channel's errors against the external
 reference in each mismatch sample, untrimmed and trimmed, from tapir.trim_record's JSON
 records (one a corner).
+mux16_source_impedance.png (runs/mux16_source_impedance.md): the sixteen-channel
+configuration's crosstalk and leakage rows against the source impedance, one line a
+corner, from the spec/values.csv that `signoff sim ... --at rs=...` left, with the
+rows' 0.25 LSB and the impedance that the datasheet states.
 Each figure carries a footer naming the run (command, date, commit) and the netlists
 (schematic, and the DAC core's view read from the run). Generated files: their make
 targets write them; rerun those to renew them. Needs matplotlib.
@@ -299,6 +305,56 @@ def trim_plot(records, out_path):
     plt.close(fig)
 
 
+def _ohms(text):
+    """10k -> 10000.0, 1meg -> 1e6, 50 -> 50.0."""
+    m = re.fullmatch(r"([0-9.]+)(meg|k)?", text.strip().lower())
+    if not m:
+        raise PlotError(f"{text!r} is not a resistance")
+    return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
+
+
+def rs_plot(values, out_path, made_by, rs_stated):
+    """Rows crosstalk and leakage against rs, one line a corner, from signoff's
+    spec/values.csv files (where = 'CORNER rs=R')."""
+    import csv
+    plt = _pyplot()
+    series = {}
+    netlists = set()
+    files = values.split(",")
+    for f in files:
+        with open(f, newline="") as fh:
+            for r in csv.DictReader(fh):
+                if r["row"] not in ("crosstalk", "leakage"):
+                    continue
+                m = re.fullmatch(r"(\S+) rs=(\S+)", r["where"])
+                if not m:
+                    raise PlotError(f"{f}: {r['where']!r} names no rs")
+                series.setdefault(r["row"], {}).setdefault(m.group(1), []).append(
+                    (_ohms(m.group(2)), float(r["value"])))
+                netlists.add(r["netlist"])
+    if set(series) != {"crosstalk", "leakage"}:
+        raise PlotError(f"{values}: rows crosstalk and leakage are not both there")
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for ax, row in zip(axes, ("crosstalk", "leakage")):
+        for corner, pts in sorted(series[row].items()):
+            pts.sort()
+            ax.loglog([p[0] / 1e3 for p in pts], [max(p[1], 1e-4) for p in pts], "o-",
+                      ms=3, lw=1, label=corner)
+        ax.axhline(0.25, color="tab:red", lw=0.8, ls="--", label="row: 0.25 LSB")
+        ax.axvline(_ohms(rs_stated) / 1e3, color="0.4", lw=0.8, ls=":",
+                   label=f"stated: {rs_stated}ohm")
+        ax.set_title({"crosstalk": "crosstalk: after a full-scale neighbour, 2.5 us tracking",
+                      "leakage": "leakage of the off gates and the DAC, DC"}[row], fontsize=8)
+        ax.set_xlabel("source impedance R_S (kohm)", fontsize=8)
+        ax.legend(fontsize=6, frameon=False, loc="upper left")
+        ax.tick_params(labelsize=7)
+    axes[0].set_ylabel("|error| (LSB of 0.9 V/1024; 1e-4 where below)", fontsize=8)
+    _footer(fig, made_by, _run_date(files), _commit(), ", ".join(sorted(netlists)))
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    fig.savefig(out_path, dpi=DPI)
+    plt.close(fig)
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0].startswith("-"):
@@ -323,6 +379,12 @@ def main(argv=None):
     tp.add_argument("--records", default="runs/trim_channel_tt.json,runs/trim_channel_ff_hot.json",
                     help="tapir.trim_record's JSON records, with commas between them")
     tp.add_argument("--out", default="doc/plots/trim_spread.png")
+    rs = sub.add_parser("rs")
+    rs.add_argument("--values", required=True,
+                    help="spec/values.csv of the sweeps, with commas between them")
+    rs.add_argument("--made-by", required=True, help="the commands that made the runs")
+    rs.add_argument("--rs", required=True, help="the source impedance that the datasheet states")
+    rs.add_argument("--out", default="doc/plots/mux16_source_impedance.png")
     args = ap.parse_args(argv)
     try:
         if args.plot == "convert":
@@ -339,6 +401,8 @@ def main(argv=None):
             loop_plot(args.runs, args.out, args.made_by)
         elif args.plot == "trim":
             trim_plot(args.records, args.out)
+        elif args.plot == "rs":
+            rs_plot(args.values, args.out, args.made_by, args.rs)
         else:
             ratio_plot(args.results, args.out)
     except (RawError, measure.MeasureError, results.ResultsError, PlotError, OSError,

@@ -51,3 +51,27 @@ def test_ratio_plot_joins_searches_of_one_commit_only(tmp_path):
     assert plots.main(["ratio", "--results", f"{paths[0]},{paths[1]}", "--out", str(out)]) == 0
     assert out.stat().st_size > 1000
     assert plots.main(["ratio", "--results", f"{paths[0]},{paths[2]}", "--out", str(out)]) == 1
+
+
+def test_rs_plot_needs_both_rows(tmp_path):
+    only = tmp_path / "values.csv"
+    only.write_text("row,where,value,unit,netlist\nleakage,ff_hot rs=20k,0.137,LSB,schematic\n")
+    out = tmp_path / "rs.png"
+    assert plots.main(["rs", "--values", str(only), "--made-by", "x", "--rs", "20k",
+                       "--out", str(out)]) == 1
+    assert plots.main(["rs", "--values", str(tmp_path / "none.csv"), "--made-by", "x",
+                       "--rs", "20k", "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_rs_plot_of_known_values(tmp_path):
+    vals = tmp_path / "values.csv"
+    vals.write_text("row,where,value,unit,netlist\n"
+                    "crosstalk,tt rs=20k,0.001,LSB,schematic\n"
+                    "crosstalk,tt rs=100k,2.5,LSB,schematic\n"
+                    "leakage,ff_hot rs=20k,0.137,LSB,schematic\n"
+                    "leakage,ff_hot rs=100k,0.674,LSB,schematic\n")
+    out = tmp_path / "rs.png"
+    assert plots.main(["rs", "--values", str(vals), "--made-by", "x", "--rs", "20k",
+                       "--out", str(out)]) == 0
+    assert out.stat().st_size > 1000
