@@ -15,9 +15,9 @@ tapir-monitor mux16_overlap: tapir_mux16's gates across channel changes, in the 
 * gate voltage at which the lvt pfet, its source at the top of the input range (0.95 V),
 * carries 1.6 uA (0.67 V at ff, 85 C, 1.98 V; 0.72 V at 1.62 V). Both err towards "on".
 * For each change the window runs from c5 - T/4 of the old channel's conversion to c5 - T/4
-* of the new one's. gap = (first time the new gate is on) - (time the old gate is off);
-* if any other gate is on in the window, or the old one turns on again, the change's
-* figure is minus the time that such a gate was on (at least 1 ps): an overlap.
+* of the new one's. gap = (first time the new gate is on) - (time the old gate is last
+* off, so that an old gate on again counts); if any other gate is on in the window, the
+* change's figure is minus the time that such a gate was on (at least 1 ps): an overlap.
 * Prints gap_ns, the smallest over the sixteen changes (row: >= 0 at every corner).
 
 .param fclk=1.6meg
@@ -140,41 +140,30 @@ while i < 16
   let new = seq[i + 1]
   let ws = t0 + (16*i + 5)*tper - tper/4
   let we = ws + 16*tper
-  * the old gate off: both of its devices past their thresholds
-  meas tran toffn when v(xdut.xc{$&old}.en)=$&vton fall=1 td=$&ws
-  meas tran toffp when v(xdut.xc{$&old}.enb)=$&vtop rise=1 td=$&ws
-  let toff = toffn
-  if toffp > toffn
-    let toff = toffp
-  end
-  * the new gate on: the first of its devices past its threshold
-  meas tran tonn when v(xdut.xc{$&new}.en)=$&vton rise=1 td=$&ws
-  meas tran tonp when v(xdut.xc{$&new}.enb)=$&vtop fall=1 td=$&ws
-  let ton = tonn
-  if tonp < tonn
-    let ton = tonp
-  end
+  let inw = (time gt ws) * (time lt we)
+  * read on the simulator's time points (10 to 40 ps apart on the edges): ngspice's meas
+  * when returned the end of EN's edge for a crossing 30 ps later (doc/failures.md).
+  * The old gate is off from the first point after its last point on in the window (so a
+  * second turn-on of the old gate moves its off time); the new one is on from its first
+  * point on
+  let tlast = vecmax(time * on{$&old} * inw)
+  let toff = vecmin(time + 1*((time le tlast) + (1 - inw)))
+  let ton = vecmin(time + 1*(1 - on{$&new} * inw))
   let gap = ton - toff
-  * any other gate on in the window, or the old one on again after it went off
+  * any other gate on in the window: an overlap, whatever the gap
   let bad = 0
   let wrong = 0
   let k = 0
   while k < 16
-    let tk = ws
-    if k eq old
-      let tk = toff + 10e-12
-    end
-    if k ne new
-      meas tran mxe max v(xdut.xc{$&k}.en) from=$&tk to=$&we
-      meas tran mne min v(xdut.xc{$&k}.enb) from=$&tk to=$&we
-      meas tran ink integ on{$&k} from=$&tk to=$&we
-      if mxe > vton
-        let bad = 1
+    if k ne old
+      if k ne new
+        let onk = on{$&k} * inw
+        if vecmax(onk) > 0
+          let bad = 1
+          meas tran ink integ on{$&k} from=$&ws to=$&we
+          let wrong = wrong + ink
+        end
       end
-      if mne < vtop
-        let bad = 1
-      end
-      let wrong = wrong + ink
     end
     let k = k + 1
   end

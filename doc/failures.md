@@ -241,6 +241,15 @@ already moves VIN by 0.1 to 0.5 mV, and that slope was read at points of two run
 steps differ; a nanosecond earlier both runs stood within 1 uV. Fix: VIN is read where
 RST_TOP starts to fall (0.95 vdd).
 
+**The healthy multiplexer read as overlapping at ff_hot.** gate_overlap gave -0.02 ns at
+ff, 85 C, 1.98 V, each time from the old gate itself. Cause: two faults of ngspice's
+measures, both on the old gate's fast falling en line. `meas ... when v(en)=0.35 fall=1`
+returned the end of EN's edge (c5 + 0.5 ns, where en was still 0.91 V) for a crossing that
+lies 30 ps later between two time points; and `meas max ... from=` takes in the time point
+before from, still above the threshold. Fix: the bench reads both gates on the time points
+themselves with vector arithmetic (last point on, first point on, any point on in the
+window), to within one step (10 to 40 ps) on the edges.
+
 **The fault patch applied with fuzz 2.** Its first hunk carried two NAND3 lines of leading
 context and none trailing, which GNU patch matches only with fuzz. Fix: one hunk from the
 first changed line to the last, its only context the two NAND3 lines between them.
