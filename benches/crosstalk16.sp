@@ -12,7 +12,7 @@ tapir-monitor crosstalk16: a channel's sampled input after its neighbour's conve
 * Conversion 1 takes the neighbour, channel 7, at vnb; its bits end as the logic leaves
 * them for code cnb. Conversion 2 takes channel 8 (7 -> 8 flips every address bit) at 0 V;
 * its VIN (the multiplexer's OUT, the DAC's input) is read at the sampling instant, where
-* RST_TOP starts to fall (through 0.95 vdd, c4): by vdd/2, half a nanosecond on, the edge's
+* RST_TOP's fall starts (c4 of conversion 2, c20): by vdd/2, half a nanosecond on, the edge's
 * own feedthrough already moves VIN by 0.1 to 0.5 mV, the same charge in both runs but read
 * on a steep slope, where the two runs' time steps differ (doc/failures.md). The deck runs twice: vnb = 0.9 V with cnb = 1023 (all ones:
 * every plate on VREFB when channel 8's tracking starts), then vnb = 0 V with cnb = 0.
@@ -214,9 +214,7 @@ CWG34 gont 0 3f
 
 .control
 run
-let vh = 0.95*v(vdd)[0]
-let tc16 = t0 + 16*tper
-meas tran tsmp when v(rst)=$&vh fall=1 td=$&tc16
+let tsmp = t0 + 20*tper
 meas tran vin_full find v(vin) at=$&tsmp
 set vfull = "$&vin_full"
 * the same with the neighbour at 0 V, code 0
@@ -224,9 +222,7 @@ alterparam vnb=0
 alterparam cnb=0
 reset
 run
-let vh = 0.95*v(vdd)[0]
-let tc16 = t0 + 16*tper
-meas tran tsmp when v(rst)=$&vh fall=1 td=$&tc16
+let tsmp = t0 + 20*tper
 meas tran vin_zero find v(vin) at=$&tsmp
 let vin_full = $vfull
 let lsb = 0.9/1024

@@ -239,7 +239,7 @@ falls through vdd/2, VIN after a full-scale neighbour and after a zero one diffe
 constants leaves nothing. Cause: half a nanosecond into RST_TOP's edge its feedthrough
 already moves VIN by 0.1 to 0.5 mV, and that slope was read at points of two runs whose time
 steps differ; a nanosecond earlier both runs stood within 1 uV. Fix: VIN is read where
-RST_TOP starts to fall (0.95 vdd).
+RST_TOP's fall starts (c4).
 
 **The healthy multiplexer read as overlapping at ff_hot.** gate_overlap gave -0.02 ns at
 ff, 85 C, 1.98 V, each time from the old gate itself. Cause: two faults of ngspice's
