@@ -313,7 +313,7 @@ def _ohms(text):
     return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
 
 
-def rs_plot(values, out_path, made_by, rs_stated):
+def rs_plot(values, out_path, made_by, rs_stated, commit=None):
     """Rows crosstalk and leakage against rs, one line a corner, from signoff's
     spec/values.csv files (where = 'CORNER rs=R')."""
     import csv
@@ -349,7 +349,7 @@ def rs_plot(values, out_path, made_by, rs_stated):
         ax.legend(fontsize=6, frameon=False, loc="upper left")
         ax.tick_params(labelsize=7)
     axes[0].set_ylabel("|error| (LSB of 0.9 V/1024; 1e-4 where below)", fontsize=8)
-    _footer(fig, made_by, _run_date(files), _commit(), ", ".join(sorted(netlists)))
+    _footer(fig, made_by, _run_date(files), commit or _commit(), ", ".join(sorted(netlists)))
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out_path, dpi=DPI)
     plt.close(fig)
@@ -384,6 +384,7 @@ def main(argv=None):
                     help="spec/values.csv of the sweeps, with commas between them")
     rs.add_argument("--made-by", required=True, help="the commands that made the runs")
     rs.add_argument("--rs", required=True, help="the source impedance that the datasheet states")
+    rs.add_argument("--commit", help="the commit that the runs ran on (default: this one)")
     rs.add_argument("--out", default="doc/plots/mux16_source_impedance.png")
     args = ap.parse_args(argv)
     try:
@@ -402,7 +403,7 @@ def main(argv=None):
         elif args.plot == "trim":
             trim_plot(args.records, args.out)
         elif args.plot == "rs":
-            rs_plot(args.values, args.out, args.made_by, args.rs)
+            rs_plot(args.values, args.out, args.made_by, args.rs, args.commit)
         else:
             ratio_plot(args.results, args.out)
     except (RawError, measure.MeasureError, results.ResultsError, PlotError, OSError,

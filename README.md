@@ -201,7 +201,7 @@ doc/datasheet.md has the channel's notes and plots.
 | benches/*.sp | ngspice decks: the rows' benches (signoff/tapir.toml) and design benches (benches/design.toml) |
 | tapir/ | Python: gm/ID and delay tables, raw reader, measurements, the behavioural model (model.py) and its benches (model_bench.py, blocks.py), the trim search (trim_search.py, bench trim_search) and the trimmed channel's record (trim_record.py), results table, plots |
 | benches/model/ | the model's block decks (MIM law, comparator input capacitance, REFOUT's response to a trial's charge) |
-| signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), mux16.toml (the drawn multiplexer alone), the locked limits, pending |
+| signoff/ | tapir.toml (every row of the specification), cdac.toml (the drawn core alone), mux16.toml (the drawn multiplexer alone), tapir16.toml (the sixteen-channel variant's own rows: conversion, gate overlap, crosstalk, leakage, its logic's flow), the locked limits, pending |
 | doc/ | datasheet.md, design_review.rst (one line a review finding), failures.md, plots |
 
 Interface of the channel (spice/tapir_top.spice):

@@ -519,6 +519,57 @@ hold slack 0.20 ns (removal of the synchronised reset at the fast corner), no ro
 antenna or unrouted violation; 3613 um² of cells on a 84.8 x 84.8 um die; 21.1 uW at
 tt and 3.2 MHz (OpenSTA's estimate).
 
+## Sixteen channels (tapir_mux16, signoff/tapir16.toml)
+
+The sixteen-channel variant puts tapir_mux16 in place of tapir_mux8: sixteen lvt
+transmission gates of tapir_mux8's size behind a 4-to-16 decoder on A3..A0, every gate
+gated by EN. The logic changes the address half a clock after c5, while EN is low, and
+raises EN at c0 on the settled address (design review R25), so no passing code of the
+decoder reaches a gate.
+
+**Source impedance: at most 20 kohm on each input** (with up to 2 pF on the pin), at
+100 kS/s and at 200 kS/s. Two errors grow with it. The off gates' leakage (about 6 nA
+into a selected input at ff, 85 C, of which 5 nA are the fifteen off lvt gates, the rest
+OUT's junctions and the DAC's off switches) flows through the source: 0.137 LSB at
+20 kohm, 0.205 LSB at 30 kohm. And the DAC's bottom plates, left at VREFB or VSS by the
+last conversion, must settle on the next channel within its tracking: under 0.01 LSB up
+to 30 kohm at every corner, 0.27 LSB at 50 kohm at ss_cold and 1.4 to 5.4 LSB at
+100 kohm (2.5 us of tracking). 20 kohm is the largest round figure at which both stay at
+least 30 % inside their 0.25 LSB rows (runs/mux16_source_impedance.md, block runs on the
+schematic, commit c03b833, 2026-12-23).
+
+![crosstalk and leakage against the source impedance](plots/mux16_source_impedance.png)
+
+doc/plots/mux16_source_impedance.png (`python3 -m tapir.plots rs` from the sweep's
+spec/values.csv; `signoff sim signoff/tapir16.toml crosstalk --corner
+tt,ss_cold,ff_hot,ff_low_hot --at rs=10k,20k,30k,50k,100k` and `... leakage --corner
+ff_hot,ff_low_hot --at rs=10k,20k,30k,50k,100k,200k`, both `--schematic -j 2`,
+2026-12-23, commit c03b833; schematic): the two rows against R_S, one line a corner.
+
+Rows of signoff/tapir16.toml, block benches on the schematic (the drawn tapir_mux16 is
+not there yet, so these runs keep every block's schematic, tapir_cdac's too); commit
+832aca7, 2026-12-23, `signoff sim signoff/tapir16.toml BENCH --schematic -j 2`:
+
+| row | limit | worst | unit | where | from | bench |
+|---|---|---|---|---|---|---|
+| gate_overlap | ≥ 0 | 3437.1 | ns | ss_cold fclk=3.2meg | schematic | tapir_mux16 alone, sixteen channel changes (7-8, 15-0, 3-4, 11-12 among them) at 1.6 and 3.2 MHz: new gate on less old gate off; a gate is on while its nfet's gate is above 0.35 V or its pfet's below 0.75 V |
+| crosstalk | ≤ 0.25 | 0.0086 | LSB | ff_low_hot | schematic | channel 8 at 0 V sampled after channel 7 at 0.9 V (code 1023), against after 0 V (code 0), through 20 kohm, 2.5 us of tracking |
+| leakage | ≤ 0.25 | 0.137 | LSB | ff_hot | schematic | channel 8 selected, DC, through 20 kohm, the fifteen others at the other end of 0 to 0.9 V; ff_hot and ff_low_hot only |
+
+The gap is about eleven clocks less a nanosecond (EN falls at c5, the new gate turns on
+0.4 ns after c0): 6874.5 to 6874.8 ns at 1.6 MHz and 3437.1 to 3437.3 ns at 3.2 MHz over
+the four corners. With the decoder's EN gating removed (fault mux16_enable_gating, the
+NAND3s' EN input tied high) the gates follow the address and the figure is -0.02 to
+-0.17 ns at every corner and both clocks (worst at 9 -> 1, one address bit). The
+gate_overlap row ran at commit dbf8d5d; the gates are read on ngspice's time points, to
+within one step (10 to 40 ps) on the edges. At 200 kS/s (3.2 MHz, 1.25 us of tracking)
+crosstalk at 20 kohm reads 0.105 LSB at ss_cold and at most 0.006 LSB at the other three
+corners (`--at fclk=3.2meg`, same run; no row).
+
+Not yet: the drawn multiplexer's extraction (every figure above is schematic), the
+whole-circuit conversion of the sixteen inputs, and mismatch (none of these benches ran
+with it).
+
 ## Not qualified
 
 What the records show was not run, or is outside the specification; readings there
