@@ -560,9 +560,13 @@ The gap is about eleven clocks less a nanosecond (EN falls at c5, the new gate t
 0.4 ns after c0): 6874.5 to 6874.8 ns at 1.6 MHz and 3437.1 to 3437.3 ns at 3.2 MHz over
 the four corners. With the decoder's EN gating removed (fault mux16_enable_gating, the
 NAND3s' EN input tied high) the gates follow the address and the figure is -0.02 to
--0.17 ns at every corner and both clocks (worst at 9 -> 1, one address bit). The
-gate_overlap row ran at commit dbf8d5d; the gates are read on ngspice's time points, to
-within one step (10 to 40 ps) on the edges. At 200 kS/s (3.2 MHz, 1.25 us of tracking)
+-0.17 ns at every corner and both clocks (worst at 9 -> 1, one address bit; the
+patched copy, same command). The gate_overlap figures come from commit dfb8232 (its deck
+is 832aca7's); the gates are read on ngspice's time points, to within one step (10 to
+40 ps) on the edges. With the address changing on EN's own edge (`--at adr=0`, 1.6 MHz)
+the gap is unchanged, 6874.6 ns at worst (ss_cold): EN's two inverters turn every NAND3
+off before the slower rising predecoder line arrives, so the half clock is margin, not a
+need. At 200 kS/s (3.2 MHz, 1.25 us of tracking)
 crosstalk at 20 kohm reads 0.105 LSB at ss_cold and at most 0.006 LSB at the other three
 corners (`--at fclk=3.2meg`, same run; no row).
 
