@@ -65,6 +65,17 @@ of R_S with the pin's 2 pF and the DAC's bottom plates, and 1.4 to 5.4 LSB at 10
 20 kohm is the largest figure of the 10-20-50 series, and the largest of 10 to 30 kohm in
 steps of 10, that holds the margin; the decks' .param rs is 20k and the rows run there.
 
-The rows at 20 kohm on commit 832aca7 (VIN read at c20 by name), `signoff sim
-signoff/tapir16.toml crosstalk --schematic -j 2` and `... leakage --schematic -j 2`, are
-below.
+## 2026-12-23 07:15 UTC, commit 832aca7, schematic: the rows at 20 kohm
+
+    signoff sim signoff/tapir16.toml crosstalk --schematic -j 2 --out /tmp/hC_xtr
+    signoff sim signoff/tapir16.toml crosstalk --schematic --at fclk=3.2meg -j 2 --out /tmp/hC_xtr32
+    signoff sim signoff/tapir16.toml leakage --schematic -j 2 --out /tmp/hC_lkr
+
+| row | tt | ss_cold | ff_hot | ff_low_hot |
+|---|---|---|---|---|
+| crosstalk.xtalk_lsb, 1.6 MHz (the row) | 0.00079 | 0.0018 | 0.0057 | 0.0086 |
+| crosstalk.xtalk_lsb, 3.2 MHz (1.25 us of tracking; no row) | 0.00004 | 0.105 | 0.0045 | 0.0058 |
+| leakage.leak_lsb (the row) | - | - | 0.1367 | 0.1363 |
+
+Read at c20 by name, the crosstalk figures at 20 kohm moved from the sweep's by up to
+0.003 LSB (a few uV of VIN, within the runs' time-step noise).
