@@ -4,7 +4,8 @@
 # flow/config.mk (CORNERS = slow fast) with the SDC's 5 % derate. The variant is the
 # argument, else $TAPIR_NCH, else 8: 8 is the 8-channel logic (flow/config.mk, work folder
 # build/flow/), 16 the 16-channel one (flow/config16.mk, NCH = 16, build/flow16/). Command
-# bench of signoff/tapir.toml (rows logic_setup_slack, logic_hold_slack, logic_route);
+# bench of signoff/tapir.toml (rows logic_setup_slack, logic_hold_slack, logic_route) and, as
+# sar_flow16 with the argument 16, of signoff/tapir16.toml (rows logic16_*);
 # `make flow` runs it alone, `make flow16` the 16-channel variant. Its logs go to
 # $SIGNOFF_DIR (build/sar_flow or build/sar_flow16 outside signoff).
 #
