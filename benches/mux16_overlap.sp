@@ -109,28 +109,49 @@ XDUT in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out a
 * the sources' breakpoints and the truncation-error control resolve each edge
 .tran 5n {tstop}
 .save v(en) v(a3) v(a2) v(a1) v(a0)
-.save v(xdut.xc0.en) v(xdut.xc0.enb)
-.save v(xdut.xc1.en) v(xdut.xc1.enb)
-.save v(xdut.xc2.en) v(xdut.xc2.enb)
-.save v(xdut.xc3.en) v(xdut.xc3.enb)
-.save v(xdut.xc4.en) v(xdut.xc4.enb)
-.save v(xdut.xc5.en) v(xdut.xc5.enb)
-.save v(xdut.xc6.en) v(xdut.xc6.enb)
-.save v(xdut.xc7.en) v(xdut.xc7.enb)
-.save v(xdut.xc8.en) v(xdut.xc8.enb)
-.save v(xdut.xc9.en) v(xdut.xc9.enb)
-.save v(xdut.xc10.en) v(xdut.xc10.enb)
-.save v(xdut.xc11.en) v(xdut.xc11.enb)
-.save v(xdut.xc12.en) v(xdut.xc12.enb)
-.save v(xdut.xc13.en) v(xdut.xc13.enb)
-.save v(xdut.xc14.en) v(xdut.xc14.enb)
-.save v(xdut.xc15.en) v(xdut.xc15.enb)
+* the gate lines as top-level nodes, read by the control below: B sources take the inner
+* nets by name in every view (the schematic's xdut.xcK.en; the extraction's xdut.xcK_en,
+* which layout/tapir_mux16.py labels, so that a drawn fault keeps the names)
+BGN0 gn0 0 V=v(xdut.xc0.en)
+BGP0 gp0 0 V=v(xdut.xc0.enb)
+BGN1 gn1 0 V=v(xdut.xc1.en)
+BGP1 gp1 0 V=v(xdut.xc1.enb)
+BGN2 gn2 0 V=v(xdut.xc2.en)
+BGP2 gp2 0 V=v(xdut.xc2.enb)
+BGN3 gn3 0 V=v(xdut.xc3.en)
+BGP3 gp3 0 V=v(xdut.xc3.enb)
+BGN4 gn4 0 V=v(xdut.xc4.en)
+BGP4 gp4 0 V=v(xdut.xc4.enb)
+BGN5 gn5 0 V=v(xdut.xc5.en)
+BGP5 gp5 0 V=v(xdut.xc5.enb)
+BGN6 gn6 0 V=v(xdut.xc6.en)
+BGP6 gp6 0 V=v(xdut.xc6.enb)
+BGN7 gn7 0 V=v(xdut.xc7.en)
+BGP7 gp7 0 V=v(xdut.xc7.enb)
+BGN8 gn8 0 V=v(xdut.xc8.en)
+BGP8 gp8 0 V=v(xdut.xc8.enb)
+BGN9 gn9 0 V=v(xdut.xc9.en)
+BGP9 gp9 0 V=v(xdut.xc9.enb)
+BGN10 gn10 0 V=v(xdut.xc10.en)
+BGP10 gp10 0 V=v(xdut.xc10.enb)
+BGN11 gn11 0 V=v(xdut.xc11.en)
+BGP11 gp11 0 V=v(xdut.xc11.enb)
+BGN12 gn12 0 V=v(xdut.xc12.en)
+BGP12 gp12 0 V=v(xdut.xc12.enb)
+BGN13 gn13 0 V=v(xdut.xc13.en)
+BGP13 gp13 0 V=v(xdut.xc13.enb)
+BGN14 gn14 0 V=v(xdut.xc14.en)
+BGP14 gp14 0 V=v(xdut.xc14.enb)
+BGN15 gn15 0 V=v(xdut.xc15.en)
+BGP15 gp15 0 V=v(xdut.xc15.enb)
+.save v(gn0) v(gp0) v(gn1) v(gp1) v(gn2) v(gp2) v(gn3) v(gp3) v(gn4) v(gp4) v(gn5) v(gp5) v(gn6) v(gp6) v(gn7) v(gp7)
+.save v(gn8) v(gp8) v(gn9) v(gp9) v(gn10) v(gp10) v(gn11) v(gp11) v(gn12) v(gp12) v(gn13) v(gp13) v(gn14) v(gp14) v(gn15) v(gp15)
 
 .control
 run
 * on-state of each gate: 1 while its nfet or its pfet may conduct
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let on{$j} = ((v(xdut.xc{$j}.en) gt vton) + (v(xdut.xc{$j}.enb) lt vtop)) gt 0
+  let on{$j} = ((v(gn{$j}) gt vton) + (v(gp{$j}) lt vtop)) gt 0
 end
 compose seq values 7 8 15 0 3 4 11 12 5 10 6 9 1 14 2 13 7
 let gapmin = 1

@@ -54,6 +54,11 @@ def port(lay, name, x, y):
     top.add(gdstk.Label(name, (g(x), g(y)), layer=TEXT[lay][0], texttype=TEXT[lay][1]))
 
 
+def label(lay, name, x, y):
+    """A net's name: text on drawn metal, no pin."""
+    top.add(gdstk.Label(name, (g(x), g(y)), layer=TEXT[lay][0], texttype=TEXT[lay][1]))
+
+
 def via1(x, y):                      # met1 strip (vertical) onto a met2 line (horizontal)
     box(VIA1, x, y, 0.075, 0.075); box(M1, x, y, 0.13, 0.16); box(M2, x, y, 0.16, 0.13)
 
@@ -280,6 +285,10 @@ for k in range(16):
         gate_line(a, b, net)
     riser(x0 + 1.4, [(B["B1"], enb), (yc("ENBC%d" % k), "ENBC%d" % k), (D["D1"], enb)])
     riser(x0 + 3.9, [(B["B2"], en), (D["D1"], en)])
+    # the gate lines named as the schematic's flattened nets (not ports), so that the
+    # overlap bench finds them in the extraction under a drawn fault too
+    label(M2, "xc%d_enb" % k, x0 + 1.4, B["B1"])
+    label(M2, "xc%d_en" % k, x0 + 3.9, B["B2"])
 X_END = X_SL + SX * 16
 
 # ---- lines, the wells' supply, ports ----------------------------------------------------
