@@ -107,7 +107,11 @@ XDUT in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out a
 
 * tstep is also the largest step ngspice takes (at 0.1 ns the 164 us ran over 12 minutes);
 * the sources' breakpoints and the truncation-error control resolve each edge
-.tran 5n {tstop}
+* steps of up to 50 ns between the edges (the sources' corners are breakpoints, so every
+* edge is still stepped finely): 11 s a run at ff_low_hot in place of 55 s with 5 ns, the
+* same gap to 0.1 ns (6874.7 against 6874.6) and the same overlap under the fault
+* mux16_enable_gating (-0.1747 ns at ff_low_hot, -0.1678 at tt)
+.tran 5n {tstop} 0 50n
 .save v(en) v(a3) v(a2) v(a1) v(a0)
 * the gate lines as top-level nodes, read by the control below: B sources take the inner
 * nets by name in every view (the schematic's xdut.xcK.en; the extraction's xdut.xcK_en,

@@ -3,7 +3,7 @@ Design review of tapir-monitor
 
 One line a finding of the design review (R1 to R9 on the plan, R10 to R13 on the
 first landing, R14 to R16 on the drawn core, the model and the logic's flow, R17 to
-R21 on the signed-off channel, R22 to R26 on the plan's section 10; R25 and R26 are open
+R21 on the signed-off channel, R22 to R26 on the plan's section 10; R26 is open
 until that work is built): the case that fails, its severity,
 the fix or the reason for none, and the test or run that covers it. "Full run" is
 ``make test`` (``signoff run`` on every configuration in signoff/) on the commit
@@ -245,9 +245,21 @@ they say "extracted".
    * - R25
      - Enable gating gives no break-before-make, and a DC crosstalk row can't fail
      - medium
-     - open: the sixteen-channel variant of section 10.2 (address at c5 while the
-       enable is low; overlap and crosstalk rows at the stated source impedance)
-     - open (section 10.2)
+     - tapir_mux16's NAND3s take EN (spice/tapir_mux16.spice): every gate is off while
+       EN is low, whatever the address. The 16-channel logic (rtl/tapir_sar.sv, NCH =
+       16) drops MEN with TRK at c5, moves MSEL on the falling edge inside c5 and raises
+       MEN at c0 on an address settled 10.5 clocks. Crosstalk and leakage are judged at
+       the largest source impedance that the datasheet states, 20 kohm: the off gates'
+       leakage sets it (0.137 LSB there at ff_hot, 0.205 at 30 kohm; schematic sweep);
+       the crosstalk alone stays within 0.25 LSB up to somewhere between 30 kohm (at most
+       0.009 LSB) and 50 kohm (0.27 LSB at ss_cold), so at 20 kohm its row keeps a wide
+       margin and fails only for a multiplexer or DAC that settles far slower
+     - rows gate_overlap (at least 0 ns, 1.6 and 3.2 MHz), crosstalk and leakage (at
+       most 0.25 LSB at 20 kohm) and convert16 of signoff/tapir16.toml, extracted
+       multiplexer and DAC core (full run); fault mux16_enable_gating (EN gating
+       removed) caught by gate_overlap; the sweep that chose 20 kohm,
+       runs/mux16_source_impedance.md; the logic's bench (row logic_bench) checks that
+       MSEL never moves while MEN is high
    * - R26
      - Drawing tapir_refbuf would hide its loop bench's break point
      - medium
