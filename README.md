@@ -177,6 +177,17 @@ them. `signoff/pending` lists the design budgets still missed (the reset's respo
 and process spread, R3; the simulation speed, R7; the buffer's second-stage gm, R9;
 Cp/Ca at the comparator, R6) and the stretch figures not met; every row of the
 specification is met.
+
+A sixteen-channel variant (architecture 10.2) stands beside the eight-channel product,
+which is unchanged: tapir_mux16, an EN-gated 4-to-16 decoder and sixteen lvt gates,
+drawn by its own gdstk script and checked alone (signoff/mux16.toml: DRC, LVS, its Ron
+row on the extraction, two drawn faults), the logic with NCH = 16 (an address and one
+enable, the address moving only while the enable is low, R25; bench, flow), and
+spice/tapir_top16.spice with the other blocks as they are. signoff/tapir16.toml judges it
+with rows of the project's own on the extracted multiplexer and DAC core: the sixteen
+inputs' conversion, the gates' overlap, crosstalk and leakage at the largest source
+impedance that the datasheet states (20 kohm), and the 16-channel logic's flow; a drawn
+fault (the decoder's EN gating removed) is caught by the overlap row.
 doc/datasheet.md has the channel's notes and plots.
 
 ## Files
@@ -275,8 +286,11 @@ Other targets:
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). It judges every row of the specification over the corners and the
 mismatch samples, from the benches in signoff/tapir.toml and the locked limits in
-signoff/tapir.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+signoff/tapir.limits.toml; signoff/cdac.toml and signoff/mux16.toml check the drawn DAC
+core and the drawn multiplexer alone, and signoff/tapir16.toml the sixteen-channel
+variant's own rows. `make test` runs all four. Only a run whose last line is SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything that failed is on the list in
+signoff/pending.
 
 ## Speed
 
