@@ -484,14 +484,21 @@ test that fails on any X or Z output) reports no failure for either variant (161
 results with 8 channels, 297 with 16; `signoff sim signoff/tapir.toml sar_logic`,
 2026-12-23, commit f2a445c).
 
-## Sixteen channels (tapir_top16)
+## Sixteen channels (tapir_top16, signoff/tapir16.toml)
 
-spice/tapir_top16.spice holds the same blocks and wires as tapir_top with tapir_mux16
-(a 4-to-16 decoder gated by one enable, 16 lvt transmission gates) in place of
-tapir_mux8, and the logic with NCH = 16 (rtl/tapir_sar16_cosim.sv for d_cosim). Its
-pins differ from the table above in IN0..IN15 and SEL3..SEL0 (HOLD = 0 scans 0 to 15).
-The logic drives the multiplexer's address MSEL3..MSEL0 and its enable MEN in place of
-EN7..EN0 (design review R25):
+A variant for more inputs (architecture 10.2); the eight-channel channel above is
+unchanged. spice/tapir_top16.spice holds the same blocks and wires as tapir_top with
+tapir_mux16 in place of tapir_mux8 and the logic with NCH = 16 (rtl/tapir_sar16_cosim.sv
+for d_cosim). Its pins differ from the table above in IN0..IN15 and SEL3..SEL0 (HOLD = 0
+scans 0 to 15).
+
+tapir_mux16 (spice/tapir_mux16.spice, drawn by layout/tapir_mux16.py) is a 4-to-16
+decoder of kit devices (input inverter pairs, two 2-to-4 NOR2 predecoders, a NAND3 and an
+inverter a channel) whose every output is gated by EN, and sixteen lvt transmission gates
+at 0.8 of tapir_mux8's size (8/0.35 and 13/0.35 um, two fingers each), which keeps the
+capacitance on OUT inside its 200 fF (runs/mux16_block.md). The logic drives the
+address MSEL3..MSEL0 and the enable MEN (rtl/tapir_sar.sv; inside the module the port
+en carries {msel, men} when NCH = 16, since a port list can't follow a parameter):
 
 | clock | MEN and MSEL |
 |---|---|
@@ -499,44 +506,26 @@ EN7..EN0 (design review R25):
 | c5, rising edge | MEN falls with TRK: every gate turns off |
 | c5, falling edge | MSEL moves to the next channel, HOLD ? SEL : MSEL + 1, with HOLD and SEL read at that edge |
 
-So the gates of the old and the new channel are never on together, and no passing
-code of the decoder reaches a gate. A change of HOLD or SEL takes effect one
-conversion later than with 8 channels: the conversion after the change was addressed
-before it. In the start-up wait MSEL follows HOLD ? SEL : 0 until 1.5 clocks before
-the first MEN.
-
-Whole channel at tt, extracted DAC core, the other blocks schematic (runs/convert16.txt,
-`signoff sim build/t16.toml convert16 --corner tt -j 1`, a working configuration with
-signoff/tapir.toml's corners and tapir_mux16 among the cells, 2026-12-23, commit
-e50226a): sixteen DC inputs from 2 % to 98 % of 0.9 V, each at the middle of its code,
-through 10 kohm with 2 pF on each pin, one scan: every code equal to
-floor(1024 VIN / REFOUT), err_lsb = 0; 286 uA from the supply over the scan. The other
-corners were not run with sixteen channels.
-
-The 16-channel logic through the same flow (runs/sar_flow16.md, `NUM_CORES=1 bash
-benches/sar_flow.sh 16`, 2026-12-23, commit 5babcdd, routed): setup slack 27.92 ns,
-hold slack 0.20 ns (removal of the synchronised reset at the fast corner), no routing,
-antenna or unrouted violation; 3613 um² of cells on a 84.8 x 84.8 um die; 21.1 uW at
-tt and 3.2 MHz (OpenSTA's estimate).
-
-## Sixteen channels (tapir_mux16, signoff/tapir16.toml)
-
-The sixteen-channel variant puts tapir_mux16 in place of tapir_mux8: sixteen lvt
-transmission gates of tapir_mux8's size behind a 4-to-16 decoder on A3..A0, every gate
-gated by EN. The logic changes the address half a clock after c5, while EN is low, and
-raises EN at c0 on the settled address (design review R25), so no passing code of the
-decoder reaches a gate.
+So the gates of the old and the new channel are never on together, and no passing code
+of the decoder reaches a gate (design review R25). A change of HOLD or SEL takes effect
+one conversion later than with 8 channels: the conversion after the change was addressed
+before it. In the start-up wait MSEL follows HOLD ? SEL : 0 until 1.5 clocks before the
+first MEN.
 
 **Source impedance: at most 20 kohm on each input** (with up to 2 pF on the pin), at
-100 kS/s and at 200 kS/s. Two errors grow with it. The off gates' leakage (about 6 nA
-into a selected input at ff, 85 C, of which 5 nA are the fifteen off lvt gates, the rest
-OUT's junctions and the DAC's off switches) flows through the source: 0.137 LSB at
-20 kohm, 0.205 LSB at 30 kohm. And the DAC's bottom plates, left at VREFB or VSS by the
-last conversion, must settle on the next channel within its tracking: under 0.01 LSB up
-to 30 kohm at every corner, 0.27 LSB at 50 kohm at ss_cold and 1.4 to 5.4 LSB at
-100 kohm (2.5 us of tracking). 20 kohm is the largest round figure at which both stay at
-least 30 % inside their 0.25 LSB rows (runs/mux16_source_impedance.md, block runs on the
-schematic, commit c03b833, 2026-12-23).
+100 kS/s. Two errors grow with it. The off gates' leakage flows through the source: at
+ff, 85 C, about 4.9 nA into a selected input at 0 V with the fifteen others at 0.9 V, of
+which 3.9 nA are the fifteen off lvt nfets (their VGS is 0; the pfets' gates sit 0.67 V or
+more above their terminals) and the rest OUT's junctions and the DAC's off switches:
+0.111 LSB at 20 kohm (extracted). And the DAC's bottom plates, left at VREFB or VSS by
+the last conversion, must settle on the next channel within its 2.5 us of tracking:
+under 0.01 LSB up to 30 kohm at every corner, 0.27 LSB at 50 kohm at ss_cold and 1.4 to
+5.4 LSB at 100 kohm. 20 kohm is the largest round figure at which both stayed at least
+30 % inside their 0.25 LSB rows in the sweep (runs/mux16_source_impedance.md, block runs
+on the schematic with tapir_mux8-size gates, commit c03b833, 2026-12-23; the leakage of
+the drawn multiplexer is lower, 0.111 against 0.137 LSB at 20 kohm). At 200 kS/s
+(1.25 us of tracking) the crosstalk at 20 kohm read 0.105 LSB at ss_cold in that sweep
+(no row).
 
 ![crosstalk and leakage against the source impedance](plots/mux16_source_impedance.png)
 
@@ -546,33 +535,36 @@ tt,ss_cold,ff_hot,ff_low_hot --at rs=10k,20k,30k,50k,100k` and `... leakage --co
 ff_hot,ff_low_hot --at rs=10k,20k,30k,50k,100k,200k`, both `--schematic -j 2`,
 2026-12-23, commit c03b833; schematic): the two rows against R_S, one line a corner.
 
-Rows of signoff/tapir16.toml, block benches on the schematic (the drawn tapir_mux16 is
-not there yet, so these runs keep every block's schematic, tapir_cdac's too); commit
-832aca7, 2026-12-23, `signoff sim signoff/tapir16.toml BENCH --schematic -j 2`:
+Rows of signoff/tapir16.toml, all the project's own, from `signoff run
+signoff/tapir16.toml -j 8` on commit c35c587 (2026-12-23, SIGNOFF PASS): the multiplexer
+and the DAC core extracted (Magic, capacitance only), the other blocks schematic.
 
-| row | limit | worst | unit | where | from | bench |
-|---|---|---|---|---|---|---|
-| gate_overlap | ≥ 0 | 3437.1 | ns | ss_cold fclk=3.2meg | schematic | tapir_mux16 alone, sixteen channel changes (7-8, 15-0, 3-4, 11-12 among them) at 1.6 and 3.2 MHz: new gate on less old gate off; a gate is on while its nfet's gate is above 0.35 V or its pfet's below 0.75 V |
-| crosstalk | ≤ 0.25 | 0.0086 | LSB | ff_low_hot | schematic | channel 8 at 0 V sampled after channel 7 at 0.9 V (code 1023), against after 0 V (code 0), through 20 kohm, 2.5 us of tracking |
-| leakage | ≤ 0.25 | 0.137 | LSB | ff_hot | schematic | channel 8 selected, DC, through 20 kohm, the fifteen others at the other end of 0 to 0.9 V; ff_hot and ff_low_hot only |
+| row | limit | tt | ss_cold | ff_hot | ff_low_hot | unit | bench |
+|---|---|---|---|---|---|---|---|
+| convert16 | ≤ 2 | 0 | 0 | 0 | 0 | LSB | whole circuit, sixteen DC inputs from 2 % to 98 % of 0.9 V (codes 20 to 1003), each at the middle of its code, through 10 kohm and 2 pF, one scan from the supply's ramp; against floor(1024 VIN / REFOUT) |
+| gate_overlap | ≥ 0 | 6874.68 / 3437.16 | 6874.62 / 3437.1 | 6874.79 / 3437.23 | 6874.66 / 3437.16 | ns | tapir_mux16 alone at 1.6 / 3.2 MHz, sixteen channel changes (7-8, 15-0, 3-4, 11-12 among them): new gate on less old gate off; a gate is on while its nfet's gate is above 0.35 V or its pfet's below 0.75 V; any third gate on counts as an overlap |
+| crosstalk | ≤ 0.25 | 0.0024 | 0.0061 | 0.0034 | 0.0053 | LSB | channel 8 at 0 V sampled after channel 7 at 0.9 V (code 1023), against after 0 V (code 0), through 20 kohm, 2.5 us of tracking |
+| leakage | ≤ 0.25 | | | 0.111 | 0.110 | LSB | channel 8 selected, DC, through 20 kohm, the fifteen others at the other end of 0 to 0.9 V (ff_hot and ff_low_hot only) |
+| logic16_setup_slack | ≥ 0 | 27.92 | | | | ns | the 16-channel logic through the stock flow, slow and fast Liberty corners, 5 % derate |
+| logic16_hold_slack | ≥ 0 | 0.20 | | | | ns | the same (removal of the synchronised reset at the fast corner, the flow's hold-repair margin) |
+| logic16_route | ≤ 0 | 0 | | | | count | routing DRC, antenna and unrouted nets |
 
-The gap is about eleven clocks less a nanosecond (EN falls at c5, the new gate turns on
-0.4 ns after c0): 6874.5 to 6874.8 ns at 1.6 MHz and 3437.1 to 3437.3 ns at 3.2 MHz over
-the four corners. With the decoder's EN gating removed (fault mux16_enable_gating, the
-NAND3s' EN input tied high) the gates follow the address and the figure is -0.02 to
--0.17 ns at every corner and both clocks (worst at 9 -> 1, one address bit; the
-patched copy, same command). The gate_overlap figures come from commit dfb8232 (its deck
-is 832aca7's); the gates are read on ngspice's time points, to within one step (10 to
-40 ps) on the edges. With the address changing on EN's own edge (`--at adr=0`, 1.6 MHz)
-the gap is unchanged, 6874.6 ns at worst (ss_cold): EN's two inverters turn every NAND3
-off before the slower rising predecoder line arrives, so the half clock is margin, not a
-need. At 200 kS/s (3.2 MHz, 1.25 us of tracking)
-crosstalk at 20 kohm reads 0.105 LSB at ss_cold and at most 0.006 LSB at the other three
-corners (`--at fclk=3.2meg`, same run; no row).
+The convert16 scan drew 286.4 uA at tt (242.3 at ss_cold, 326.4 at ff_hot, 321.1 at
+ff_low_hot) with the thermistor divider and the bias input, as the eight-channel
+convert. Each run took about 9 minutes on one ngspice thread with the machine's eight
+cores busy (186 us of transient). The gap is about eleven clocks less a nanosecond (EN
+falls at c5, the new gate turns on 0.4 ns after c0). With the decoder's EN gating
+removed in the drawing (fault mux16_enable_gating: the NAND3s' EN input on their L line)
+the gates follow the address and the figure is down to -0.175 ns (ff_low_hot, 3.2 MHz;
+6 of the 8 corner and clock items below 0, the others at 0; the same run). With the address changing on EN's own edge (`--at
+adr=0`, 1.6 MHz, schematic, commit dfb8232) the gap is unchanged, 6874.6 ns at worst
+(ss_cold): EN's two inverters turn every NAND3 off before the slower predecoder line
+arrives, so the half clock is margin, not a need. The 16-channel flow: 3613 um² of
+cells on a 84.8 x 84.8 um die, 21.1 uW at tt and 3.2 MHz (OpenSTA's estimate), 346 s of
+flow (runs/sar_flow16.md has the record at NUM_CORES = 1).
 
-Not yet: the drawn multiplexer's extraction (every figure above is schematic), the
-whole-circuit conversion of the sixteen inputs, and mismatch (none of these benches ran
-with it).
+Not run with sixteen channels: mismatch, the 200 kS/s conversion, the ratiometric and
+power-up benches, and the trims' search.
 
 ## Not qualified
 
