@@ -552,3 +552,17 @@ d9827ee with that change, not committed): the leakage into a selected input at f
 2.5 um fingers; the schematic now holds each TG half as its two drawn fingers, m = 2), 6 % inside R1's 2 kohm, and the impedance at which the leakage stays 30 %
 inside its row would move only from about 20 to about 35 kohm, where the crosstalk is
 still far inside its row. Kept: 8/0.35.
+
+**gate_overlap gave no value on the drawn multiplexer.** The deck read the gate lines as
+v(xdut.xcK.en) in its control section; signoff renames such probes to the extraction's
+xdut.xcK_en on .save lines only, so every run failed on an unknown vector. Fix: B sources
+in the netlist take the lines by name (renamed alike) and the control reads the B
+sources' nodes.
+
+**The enable-gating fault could not reach the row.** As a patch of
+spice/tapir_mux16.spice it changed the schematic, but tapir16.toml simulates the drawn
+multiplexer's extraction, which the patch leaves alone; and under a drawn fault the
+extraction's inner nets lose the schematic's names, so the bench lost its gate lines
+(singular matrix on an unnamed node). Fix: the fault is drawn (the NAND3s' EN input on
+their L line, build = "make layout"), and layout/tapir_mux16.py labels each slice's gate
+lines with the schematic's flattened names (text, no pin), which LVS accepts.
