@@ -79,3 +79,19 @@ steps of 10, that holds the margin; the decks' .param rs is 20k and the rows run
 
 Read at c20 by name, the crosstalk figures at 20 kohm moved from the sweep's by up to
 0.003 LSB (a few uV of VIN, within the runs' time-step noise).
+
+## 2026-12-23 08:25 UTC, commit c35c587, extracted: the rows at sign-off
+
+`signoff run signoff/tapir16.toml -j 8` (SIGNOFF PASS), with the drawn tapir_mux16 (its
+gates at lvt 8/0.35 and 13/0.35, 0.8 of the sizes of the sweep above) and tapir_cdac
+extracted, tapir_cdac_drv schematic:
+
+| row | tt | ss_cold | ff_hot | ff_low_hot |
+|---|---|---|---|---|
+| crosstalk.xtalk_lsb (the row) | 0.0024 | 0.0061 | 0.0034 | 0.0053 |
+| leakage.leak_lsb (the row) | - | - | 0.1110 | 0.1104 |
+
+The leakage through 20 kohm is 4.88 nA at ff_hot (leakage.leak_na), of which the
+multiplexer alone 0.0872 LSB (leak_mux_lsb): the smaller gates leak less than the sweep's.
+The sweep was not rerun on the drawn multiplexer; its leakage being lower, 20 kohm keeps
+at least the margin chosen above (0.111 LSB, 56 % inside the row).
