@@ -90,8 +90,8 @@ build/gds/tapir_mux16.gds: layout/tapir_mux16.py | $(VENV)/installed
 # $(PYTHON_EXE))
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_cdac.py
-	$(PYTHON_EXE) layout/plot_mux16.py
+	$(PYTHON_EXE) layout/plot_layout.py cdac
+	$(PYTHON_EXE) layout/plot_layout.py mux16
 
 # R15: one unit cut out of the array and extracted by Magic (runs/cdac_unit_extraction.md)
 cdac-unit-extraction: layout venv
