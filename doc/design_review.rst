@@ -3,12 +3,12 @@ Design review of tapir-monitor
 
 One line a finding of the design review (R1 to R9 on the plan, R10 to R13 on the
 first landing, R14 to R16 on the drawn core, the model and the logic's flow, R17 to
-R21 on the signed-off channel, R22 to R26 on the plan's section 10; R26 is open
-until that work is built): the case that fails, its severity,
-the fix or the reason for none, and the test or run that covers it. "Full run" is
-``make test`` (``signoff run`` on every configuration in signoff/) on the commit
-that the README's results table names; runs/ holds the records of make targets
-outside CI, each with its date and commit. Figures are from the schematic unless
+R21 on the signed-off channel, R22 to R26 on the plan's section 10, R27 on the
+200 kS/s stretch row; R26 is open until that work is built): the case that fails,
+its severity, the fix or the reason for none, and the test or run that covers it.
+"Full run" is ``make test`` (``signoff run`` on every configuration in signoff/) on
+the commit that the README's results table names; runs/ holds the records of make
+targets outside CI, each with its date and commit. Figures are from the schematic unless
 they say "extracted".
 
 .. list-table::
@@ -266,3 +266,9 @@ they say "extracted".
      - open: the drawn buffer of section 10.3 (tapir_refbuf_core drawn and listed,
        FB a port)
      - open (section 10.3)
+   * - R27
+     - At 200 kS/s, ss_cold, a high input right after one near zero reads over 2 LSB
+       low
+     - low
+     - none (cause not traced); speed_stretch stated for small rising steps
+     - none: CI's convert inputs rise in small steps

@@ -62,6 +62,10 @@ same corner, "RTL" and "routed logic" from the logic's Icarus bench and its flow
 | logic_route | ≤ 0 | 0 | count | tt | met | routed logic (OpenROAD, sky130hd) | make test in .ci/run, 2026-12-23, commit a5204e6 |
 <!-- results: end -->
 
+speed_stretch is met on the convert bench's inputs, which rise in small steps from
+channel to channel; at ss_cold, a high input converted right after one near zero fails
+it, reading more than 2 LSB low.
+
 The offset row is the mean ± 3 sigma of 30 fixed-seed mismatch samples at tt; the
 others are the worst over the four locked corners (tt: 1.8 V, 25 C; ss_cold: ss,
 1.62 V, -40 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 85 C, low;
@@ -242,7 +246,9 @@ IBIAS          10 uA bias input
 CLK            16 x the sample rate (1.6 MHz for 100 kS/s)
 HOLD SEL2..0   HOLD = 1 converts channel SEL only; HOLD = 0 scans 0..7
 IN0..IN7       inputs, 0 to REFOUT
-REFOUT         buffered reference pin (thermistor divider, 20 pF)
+REFOUT         buffered reference pin (thermistor divider); at most 20 pF on the
+               pin (the load of the rows): a cable or a decoupling capacitor on
+               REFOUT is outside the rows
 D9..D0 VALID   result and its strobe (the logic's outputs)
 POR_N          the reset's output
 TRIMC6..0      the comparator's offset trim, static (64 = no trim)

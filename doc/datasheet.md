@@ -57,7 +57,7 @@ whole-circuit benches give them (benches/channel.inc and the decks).
 | CLK | input | 0 to VDD; 16 x fs: 1.6 MHz at 100 kS/s (3.2 MHz for the 200 kS/s stretch row) | a pulse source through 50 ohm, 2 ns edges; the logic reads it at one threshold, 0.9 V |
 | HOLD, SEL2..SEL0 | input | logic levels; HOLD = 1 converts channel SEL only, HOLD = 0 scans 0 to 7 | tied through 10 kohm to VDD or VSS |
 | IN0..IN7 | input | 0 to REFOUT | a source through 10 kohm with 2 pF on the pin; IN7 is the thermistor divider's middle node (through 1 ohm) in ratiometric and ratio_search |
-| REFOUT | output | VREF (buffered), the DAC's reference | 20 pF to VSS, 10 kohm to the NTC (10 kohm at 25 C, B = 3435) to VSS: 45 uA at 25 C, 3.5 uA at -40 C, 79 uA at 85 C |
+| REFOUT | output | VREF (buffered), the DAC's reference; at most 20 pF on the pin (the load of the rows): a cable or a decoupling capacitor on REFOUT is outside the rows | 20 pF to VSS, 10 kohm to the NTC (10 kohm at 25 C, B = 3435) to VSS: 45 uA at 25 C, 3.5 uA at -40 C, 79 uA at 85 C |
 | D9..D0, VALID | output | the logic's result and its strobe; VALID is high for the clock after each result | bridged to 0 / VDD in simulation, 10 fF each |
 | TRIMC6..TRIMC0 | input | static logic levels from the chip's trim register (outside this IP): the comparator's offset trim, 64 = no trim | each a copy of VDD or 0 through 10 kohm, code 64 unless set (benches/channel.inc, .param trimc) |
 | TRIMG5..TRIMG0 | input | static logic levels from the chip's trim register: the reference buffer's gain trim, 32 = no trim | the same, code 32 unless set (.param trimg) |
@@ -387,6 +387,10 @@ and 85 C and the 10 us and 30 ms ramps.
 | logic_route | ≤ 0 | 0 | count | tt | met | routed logic (OpenROAD, sky130hd) | make test in .ci/run, 2026-12-23, commit a5204e6 |
 <!-- results: end -->
 
+speed_stretch is met on the convert bench's inputs, which rise in small steps from
+channel to channel; at ss_cold, a high input converted right after one near zero fails
+it, reading more than 2 LSB low.
+
 Rows of the project's own (signoff/tapir.toml, the same run): the top-plate reset's
 pedestal at the comparator, TOP - TOPR, referred to the input, and its largest change
 for 5 % of the reference (bench pedestal); wrong decisions of one conversion on seven
@@ -611,8 +615,10 @@ are not covered by this sheet.
   a large step TOP - TOPR drifts while the pair's common source settles: 1.90 LSB
   over 6.9 us at ff_hot with every bit 1 (runs/cdac_droop.txt). At 200 kS/s, ff_low_hot,
   an input at code 94.5 read 96 (runs/small_inputs_channel.md); the convert bench's
-  eight inputs read within 1 LSB at 200 kS/s at the four corners (row speed_stretch),
-  and every input of the small-input bench and of the convert bench reads within its
+  eight inputs, which rise in small steps from channel to channel, read within 1 LSB
+  at 200 kS/s at the four corners (row speed_stretch), but at ss_cold a high input
+  converted right after one near zero fails that row, reading more than 2 LSB low;
+  every input of the small-input bench and of the convert bench reads within its
   row at 100 kS/s.
 - **Noise, linearity, SNDR**: transient simulations carry no device noise. The
   comparator's input-referred noise is an estimate from .noise (no periodic noise
